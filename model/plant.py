@@ -37,7 +37,10 @@ class Plant:
     pump node, R3 to vctrl with C3 and the vtune load. The pump charge of a
     cycle enters the pump node at mid-cycle. The VCO runs at f(band, vctrl) of
     the cycle's start, flat outside the band table's vctrl span. In hold the
-    pump is off and every filter node relaxes to vmid with hold_tau_s.
+    pump is off and the pump node is tied to vmid through hold_tie_ohm (the
+    pump's hold switches and the vmid source), so C1 drains through R1 while
+    vctrl follows the pump node. A plain relaxation of every node with
+    hold_tau_s stands in where no tie resistance is given.
     """
 
     def __init__(self, params, vctrl=None):
@@ -48,7 +51,6 @@ class Plant:
         self.icp_up = _positive(params, "icp_up_a")
         self.icp_dn = _positive(params, "icp_dn_a")
         self.offset = _positive(params, "offset_a")
-        self.hold_tau = _positive(params, "hold_tau_s") if "hold_tau_s" in params else HOLD_TAU_S
 
         # Band table
         self.table_v = np.asarray(_figure(params, "bands", "vctrl_v"), dtype=float)
@@ -80,7 +82,15 @@ class Plant:
         self.step_full = expm(self.system * self.period)
         self.step_half = expm(self.system * self.period / 2)
         self.charge_in = np.array([0.0, 1 / c2, 0.0])
-        self.hold_decay = math.exp(-self.period / self.hold_tau)
+
+        # Hold: pump node tied to vmid, or every node relaxing with one time constant
+        if "hold_tie_ohm" in params:
+            tied = self.system.copy()
+            tied[1, 1] -= 1 / (_positive(params, "hold_tie_ohm") * c2)
+            self.hold_step = expm(tied * self.period)
+        else:
+            tau = _positive(params, "hold_tau_s") if "hold_tau_s" in params else HOLD_TAU_S
+            self.hold_step = np.eye(3) * math.exp(-self.period / tau)
 
         start = self.vmid if vctrl is None else float(vctrl)
         self.state = np.full(3, start)
@@ -190,9 +200,9 @@ class Plant:
             if self.last_lag > self.period / 2:
                 self.last_lag -= self.period
 
-        # Filter: pump charge at mid-cycle, or relax to vmid in hold
+        # Filter: pump charge at mid-cycle, or the tie to vmid in hold
         if self.hold:
-            self.state = self.vmid + (self.state - self.vmid) * self.hold_decay
+            self.state = self.vmid + self.hold_step @ (self.state - self.vmid)
         else:
             charge -= self.offset * self.period
             self.state = self.step_full @ self.state + self.step_half @ (self.charge_in * charge)
