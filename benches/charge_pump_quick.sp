@@ -125,7 +125,7 @@ echo "ibias_ua = $ib"
 echo "vmid_v = $vm"
 
 * Check hold
-* The tie resistance includes the vmid divider of the bias block (about 4 kOhm).
+* The tie resistance includes the vmid divider of the bias block (about 0.5 kOhm).
 echo "running static pump held"
 alter vstout dc = 0.55
 alter vsthold dc = $&vddc

@@ -62,9 +62,10 @@ xo_b3 sb3 pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; unit
 xc_b3 ibuf3 pcas sb3 vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; cascode
 
 * set vmid at 11/24 of vdd
-xswm mtop en_b vdd vdd sg13_lv_pmos w=20u l=0.13u ; 15 ohm against 16k
-xrmt mtop vmid vss rppd w=2u l=66u ; 8.7k
-xrmb vmid vss vss rppd w=2u l=56u ; 7.3k, 4k seen at vmid
+* The string is stiff because in hold vmid takes the charge of C1 through R1 of the loop filter.
+xswm mtop en_b vdd vdd sg13_lv_pmos w=40u l=0.13u ; under 10 ohm against 2k
+xrmt mtop vmid vss rppd w=2u l=6.7u ; about 1.1k with its heads
+xrmb vmid vss vss rppd w=2u l=6.25u ; about 0.95k, 0.5k seen at vmid, 0.6 mA
 
 * add wire loads
 xw1 pbias vss cparasitic c=20f ; runs along every mirror

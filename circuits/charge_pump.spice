@@ -73,8 +73,8 @@ xcvcp vdd vcp cap_cmim w=25u l=25u ; 0.94 pF against switching kick
 xtnn vcn holdb vcno vss sg13_lv_nmos w=2u l=0.13u ng=1 ; pass gate
 xtnp vcn hold vcno vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; pass gate
 xtno vcno hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; cuts the offset sink
-xhon out hold vmid vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 200 Ohm tie
-xhop out holdb vmid vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; 200 Ohm tie
+xhon out hold vmid vss sg13_lv_nmos w=60u l=0.13u ng=12 ; about 35 Ohm tie with xhop
+xhop out holdb vmid vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; small against R1 as C1 drains
 
 * Wire loads
 xw1 ibias vss cparasitic c=3f

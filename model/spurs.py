@@ -15,6 +15,7 @@ SETTLE_CYCLES = 1 << 13
 RECORD_CYCLES = 1 << 16
 WINDOW_LOBE_BINS = 8
 NEAR_INTEGER_FRAC = FRAC_MODULUS // 1024
+CHARGE_FIT_DEGREE = 3
 
 
 def harmonic(time_s, current_a, f_hz):
@@ -90,6 +91,47 @@ class _Table:
         raise ValueError(f"block figure {self.name}: the net charge never crosses zero")
 
 
+class _Fit(_Table):
+    """Least-squares polynomial through a rising table, refusing to extrapolate.
+
+    The pump's charge table is fitted rather than interpolated, because the slope changes
+    between its segments are scatter of the one-cycle charge integrals, and every kink of a
+    piecewise-linear curve folds MASH noise into the band."""
+
+    def __init__(self, x, y, name, degree=CHARGE_FIT_DEGREE):
+        super().__init__(x, y, name)
+        if len(self.x) < degree + 2:
+            raise ValueError(f"block figure {self.name}: {len(self.x)} points are too few for a "
+                             f"degree {degree} fit")
+        centre = 0.5 * (self.x[0] + self.x[-1])
+        scale = 0.5 * (self.x[-1] - self.x[0])
+        if not scale > 0:
+            raise ValueError(f"block figure {self.name}: the table does not rise")
+        self.centre, self.scale = centre, scale
+        self.coefficients = np.polyfit([(value - centre) / scale for value in self.x], self.y, degree)
+        self.terms = [float(value) for value in self.coefficients]
+
+    def __call__(self, value):
+        if not self.x[0] <= value <= self.x[-1]:
+            raise ValueError(f"block figure {self.name}: the loop reached {value:.4g}, outside "
+                             f"the measured {self.x[0]:.4g} to {self.x[-1]:.4g}")
+        u = (value - self.centre) / self.scale
+        total = 0.0
+        for term in self.terms:
+            total = total * u + term
+        return total
+
+    def root(self):
+        """First x where the fit crosses zero going up."""
+        roots = np.roots(self.coefficients)
+        found = sorted(self.centre + self.scale * float(root.real) for root in roots
+                       if abs(root.imag) < 1e-9 and -1 <= root.real <= 1
+                       and np.polyval(np.polyder(self.coefficients), root.real) > 0)
+        if not found:
+            raise ValueError(f"block figure {self.name}: the net charge never crosses zero")
+        return found[0]
+
+
 def cycle_transition(params, point):
     """Filter and VCO phase over one reference period after a charge lands on C2.
 
@@ -126,9 +168,10 @@ def cycle_loop(params, point, nint, frac, dither=True, settle=SETTLE_CYCLES,
     The loop runs cycle by cycle around the bit-exact MASH. The divider edge
     lags the reference by the MASH's phase sum less the VCO's excess phase,
     in VCO periods, plus the divider delay of the word that ends the cycle.
-    The pump's measured net charge at that lag lands on C2, and the filter
-    and the VCO phase then run linearly for one period. With linear set, the
-    charge follows the tangent of the measured curve at lock and every word
+    The pump's net charge at that lag, from a cubic fit to the measured
+    curve, lands on C2, and the filter and the VCO phase then run linearly
+    for one period. With linear set, the charge follows the tangent of the
+    fitted curve at lock and every word
     gets the mean delay, which leaves the MASH's own quantization alone.
     initial_lag_s starts the VCO phase that far behind lock.
     """
@@ -140,7 +183,7 @@ def cycle_loop(params, point, nint, frac, dither=True, settle=SETTLE_CYCLES,
     gamma = [float(value) for value in kick]
 
     table = params["charge_vs_phase"]
-    charge = _Table(table["phase_s"], table["charge_c"], "params['charge_vs_phase']['phase_s']")
+    charge = _Fit(table["phase_s"], table["charge_c"], "params['charge_vs_phase']['phase_s']")
     lock_lag = charge.root()
     mean_delay = div_delay(params, ratio - 16)
     words = params["div_delay_s"]

@@ -210,3 +210,24 @@ def test_word_dependent_delay_folds_known_noise():
     print(f"folded delay noise {10 * np.log10(np.mean(level)):.1f} dBc/Hz, "
           f"{error_db:+.2f} dB from prediction")
     assert abs(error_db) < 1.0
+
+
+def test_charge_scatter_folds_little():
+    params = linear_loop(synthetic())
+    steps = {word: 1e-12 * (word % 2) for word in range(7, 16)}
+    params["div_delay_s"]["delay_s"] = [600e-12 + steps[word] for word in params["div_delay_s"]["p"]]
+    point = params["operating_points"][1]
+    nint, frac = parameters.word_for(params, point)
+    band = np.logspace(5, 6, 21)
+
+    # twelve measured lags, on the line and with 1.5 fC of alternating scatter
+    lag = np.array([-1.5, -1.0, -0.6, -0.3, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.4, 2.0]) * 1e-9
+    line = parameters.icp_mean(params) * lag - params["offset_a"] / params["f_ref_hz"]
+    levels = []
+    for scatter in (0.0, 1.5e-15):
+        params["charge_vs_phase"] = {"phase_s": lag.tolist(),
+                                     "charge_c": (line + scatter * (-1) ** np.arange(lag.size)).tolist()}
+        levels.append(np.mean(noise.folding_level(params, point, nint, frac, band)))
+    change_db = 10 * np.log10(levels[1] / levels[0])
+    print(f"folding {10 * np.log10(levels[0]):.1f} dBc/Hz on the line, {change_db:+.2f} dB with scatter")
+    assert abs(change_db) < 0.5

@@ -1,0 +1,77 @@
+* ostiq model bench, charge pump noise by device
+.include ${header}
+.include ${netlist}
+.include ${kit}
+.csparam vddc = {vdd}
+* A 1 TOhm shunt on every node lets the noise analysis find its operating point.
+.option rshunt=1e12
+
+vsup vdd 0 {vdd}
+
+* feed the pump from the bias block
+* The outputs that serve other blocks run into NMOS diodes.
+xbias vdd icp o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vmid vdd 0 bias
+xd1 o1 o1 0 0 sg13_lv_nmos w=10u l=1u ng=2 ; 100 uA port
+xd2 o2 o2 0 0 sg13_lv_nmos w=10u l=1u ng=2 ; 100 uA port
+xd3 o3 o3 0 0 sg13_lv_nmos w=5u l=1u ; 50 uA port
+xd4 o4 o4 0 0 sg13_lv_nmos w=5u l=1u
+xd5 o5 o5 0 0 sg13_lv_nmos w=5u l=1u
+xd6 o6 o6 0 0 sg13_lv_nmos w=5u l=1u
+xd7 o7 o7 0 0 sg13_lv_nmos w=5u l=1u
+xd8 o8 o8 0 0 sg13_lv_nmos w=5u l=1u
+xd9 o9 o9 0 0 sg13_lv_nmos w=5u l=1u
+xd10 o10 o10 0 0 sg13_lv_nmos w=5u l=1u
+
+* pump inputs from sources, output held at the lock voltage
+* The sense source's current is copied to a node for the noise analysis.
+xcp up upb dn dnb out 0 vmid icp vdd 0 charge_pump
+vup up 0 dc 0 ac 1
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vsense out hold 0
+vout hold 0 ${vlock}
+hsense sensed 0 vsense 1
+xw1 icp 0 cparasitic c=30f
+xw2 vmid 0 cparasitic c=30f
+xw3 out 0 cparasitic c=20f
+
+.control
+set filetype=ascii
+
+* Each noise analysis runs before the state's op, which would leave it no convergent start.
+* One summary point a decade makes ngspice keep every device's own spectrum.
+* idle, offset sink alone
+noise v(sensed) vup dec 10 1k 1g 1
+setplot previous
+write noise_idle.raw
+destroy all
+op
+let a = i(vsense)
+echo "idle_a = $&a"
+destroy all
+
+* up on
+alter vup dc = $&vddc
+alter vupb dc = 0
+noise v(sensed) vup dec 10 1k 1g 1
+setplot previous
+write noise_up.raw
+destroy all
+op
+let a = i(vsense)
+echo "up_a = $&a"
+destroy all
+
+* both on
+alter vdn dc = $&vddc
+alter vdnb dc = 0
+noise v(sensed) vup dec 10 1k 1g 1
+setplot previous
+write noise_both.raw
+destroy all
+op
+let a = i(vsense)
+echo "both_a = $&a"
+.endc
+.end
