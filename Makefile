@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all deps rtl test pytest signoff pending loop quick clean
+.PHONY: all deps rtl test pytest signoff pending loop quick crossings clean
 
 all: rtl
 
@@ -45,15 +45,60 @@ pending:
 
 test: pytest signoff
 
-# Typical-corner loop with its tables and plots
+# Typical-corner loop and VCO benches, then the plots and every row's verdict
+# A failing row does not stop the stages. Only a stage that prints no figure at all, or plots
+# that cannot be drawn, make the target fail. The bench's progress is followed from its log.
+LOOP_STAGES ?= loop vco
+
 loop: rtl
-	signoff sim signoff/ostiq.toml loop --corner $(CORNER)
-	signoff sim signoff/ostiq.toml vco --corner $(CORNER)
-	$(PYTHON) doc/plots.py
+	@crashed=0; \
+	for bench in $(LOOP_STAGES); do \
+	  out=build/signoff/ostiq.sim.$$bench; \
+	  log=$$out/spec/$$bench/$(CORNER)/command.log; \
+	  rm -rf $$out; mkdir -p build/signoff; \
+	  echo "== $$bench at $(CORNER): started $$(date -u +%H:%M:%S)"; \
+	  ( until [ -f $$log ]; do sleep 1; done; exec tail -s 0.5 -n +1 -F $$log 2>/dev/null ) & \
+	  follower=$$!; \
+	  status=0; \
+	  signoff sim signoff/ostiq.toml $$bench --corner $(CORNER) --out $$out > $$out.txt 2>&1 || status=$$?; \
+	  sleep 1; kill $$follower 2>/dev/null || true; wait $$follower 2>/dev/null || true; \
+	  cat $$out.txt || true; \
+	  if grep -Eq "^$$bench $(CORNER): [A-Za-z0-9_]+=" $$out.txt; then \
+	    echo "== $$bench at $(CORNER): finished $$(date -u +%H:%M:%S), signoff sim status $$status"; \
+	  else \
+	    echo "== $$bench at $(CORNER): no figures, the stage crashed (signoff sim status $$status)"; \
+	    crashed=1; \
+	  fi; \
+	done; \
+	echo "== plots: started $$(date -u +%H:%M:%S)"; \
+	if $(PYTHON) doc/plots.py $(CORNER); then \
+	  echo "== plots: finished $$(date -u +%H:%M:%S)"; \
+	else \
+	  echo "== plots: failed"; crashed=1; \
+	fi; \
+	for bench in $(LOOP_STAGES); do \
+	  echo "== rows of $$bench at $(CORNER)"; \
+	  cat build/signoff/ostiq.sim.$$bench/spec/table.md 2>/dev/null || echo "no table"; \
+	done; \
+	exit $$crashed
+
+# Block decks at the corner crossings, outside CI: make crossings CROSSING_JOBS=2
+CROSSING_JOBS ?= 1
+crossings: rtl
+	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
 
 # One block deck at one corner: make quick BENCH=pfd_quick CORNER=slow
 quick: rtl
 	signoff sim signoff/ostiq.toml $(BENCH) --corner $(CORNER)
+
+# Logic bench around the plant, and the latch check on every rtl/*.sv
+.PHONY: logic logic-lint
+
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-lint:
+	yosys -q -p 'read_slang $(wildcard rtl/*.sv) --top pll_ctrl; proc; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr'
 
 clean:
 	rm -rf build

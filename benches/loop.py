@@ -2,8 +2,8 @@
 
 import concurrent.futures
 import csv
+import json
 import os
-import re
 import resource
 import string
 import subprocess
@@ -14,9 +14,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import loop_checks as checks  # noqa: E402
 import measure  # noqa: E402
-from vco import SPICEINIT, vtune_cap_pf  # noqa: E402
+from model import pll  # noqa: E402
+
+# model_blocks puts benches/ first on the path, where model.py would shadow the model package
+import model_blocks as blocks  # noqa: E402
+import spice  # noqa: E402
+from spice import instance, say, subckt_body  # noqa: E402
 
 # operating point, N = 26 + 2/3
 F_REF = checks.F_REF
@@ -29,19 +35,28 @@ FIRST_BAND = 7
 VTUNE = (0.30, 0.55, 0.80)
 OFFSET_RATIO = 0.1
 
-# fit run, seconds
+# level runs, seconds
+# Each level is its own run from the operating point at that vtune, so no vtune step is
+# left settling on the varactor gates.
 KICK_AT = 0.3e-9
 KICK = 1e-3
 KICK_WIDTH = 40e-12
-FIRST_SETTLE = 2.5e-9
-SETTLE = 0.6e-9
+SETTLE = 2.5e-9
 WINDOW = 1.0e-9
 EDGE = 50e-12
-RAMP = 0.5e-9
-CAP_STEP = 0.02
 FIT_TMAX = 1 / (50 * 4.6e9)
 PROBES = 4
 NOMINAL_STEP = (4.35e9 - 3.70e9) / 15
+
+# load run at the fitted vctrl
+# A 20 MHz sine sits inside the loop's 1 to 20 MHz range and needs only 50 ns a cycle.
+# The window opens after the start-up has died away on the varactor gates, and the settled
+# frequency is read against the run's own early window.
+LOAD_FREQ = 20e6
+LOAD_AMPLITUDE = 0.02
+LOAD_START = 20e-9
+LOAD_CYCLES = 1
+LOAD_MARGIN = 0.5e-9
 
 # settling run
 SETTLE_STOP = 3e-6
@@ -53,6 +68,8 @@ PHASE_ERROR = 1.0e-9
 FIRST_COUNT = 40
 BUFFER_DELAY = 55e-12
 TABLE_VOLTS = np.round(np.arange(0.20, 0.901, 0.05), 2)
+SMOOTH = 16
+SETTLE_BAND = 50e-12
 
 # ten-cycle run
 CYCLES = 10
@@ -63,63 +80,25 @@ TRAIL = 100e-12
 TANK_KICK = 0.02
 WORD_LEAD = 100e-12
 PUMP_SKIP = 1
-
+EDGE_MATCH = 5e-12
 
 FIT_BLOCKS = ("xbias", "xqvco", "xtapi", "xtapq", "xpre", "xmmd", "xpred", "xmmdla", "xmmdlb",
               "xmmdlc", "xob0", "xob1", "xob2", "xob3")
 FIT_PORTS = "ip in qp qn vctrl icp clk0 clk90 clk180 clk270 div p0 p1 p2 p3 b0 b1 b2 b3 en vdd vss"
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
 LOOP_PORTS = "ref div late hold en vctrl vdd vss"
-
-CAP_AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
-CAP_WIRE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-CAP_EDGE = 40e-18
-KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-def say(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
+PUMP = "xpump"
 
 
 # netlist text
 
-def spice_number(token):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", token.lower())
-    if not match:
-        raise ValueError(f"cannot read the number {token!r}")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-             "n": 1e-9, "p": 1e-12, "f": 1e-15, None: 1.0}[match.group(2)]
-    return float(match.group(1)) * scale
-
-
-def instance(line):
-    """Name, nets, model and parameters of one instance line."""
-    tokens = line.split(";")[0].split()
-    words = [token for token in tokens if "=" not in token]
-    params = dict(token.split("=", 1) for token in tokens if "=" in token)
-    return words[0], words[1:-1], words[-1], params
-
-
-def subckt_body(text, name):
-    lines = text.splitlines()
-    start = next((k for k, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", name]), None)
-    if start is None:
-        raise ValueError(f"no subcircuit {name}")
-    body = []
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            return lines[start], body
-        if line.startswith("+"):
-            body[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            body.append(line)
-    raise ValueError(f"subcircuit {name} has no .ends")
+def top_body():
+    return subckt_body((ROOT / "circuits/ostiq.spice").read_text(), "ostiq")
 
 
 def open_top(keep, ports, name):
     """The top with only the listed blocks, their wire loads and new ports."""
-    _, body = subckt_body((ROOT / "circuits/ostiq.spice").read_text(), "ostiq")
+    _, body = top_body()
     blocks = [line for line in body if instance(line)[2] != "cparasitic"]
     missing = set(keep) - {instance(line)[0] for line in blocks}
     if missing:
@@ -134,45 +113,26 @@ def open_top(keep, ports, name):
                       f".ends {name}", ""])
 
 
-def read_netlist(path, seen=None):
-    """The netlist text with its .include files expanded."""
-    seen = set() if seen is None else seen
-    path = Path(path)
-    if path in seen:
-        return ""
-    seen.add(path)
-    parts = []
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            target = Path(words[1].strip("'\""))
-            if not target.is_absolute():
-                target = path.parent / target
-            if target.exists() and target.suffix != ".lib":
-                parts.append(read_netlist(target, seen))
-                continue
-        parts.append(line)
-    return "\n".join(parts)
-
-
-def filter_capacitors(netlist_text, corner_cap):
-    """Capacitors of the loop filter as (plus, minus, farads), nets named inside the filter."""
-    _, body = subckt_body(netlist_text, "loop_filter")
-    capacitors = []
+def sensed_top(name):
+    """The whole top with a 0 V source between the pump output and the filter."""
+    header, body = top_body()
+    ports = header.split()[2:]
+    lines = []
+    found = False
     for line in body:
-        name, nets, model, params = instance(line)
-        if model == "cap_cmim":
-            width = spice_number(params["w"]) * 1e6
-            length = spice_number(params["l"]) * 1e6
-            farads = width * length * CAP_AREA[corner_cap] + 2 * (width + length) * CAP_EDGE
-        elif model == "cparasitic":
-            farads = spice_number(params["c"]) * CAP_WIRE[corner_cap]
-        else:
-            continue
-        capacitors.append((nets[0], nets[1], farads))
-    if not capacitors:
-        raise ValueError("the loop filter holds no capacitor")
-    return capacitors
+        label, nets, model, params = instance(line)
+        if label == PUMP:
+            # the pump's output is the fifth pin (up upb dn dnb out ...)
+            if nets[4] != "cp":
+                raise ValueError(f"the pump output is on {nets[4]}, not cp")
+            nets = nets[:4] + ["cp_pump"] + nets[5:]
+            line = " ".join([label, *nets, model, *(f"{k}={v}" for k, v in params.items())])
+            found = True
+        lines.append(line)
+    if not found:
+        raise ValueError(f"the top has no instance {PUMP}")
+    return "\n".join([f"* {name}, the top with the pump current sensed", f".subckt {name} {' '.join(ports)}",
+                      *lines, "vsense cp_pump cp 0", f".ends {name}", ""])
 
 
 def filter_nodes(netlist_text):
@@ -181,35 +141,6 @@ def filter_nodes(netlist_text):
     for line in body:
         nodes.update(instance(line)[1])
     return sorted(nodes - {"cp", "vctrl", "vss"})
-
-
-def top_wire(net):
-    """Wire load on one top net, from the top netlist."""
-    _, body = subckt_body((ROOT / "circuits/ostiq.spice").read_text(), "ostiq")
-    total = 0.0
-    for line in body:
-        _, nets, model, params = instance(line)
-        if model == "cparasitic" and net in nets:
-            total += spice_number(params["c"])
-    return total
-
-
-def kit_supplement(netlist_text, workdir):
-    """Kit cells that the top and the decks use but that no listed cell brings in."""
-    texts = [(ROOT / "circuits/ostiq.spice").read_text(), clock_loads(), logic_inputs({"x": [(0.0, 0)]})]
-    texts += [(ROOT / "benches" / name).read_text() for name in ("loop_fit.sp", "loop_settle.sp",
-                                                                 "loop_cycles.sp")]
-    used = set(re.findall(r"\bsg13g2_\w+", "\n".join(texts)))
-    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(sg13g2_\w+)", netlist_text,
-                                                   re.MULTILINE | re.IGNORECASE)}
-    library = (Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY).read_text()
-    lines = ["* kit cells for the loop bench"]
-    for name in sorted(used - defined):
-        header, body = subckt_body(library, name)
-        lines += [header, *body, ".ends"]
-    path = workdir / "kit_cells.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, sorted(used - defined)
 
 
 # bench pieces
@@ -258,26 +189,6 @@ def fill(template, **values):
     return string.Template((ROOT / "benches" / template).read_text()).substitute(values)
 
 
-def run(name, deck, workdir):
-    (workdir / f"{name}.sp").write_text(deck)
-    say(f"{name}: ngspice started")
-    done = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=workdir,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
-    log = workdir / f"{name}.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    lines = text.splitlines()
-
-    # Icarus cannot step back when ngspice rejects a time step, so it reports a reversal and
-    # waits for ngspice to catch up. The input it saw is then early by at most that one step.
-    reversals = sum(1 for line in lines if "time reversal" in line)
-    bad = [line for line in lines if "time reversal" not in line and
-           re.search(r"\berror\b|aborted|too small|singular|cannot", line, re.IGNORECASE)]
-    if done.returncode or bad:
-        reason = bad[0] if bad else done.stderr.strip()[-300:]
-        raise RuntimeError(f"{name}: ngspice failed ({reason}), see {log}")
-    say(f"{name}: ngspice done, {reversals} co-simulation time reversals")
-
-
 def compile_logic(top, workdir, params, log_name):
     target = workdir / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top,
@@ -291,149 +202,140 @@ def compile_logic(top, workdir, params, log_name):
     return target
 
 
-# fit of the operating band
-
-def schedule_fit(band):
-    """Three levels at one band, each split by CAP_STEP for the varactor charge."""
-    vtune = [(0.0, VTUNE[1] - CAP_STEP / 2)]
-    windows = []
-    ramps = []
-    t = KICK_AT
-    settle = FIRST_SETTLE
-    for level in (VTUNE[1], VTUNE[0], VTUNE[2]):
-        for index, volts in enumerate((level - CAP_STEP / 2, level + CAP_STEP / 2)):
-            slope = RAMP if index else EDGE
-            vtune += [(t, vtune[-1][1]), (t + slope, volts)]
-            start = t + slope + settle
-            windows.append({"band": band, "vtune": level, "start": start, "stop": start + WINDOW})
-            t = start + WINDOW
-            settle = SETTLE
-        ramps.append({"vtune": level, "first": len(windows) - 2, "second": len(windows) - 1})
-
-    # run on until two whole divider cycles follow the start-up
-    stop = max(t, KICK_AT + FIRST_SETTLE + 2.2 * (16 + FIT_WORD) / F_TARGET)
-    return {"vtune": vtune, "codes": [(0.0, band)], "windows": windows, "ramps": ramps, "stop": stop}
+def divider_presets():
+    """Latch states for the operating point, as in the divider's own decks."""
+    ic = []
+    for prescaler in ("xtop.xpre", "xtop.xpred"):
+        ic += [f"v({prescaler}.{node})={{{level}}}" for node, level in (
+            ("ckp", "vdd-0.1"), ("ckn", "vdd-0.5"), ("nb", "vdd"), ("q1p", "vdd-0.5"), ("q1n", "vdd"),
+            ("q2p", "vdd-0.5"), ("q2n", "vdd"), ("m1p", "vdd"), ("m1n", "vdd-0.5"), ("m2p", "vdd-0.5"),
+            ("m2n", "vdd"))]
+    ic += ["v(xtop.xmmd.mod2)=0"] + [f"v(xtop.xmmd.xc{cell}.q2b)={{vdd}}" for cell in (1, 2, 3)]
+    return ic
 
 
-def open_loop_run(name, schedule, workdir, env):
+# open-loop runs of the oscillator and divider
+
+def open_loop_run(name, band, vtune, stop, workdir, env):
+    """QVCO and divider at one band with vtune from a source, kicked at KICK_AT."""
     parent = workdir / "ostiq_fit.spice"
     parent.write_text(open_top(FIT_BLOCKS, FIT_PORTS, "ostiq_fit"))
-    levels = static_inputs(word=FIT_WORD, hold=None)
-    for bit in range(4):
-        levels[f"b{bit}"] = [(time, (code >> bit) & 1) for time, code in schedule["codes"]]
     deck = fill("loop_fit.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"], root=ROOT,
-                parent=parent, subckt="ostiq_fit", name=name,
-                vtune=" ".join(f"{time:.6g} {volts:.6g}" for time, volts in schedule["vtune"]),
-                inputs=logic_inputs(levels), loads=clock_loads(), kick=f"{KICK:g}",
-                kick_i=f"{KICK_AT:.6g}", kick_q=f"{KICK_AT + 1 / (4 * F_TARGET):.6g}",
-                kick_width=f"{KICK_WIDTH:g}", stop=f"{schedule['stop']:.6g}", tmax=f"{FIT_TMAX:.4g}",
-                ic=" ".join(divider_presets()))
-    run(name, deck, workdir)
-    data = measure.read_wrdata(str(workdir / f"{name}.txt"), ["ip", "in", "qp", "qn", "div", "vtune"])
-    if data["time"][-1] < schedule["stop"] * (1 - 1e-6):
+                parent=parent, subckt="ostiq_fit", name=name, vtune=vtune,
+                inputs=logic_inputs(static_inputs(band=band, word=FIT_WORD, hold=None)),
+                loads=clock_loads(), kick=f"{KICK:g}", kick_i=f"{KICK_AT:.6g}",
+                kick_q=f"{KICK_AT + 1 / (4 * F_TARGET):.6g}", kick_width=f"{KICK_WIDTH:g}",
+                stop=f"{stop:.6g}", tmax=f"{FIT_TMAX:.4g}", ic=" ".join(divider_presets()))
+    spice.run(name, deck, workdir)
+    data = measure.read_wrdata(str(workdir / f"{name}.txt"), ["ip", "in", "qp", "qn", "div", "vtune", "itune"])
+    if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{name}: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
     return data
 
 
-def window_points(data, schedule):
-    t = data["time"]
+def level_frequency(band, level, workdir, env):
+    """Frequency at one fixed vtune over WINDOW after the start-up, and the tank DC levels."""
+    start = KICK_AT + SETTLE
+    data = open_loop_run(f"level_band{band}_{round(level * 1000)}mv", band, f"{level:g}",
+                         start + WINDOW, workdir, env)
     vi = data["ip"] - data["in"]
-    edges = measure.crossings(t, vi, 0.0, "rise")
-    points = []
-    for window in schedule["windows"]:
-        own = edges[(edges >= window["start"]) & (edges <= window["stop"])]
-        if own.size < 3:
-            raise ValueError(f"band {window['band']} at {window['vtune']:.2f} V does not oscillate")
-        points.append({**window, "freq": measure.frequency(t, vi, 0.0, window["start"], window["stop"]),
-                       "last_edge": own[-1]})
-    return edges, points
-
-
-def cycle_average(t, values, edges, window):
-    own = edges[(edges >= window["start"]) & (edges <= window["stop"])]
-    return measure.mean_power(t, np.ones_like(t), values, own[0], own[-1])
-
-
-def fit_band(band, workdir, env, vdd):
-    schedule = schedule_fit(band)
-    data = open_loop_run(f"fit_band{band}", schedule, workdir, env)
-    edges, points = window_points(data, schedule)
-    t = data["time"]
-    freqs = [float(np.mean([p["freq"] for p in points if p["vtune"] == level])) for level in VTUNE]
-
-    # varactor charge between settled edges of each step
-    # DC current over whole cycles of each window, so the ripple drops out
-    caps = []
-    current = -data["vtune"]
-    for ramp in schedule["ramps"]:
-        first, second = points[ramp["first"]], points[ramp["second"]]
-        leak = np.mean([cycle_average(t, current, edges, window) for window in (first, second)])
-        caps.append(vtune_cap_pf(t, current, first["last_edge"], second["last_edge"], CAP_STEP,
-                                 leak) * 1e-12)
-
-    # divider on FIT_WORD, delay taken from the VCO edge before each divider edge
-    div = measure.crossings(t, data["div"], vdd / 2, "rise")
-    div = div[div > KICK_AT + FIRST_SETTLE]
-    if div.size < 2:
-        raise ValueError(f"only {div.size} divider edges while the VCO runs, need 2")
-    passed, counts = checks.cycle_counts(edges, div, np.full(div.size - 1, FIT_WORD))
-    if not all(passed):
-        raise ValueError(f"divider counted {counts.tolist()} VCO periods, expected {16 + FIT_WORD}")
-    delays = [edge - edges[edges < edge][-1] for edge in div]
-
-    return {"band": band, "freqs": freqs, "caps": caps, "delay": float(np.mean(delays)),
+    edges = measure.crossings(data["time"], vi, 0.0, "rise")
+    if np.count_nonzero(edges >= start) < 3:
+        raise ValueError(f"band {band} at {level:.2f} V does not oscillate")
+    return {"freq": measure.frequency(data["time"], vi, 0.0, start, start + WINDOW),
             "dc_i": float(0.5 * (data["ip"][0] + data["in"][0])),
             "dc_q": float(0.5 * (data["qp"][0] + data["qn"][0]))}
 
 
-def operating_point(fit):
-    """Quadratic f(vtune), the locked control voltage, Kvco and varactor load there."""
-    coefficients = measure.fit_poly(VTUNE, fit["freqs"], 2)
-    roots = np.roots(coefficients - np.array([0.0, 0.0, F_TARGET]))
+def curve_point(coefficients):
+    """Control voltage for F_TARGET on a quadratic f(vtune), and Kvco there."""
+    roots = np.roots(np.asarray(coefficients) - np.array([0.0, 0.0, F_TARGET]))
     real = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.0 < root.real < 1.2]
     if not real:
         raise ValueError("the fitted band never reaches the target frequency")
-    vlock = min(real, key=lambda root: abs(root - VTUNE[1]))
-    kvco = float(np.polyval(np.polyder(coefficients), vlock))
-    cvar = float(np.interp(vlock, VTUNE, fit["caps"]))
-    return {"coefficients": coefficients, "vlock": float(vlock), "kvco": kvco, "cvar": cvar}
-
-
-def probe_band(band, workdir, env):
-    """Frequency of one band at mid-window, from a short run."""
-    start = KICK_AT + FIRST_SETTLE
-    schedule = {"vtune": [(0.0, VTUNE[1])], "codes": [(0.0, band)], "ramps": [], "stop": start + WINDOW,
-                "windows": [{"band": band, "vtune": VTUNE[1], "start": start, "stop": start + WINDOW}]}
-    data = open_loop_run(f"probe_band{band}", schedule, workdir, env)
-    return window_points(data, schedule)[1][0]["freq"]
+    vlock = float(min(real, key=lambda root: abs(root - VTUNE[1])))
+    return vlock, float(np.polyval(np.polyder(coefficients), vlock))
 
 
 def fit_vco(workdir, env):
-    """Probe bands towards the target until two adjacent ones bracket it, then fit the nearer."""
+    """Probe bands at mid-window until two adjacent ones bracket the target, then fit the nearer."""
     mid = {}
     band = FIRST_BAND
     for _ in range(PROBES):
-        mid[band] = probe_band(band, workdir, env)
-        say(f"band {band}: {mid[band] / 1e9:.4f} GHz at {VTUNE[1]:.2f} V")
-        if any(key + 1 in mid and mid[key] <= F_TARGET <= mid[key + 1] for key in mid):
+        mid[band] = level_frequency(band, VTUNE[1], workdir, env)
+        say(f"band {band}: {mid[band]['freq'] / 1e9:.4f} GHz at {VTUNE[1]:.2f} V")
+        hertz = {key: value["freq"] for key, value in mid.items()}
+        if any(key + 1 in hertz and hertz[key] <= F_TARGET <= hertz[key + 1] for key in hertz):
             break
 
         # step by the band spacing seen so far, at least one band
         spacing = NOMINAL_STEP
         if len(mid) > 1:
             keys = sorted(mid)
-            spacing = max(NOMINAL_STEP / 4, (mid[keys[-1]] - mid[keys[0]]) / (keys[-1] - keys[0]))
-        jump = int(np.clip(round((F_TARGET - mid[band]) / spacing), -3, 3))
+            spacing = max(NOMINAL_STEP / 4, (hertz[keys[-1]] - hertz[keys[0]]) / (keys[-1] - keys[0]))
+        jump = int(np.clip(round((F_TARGET - hertz[band]) / spacing), -3, 3))
         if jump == 0:
-            jump = 1 if mid[band] < F_TARGET else -1
+            jump = 1 if hertz[band] < F_TARGET else -1
         band = band + jump
         if not 0 <= band < BANDS or band in mid:
             break
-    best = min(mid, key=lambda key: abs(mid[key] - F_TARGET))
-    fit = fit_band(best, workdir, env, env["vdd"])
-    say(f"band {best}: {', '.join(f'{f / 1e9:.4f}' for f in fit['freqs'])} GHz at "
+    best = min(mid, key=lambda key: abs(mid[key]["freq"] - F_TARGET))
+
+    # the two outer levels side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {level: pool.submit(level_frequency, best, level, workdir, env)
+                for level in (VTUNE[0], VTUNE[2])}
+        levels = {level: job.result() for level, job in jobs.items()}
+    levels[VTUNE[1]] = mid[best]
+    freqs = [levels[level]["freq"] for level in VTUNE]
+    say(f"band {best}: {', '.join(f'{f / 1e9:.4f}' for f in freqs)} GHz at "
         f"{', '.join(f'{v:.2f}' for v in VTUNE)} V")
-    return fit, operating_point(fit)
+    coefficients = measure.fit_poly(VTUNE, freqs, 2)
+    vlock, kvco = curve_point(coefficients)
+    return {"band": best, "freqs": freqs, "coefficients": coefficients, "vlock": vlock, "kvco": kvco,
+            "dc_i": mid[best]["dc_i"], "dc_q": mid[best]["dc_q"]}
+
+
+def load_run(fit, workdir, env):
+    """vtune load at LOAD_FREQ, settled frequency and divider delay at the fitted vctrl.
+
+    The level runs read their frequency before the start-up shift of the gate biases has died
+    away. The frequency of the load window against the same early window of this run gives the
+    drift, which moves the whole fitted curve.
+    """
+    stop = LOAD_START + LOAD_CYCLES / LOAD_FREQ
+    data = open_loop_run("load", fit["band"], f"sin({fit['vlock']:.5f} {LOAD_AMPLITUDE:g} {LOAD_FREQ:g} 0)",
+                         stop + LOAD_MARGIN, workdir, env)
+    t = data["time"]
+    vi = data["ip"] - data["in"]
+    vco = measure.crossings(t, vi, 0.0, "rise")
+    load = measure.sine_capacitance(t, data["vtune"], -data["itune"], LOAD_FREQ, LOAD_START,
+                                    LOAD_CYCLES, edges=vco)
+
+    # drift from the early window to the load window, the early one taken back to the fitted vctrl
+    early = KICK_AT + SETTLE
+    f_early = measure.frequency(t, vi, 0.0, early, early + WINDOW)
+    v_early = measure.average(t, data["vtune"], early, early + WINDOW)
+    f_late = measure.frequency(t, vi, 0.0, LOAD_START, stop)
+    shift = f_late - f_early + fit["kvco"] * (v_early - fit["vlock"])
+
+    # divider on FIT_WORD, delay taken from the VCO edge before each divider edge
+    div = measure.crossings(t, data["div"], env["vdd"] / 2, "rise")
+    div = div[div > KICK_AT + SETTLE]
+    if div.size < 2:
+        raise ValueError(f"only {div.size} divider edges while the VCO runs, need 2")
+    passed, counts = checks.cycle_counts(vco, div, np.full(div.size - 1, FIT_WORD))
+    if not all(passed):
+        raise ValueError(f"divider counted {counts.tolist()} VCO periods, expected {16 + FIT_WORD}")
+    delay = float(np.mean([edge - vco[vco < edge][-1] for edge in div]))
+
+    coefficients = np.array(fit["coefficients"], dtype=float)
+    coefficients[-1] += shift
+    vlock, kvco = curve_point(coefficients)
+    say(f"load run: {load['cap_f'] * 1e12:.3f} pF at {LOAD_FREQ / 1e6:.0f} MHz, "
+        f"{shift / 1e6:+.2f} MHz from {early * 1e9:.1f} ns to {LOAD_START * 1e9:.0f}-{stop * 1e9:.0f} ns")
+    return {"coefficients": coefficients, "vlock": vlock, "kvco": kvco, "cvar": load["cap_f"],
+            "shift": shift, "delay": delay}
 
 
 # settling run
@@ -443,10 +345,7 @@ def settle_run(workdir, env, fit, point, netlist_text):
     table = np.polyval(point["coefficients"], TABLE_VOLTS)
     f_start = float(np.polyval(point["coefficients"], vstart))
 
-    # the co-simulation's own output delay is part of the divider delay
-    delay = fit["delay"] - BUFFER_DELAY - COSIM_DELAY
-    while delay <= 0:
-        delay += 1 / F_TARGET
+    delay = behavioural_delay(point)
     vvp = compile_logic("loop_settle", workdir, {
         "NINT": NINT, "FRAC": FRAC, "STEP": TICK_STEP, "FIRST_COUNT": FIRST_COUNT,
         "DELAY_PS": f"{delay * 1e12:.3f}", "HIGH_PS": 2000.0}, "settle_p.txt")
@@ -466,14 +365,14 @@ def settle_run(workdir, env, fit, point, netlist_text):
                 ref_high=f"{0.5 / F_REF - 40e-12:.6g}",
                 ref_period=f"{1 / F_REF:.8g}", ic=ic, stop=f"{SETTLE_STOP:.6g}",
                 tmax=f"{SETTLE_TMAX:.4g}")
-    run("settle", deck, workdir)
+    spice.run("settle", deck, workdir)
     data = measure.read_wrdata(str(workdir / "settle.txt"), ["ref", "div", "vctrl", "cp"])
     if data["time"][-1] < SETTLE_STOP * (1 - 1e-6):
         raise RuntimeError(f"settle: transient stopped at {data['time'][-1] * 1e6:.3f} us")
     return data
 
 
-def analyse_settle(data, point, vdd, workdir):
+def analyse_settle(data, point, vdd):
     t = data["time"]
     ref = measure.crossings(t, data["ref"], vdd / 2, "rise")
     div = measure.crossings(t, data["div"], vdd / 2, "rise")
@@ -481,53 +380,69 @@ def analyse_settle(data, point, vdd, workdir):
     stop = t[-1]
 
     # VCO frequency over the last window, from the table the oscillator follows
-    vmean = measure.mean_power(t, np.ones_like(t), data["vctrl"], stop - checks.WINDOW, stop)
+    vmean = measure.average(t, data["vctrl"], stop - checks.WINDOW, stop)
     f_mean = float(np.polyval(point["coefficients"], vmean))
     phase_ok = checks.settled_phase(times, lags, stop) and checks.cycles_complete(times, stop)
     freq_ok = checks.settled_frequency(f_mean, F_TARGET)
 
     # settling time, 16-cycle average of the lag within 50 ps of its final value
-    final = np.mean(lags[times >= stop - checks.WINDOW])
-    smooth = np.convolve(lags, np.ones(16) / 16, mode="same")
-    outside = np.nonzero(np.abs(smooth[8:-8] - final) > 50e-12)[0]
-    settle = times[8:-8][outside[-1]] if outside.size else times[0]
-
-    # plot data, one row a reference cycle
-    with open(workdir / "settle_plot.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_us", "phase_error_ps", "vctrl_v"])
-        for time, lag in zip(times, lags):
-            writer.writerow([f"{time * 1e6:.5f}", f"{lag * 1e12:.2f}",
-                             f"{np.interp(time, t, data['vctrl']):.5f}"])
+    final = float(np.mean(lags[times >= stop - checks.WINDOW]))
+    settle = measure.settling_time(times, lags, final, SETTLE_BAND, SMOOTH)
     say(f"settle: lag {final * 1e12:.1f} ps, vctrl {vmean:.4f} V, VCO {f_mean / 1e9:.6f} GHz, "
         f"phase {'settled' if phase_ok else 'NOT settled'}, "
         f"frequency {'settled' if freq_ok else 'NOT settled'}")
-    return {"phase_ok": phase_ok, "freq_ok": freq_ok, "settle": float(settle),
-            "offset": float(final), "vctrl": float(vmean)}
+    return {"phase_ok": phase_ok, "freq_ok": freq_ok, "settle": float(settle), "offset": float(final),
+            "vctrl": float(vmean), "times": times, "lags": lags, "div": div,
+            "preset": point["vlock"] + START_OFFSET, "vctrl_at": np.interp(times, t, data["vctrl"])}
+
+
+def write_settle_plot(path, settle, model_lags):
+    """One row a reference cycle, the model's lag beside the transistor one."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_us", "phase_error_ps", "vctrl_v", "model_phase_error_ps"])
+        for index, time in enumerate(settle["times"]):
+            model = "" if model_lags is None else f"{(model_lags[index] + settle['offset']) * 1e12:.2f}"
+            writer.writerow([f"{time * 1e6:.5f}", f"{settle['lags'][index] * 1e12:.2f}",
+                             f"{settle['vctrl_at'][index]:.5f}", model])
 
 
 # ten-cycle run
 
-def divider_presets():
-    """Latch states for the operating point, as in the divider's own decks."""
-    ic = []
-    for prescaler in ("xtop.xpre", "xtop.xpred"):
-        ic += [f"v({prescaler}.{node})={{{level}}}" for node, level in (
-            ("ckp", "vdd-0.1"), ("ckn", "vdd-0.5"), ("nb", "vdd"), ("q1p", "vdd-0.5"), ("q1n", "vdd"),
-            ("q2p", "vdd-0.5"), ("q2n", "vdd"), ("m1p", "vdd"), ("m1n", "vdd-0.5"), ("m2p", "vdd-0.5"),
-            ("m2n", "vdd"))]
-    ic += ["v(xtop.xmmd.mod2)=0"] + [f"v(xtop.xmmd.xc{cell}.q2b)={{vdd}}" for cell in (1, 2, 3)]
-    return ic
+def charge_measures(vdd, count):
+    """Control lines that find each aligned reference edge and integrate the pump current over
+    the reference cycle centred on it."""
+    period = 1 / F_REF
+    lines = [f"meas tran anchor when v(div)={vdd / 2:.4f} rise=1 td={START_UP:.6g}",
+             f"let search0 = anchor + {0.5 * period:.6g}"]
+    for k in range(count):
+        lines += [f"meas tran edge{k} when v(ref)={vdd / 2:.4f} rise=1 td=$&search{k}",
+                  f"let from{k} = edge{k} - {0.5 * period:.6g}",
+                  f"let to{k} = edge{k} + {0.5 * period:.6g}",
+                  f"meas tran charge{k} integ i(v.xtop.vsense) from=$&from{k} to=$&to{k}",
+                  f"let search{k + 1} = edge{k} + {0.5 * period:.6g}"]
+    return "\n".join(lines)
 
 
-def cycles_run(workdir, env, fit, point, netlist_text):
+def cycle_charges(log_text, count):
+    """Reference edge times and pump charges of the aligned cycles, from the ten-cycle log."""
+    values = spice.measured(log_text, [f"edge{k}" for k in range(count)] +
+                            [f"charge{k}" for k in range(count)])
+    edges = np.array([values[f"edge{k}"] for k in range(count)])
+    charges = np.array([values[f"charge{k}"] for k in range(count)])
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the reference edges of the charge measures do not increase")
+    return edges, charges
+
+
+def cycles_run(workdir, env, fit, netlist_text):
     vvp = compile_logic("loop_cycles", workdir, {
         "NINT": NINT, "FRAC": FRAC, "FORCE_AT": FORCE_AT, "START_PS": START_UP * 1e12,
         "PERIOD_PS": f"{1e12 / F_REF:.4f}", "LEAD_PS": f"{OFFSET_RATIO / F_REF * 1e12:.1f}",
         "TRAIL_PS": TRAIL * 1e12,
         "OUT_PS": f"{(COSIM_DELAY + BUFFER_DELAY) * 1e12:.1f}"}, "cycles_p.txt")
     nodes = filter_nodes(netlist_text)
-    ic = [f"v(xtop.{node})={point['vlock']:.4f}" for node in
+    ic = [f"v(xtop.{node})={fit['vlock']:.4f}" for node in
           ["vctrl", "cp"] + [f"xfilter.{name}" for name in nodes]]
     # The coil shorts the tank at DC, so the preset difference sets a coil current of about
     # 6 mA (TANK_KICK over the coil loss), which starts I with the energy of a 0.2 V swing.
@@ -535,22 +450,26 @@ def cycles_run(workdir, env, fit, point, netlist_text):
            f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
            f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
     ic += divider_presets()
+    parent = workdir / "ostiq_sensed.spice"
+    parent.write_text(sensed_top("ostiq_sensed"))
     saves = ["v(ref)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xtop.ip)", "v(xtop.in)",
-             "v(xtop.cp)", "v(xtop.vctrl)"] + [f"v(xtop.xfilter.{name})" for name in nodes] + ["i(vdd)"]
+             "i(v.xtop.vsense)", "i(vdd)"]
     stop = START_UP + LONGEST_CYCLE + (CYCLES + 0.6) / F_REF
     deck = fill("loop_cycles.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
-                root=ROOT, inputs=logic_inputs(static_inputs(fit["band"], hold=0)), loads=clock_loads(),
+                root=ROOT, parent=parent, subckt="ostiq_sensed",
+                inputs=logic_inputs(static_inputs(fit["band"], hold=0)), loads=clock_loads(),
                 vvp=vvp, cosim_delay=f"{COSIM_DELAY:g}", ic=" ".join(ic), saves=" ".join(saves),
-                stop=f"{stop:.6g}", tmax=f"{1 / (50 * F_TARGET):.4g}")
-    run("cycles", deck, workdir)
-    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "cp", "vctrl"] + nodes + ["idd"]
+                stop=f"{stop:.6g}", tmax=f"{1 / (50 * F_TARGET):.4g}",
+                measures=charge_measures(env["vdd"], CYCLES))
+    text = spice.run("cycles", deck, workdir)
+    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "isense", "idd"]
     data = measure.read_wrdata(str(workdir / "cycles.txt"), names)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"cycles: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
-    return data, nodes
+    return data, text
 
 
-def analyse_cycles(data, nodes, point, capacitors, vdd, workdir):
+def analyse_cycles(data, log_text, vdd, icp, workdir):
     t = data["time"]
     vco = measure.crossings(t, data["ip"] - data["in"], 0.0, "rise")
     div = measure.crossings(t, data["div"], vdd / 2, "rise")
@@ -573,18 +492,17 @@ def analyse_cycles(data, nodes, point, capacitors, vdd, workdir):
     aligned = ref[ref > bounds[0] + 0.5 / F_REF][:CYCLES]
     if aligned.size < CYCLES or aligned[-1] + 0.5 / F_REF > t[-1]:
         raise ValueError(f"only {aligned.size} whole reference cycles after the anchor, need {CYCLES}")
+    edges, charges = cycle_charges(log_text, CYCLES)
+    if np.max(np.abs(edges - aligned)) > EDGE_MATCH:
+        raise ValueError("the charge measures found other reference edges than the waveform")
     times, lags = checks.pair_lags(aligned, div)
+    if times.size != CYCLES:
+        raise ValueError(f"only {times.size} of {CYCLES} reference edges have a divider edge")
 
-    # The varactor gates are AC-coupled and their bias settles with the swing for some ten
-    # nanoseconds after the kick. That charge is not the pump's, so the first cycle is left out.
-    times, lags = times[PUMP_SKIP:], lags[PUMP_SKIP:]
-    voltages = {"cp": data["cp"], "vctrl": data["vctrl"], **{name: data[name] for name in nodes}}
-    caps = [(plus, minus if minus != "vss" else "0", farads) for plus, minus, farads in capacitors]
-    caps += [("vctrl", "0", point["cvar"]), ("cp", "0", top_wire("cp") * CAP_WIRE[env_cap()])]
-    charges = checks.net_charges(t, voltages, caps, np.concatenate((times - 0.5 / F_REF,
-                                                                    [times[-1] + 0.5 / F_REF])))
+    # The first cycle still carries the start-up of the tanks, so it is left out of the slope.
+    times, lags, charges = times[PUMP_SKIP:], lags[PUMP_SKIP:], charges[PUMP_SKIP:]
     slope = checks.pump_slope(lags, charges)
-    pump_ok = checks.pump_correct(slope)
+    pump_ok = checks.pump_correct(slope, icp)
 
     power = measure.mean_power(t, np.full_like(t, vdd), -data["idd"], bounds[0], bounds[-1])
 
@@ -602,56 +520,138 @@ def analyse_cycles(data, nodes, point, capacitors, vdd, workdir):
     say(f"cycles: words {words.tolist()}, periods {counts.tolist()}, "
         f"lags {np.round(lags * 1e12).astype(int).tolist()} ps, "
         f"charges {np.round(charges * 1e15).astype(int).tolist()} fC, "
-        f"pump slope {slope * 1e6:.0f} uA")
+        f"pump slope {slope * 1e6:.0f} uA against Icp {icp * 1e6:.0f} uA")
     return {"count_ok": count_ok, "pump_ok": pump_ok, "slope": slope, "power": power}
 
 
-def env_cap():
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    match = re.search(r"cornerCAP\.lib\s+cap_(typ|bcs|wcs)", header)
-    if not match:
-        raise ValueError("the header names no capacitor corner")
-    return match.group(1)
+# model against the settling run
+
+def behavioural_delay(point):
+    """Divider delay of the settling run, from the VCO edge that ends a count to div rising.
+
+    The fitted delay is known within one VCO period, and the co-simulation output and the kit
+    buffer take their share of it, so whole periods are added until the behavioural part is positive.
+    """
+    delay = point["delay"] - BUFFER_DELAY - COSIM_DELAY
+    while delay <= 0:
+        delay += 1 / F_TARGET
+    return delay
+
+
+def model_parameters(env, filter_values, pump, fit, point):
+    """The figures of this run in the model's form, for the one operating point of the loop.
+
+    Every divider word gets the settling run's delay, because its behavioural divider has one delay.
+    """
+    delay = behavioural_delay(point) + COSIM_DELAY + BUFFER_DELAY
+    return {
+        "corner": env["corner"], "f_ref_hz": F_REF, "vdd_v": env["vdd"], "temp_c": env["temp"],
+        "nint": NINT, "frac": FRAC,
+        **{key: pump[key] for key in ("icp_up_a", "icp_dn_a", "offset_a", "pfd_delay_s", "vmid_v")},
+        "filter": filter_values, "vctrl_wire_f": spice.top_wire("vctrl"),
+        "div_delay_s": {"p": list(range(7, 16)), "delay_s": [delay] * 9},
+        "operating_points": [{"f_hz": F_TARGET, "band": fit["band"], "vctrl_v": point["vlock"],
+                              "kvco_hz_per_v": point["kvco"], "vtune_cap_f": point["cvar"]}],
+    }
+
+
+def mash_steps(times, lags, div_edges):
+    """Lag step of every division cycle against the mean ratio, on the reference cycle it reaches.
+
+    A cycle of N VCO periods moves every later divider edge by (N - N mean) periods. The counts come
+    from the divider edges, since the behavioural oscillator stays within a few MHz of the target.
+    """
+    div = np.asarray(div_edges, dtype=float)
+    periods = np.diff(div) * F_TARGET
+    counts = np.round(periods)
+    if np.max(np.abs(periods - counts)) > 0.25:
+        raise ValueError("a division cycle is not close to a whole number of VCO periods")
+    paired = np.searchsorted(div, np.asarray(times) + np.asarray(lags) - 1e-12)
+    steps = np.zeros(len(times))
+    for cycle, count in enumerate(counts):
+        reached = np.nonzero(paired == cycle + 1)[0]
+        if reached.size:
+            steps[reached[0]] += (count - NINT - FRAC / 2**24) / F_TARGET
+    return steps
+
+
+def model_lags(settle, params, point):
+    """The model's lag on the settling run's reference cycles, from the same start.
+
+    The MASH moves the divider by whole VCO periods every cycle, and the first cycles after its
+    reset run short. Each of those lag steps enters the model through its own step response, so both
+    trajectories carry the same MASH phase and differ only in how the loop answers.
+    """
+    start = settle["times"][0]
+    elapsed = settle["times"] - start
+    initial_lag = settle["lags"][0] - settle["offset"]
+    response = pll.step_response(params, point, elapsed, 1.0, 0.0)
+    steps = mash_steps(settle["times"], settle["lags"], settle["div"])
+    mash = np.convolve(steps, response)[:elapsed.size]
+    lags = pll.step_response(params, point, elapsed, initial_lag, settle["preset"] - settle["vctrl"]) + mash
+    final = settle["times"] >= settle["times"][-1] - checks.WINDOW
+    return lags - np.mean(lags[final]), initial_lag
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    try:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "vdd": float(os.environ["SIGNOFF_VDD"])}
-        osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    except (KeyError, ValueError) as missing:
-        sys.exit(f"loop bench: environment variable {missing} is not set or not a number")
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi, root=ROOT))
+    env = spice.bench_env("loop")
+    env["temp"] = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    workdir = env["workdir"]
+    corner = env["corner"]
     say(f"loop bench at the {corner} corner, target {F_TARGET / 1e9:.6f} GHz")
 
     try:
-        netlist_text = read_netlist(env["netlist"])
-        capacitors = filter_capacitors(netlist_text, env_cap())
-        env["kit"], extra = kit_supplement(netlist_text, workdir)
+        netlist_text = spice.read_netlist(env["netlist"])
+        texts = [(ROOT / "circuits/ostiq.spice").read_text(), clock_loads(),
+                 logic_inputs({"x": [(0.0, 0)]})]
+        texts += [(ROOT / "benches" / name).read_text() for name in ("loop_fit.sp", "loop_settle.sp",
+                                                                     "loop_cycles.sp")]
+        env["kit"], extra = spice.kit_cells(netlist_text, texts, workdir)
         if extra:
             say(f"kit cells taken from the kit library: {', '.join(extra)}")
 
-        # VCO band, f(vtune), varactor load and divider delay at this corner
-        fit, point = fit_vco(workdir, env)
-        say(f"band {fit['band']}: vctrl {point['vlock']:.4f} V, Kvco {point['kvco'] / 1e6:.1f} MHz/V, "
-            f"vtune load {point['cvar'] * 1e12:.3f} pF, divider delay {fit['delay'] * 1e12:.1f} ps")
+        # band, f(vtune) and the tank levels at this corner
+        fit = fit_vco(workdir, env)
+        say(f"band {fit['band']}: level runs put vctrl at {fit['vlock']:.4f} V, "
+            f"Kvco {fit['kvco'] / 1e6:.1f} MHz/V")
 
-        # settling and ten-cycle runs side by side
+        # load run, settling run and the model's pump and filter, beside the longer ten-cycle run
+        def load_then_settle():
+            point = load_run(fit, workdir, env)
+            settle_data = settle_run(workdir, env, fit, point, netlist_text)
+            filter_values, _ = blocks.measure_filter(env)
+            return point, settle_data, filter_values, blocks.measure_pump(env, point["vlock"])
+
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settle_job = pool.submit(settle_run, workdir, env, fit, point, netlist_text)
-            cycles_job = pool.submit(cycles_run, workdir, env, fit, point, netlist_text)
-            settle_data = settle_job.result()
-            cycles_data, nodes = cycles_job.result()
+            settle_job = pool.submit(load_then_settle)
+            cycles_job = pool.submit(cycles_run, workdir, env, fit, netlist_text)
+            point, settle_data, filter_values, pump = settle_job.result()
+            cycles_data, cycles_log = cycles_job.result()
+        say(f"band {fit['band']}: vctrl {point['vlock']:.4f} V, Kvco {point['kvco'] / 1e6:.1f} MHz/V, "
+            f"vtune load {point['cvar'] * 1e12:.3f} pF, divider delay {point['delay'] * 1e12:.1f} ps")
 
-        settle = analyse_settle(settle_data, point, env["vdd"], workdir)
-        cycles = analyse_cycles(cycles_data, nodes, point, capacitors, env["vdd"], workdir)
+        settle = analyse_settle(settle_data, point, env["vdd"])
+        icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"])
+        cycles = analyse_cycles(cycles_data, cycles_log, env["vdd"], icp, workdir)
         faults = checks.lock_faults([settle["phase_ok"], settle["freq_ok"], *cycles["count_ok"],
                                      cycles["pump_ok"]])
-    except (RuntimeError, ValueError) as failure:
+    except (RuntimeError, ValueError, KeyError) as failure:
         sys.exit(f"loop bench failed at {corner}: {failure}")
+
+    # A model that refuses these figures leaves the row unmeasured, and the lock figures still print.
+    agreement = None
+    try:
+        params = model_parameters(env, filter_values, pump, fit, point)
+        (workdir / "model_parameters.json").write_text(json.dumps(params, indent=1))
+        lags, initial = model_lags(settle, params, params["operating_points"][0])
+        agreement = measure.step_agreement_pct(settle["lags"] - settle["offset"], lags, initial)
+        say(f"model: Icp {params['icp_up_a'] * 1e6:.1f}/{params['icp_dn_a'] * 1e6:.1f} uA, "
+            f"R1 {params['filter']['r1_ohm'] / 1e3:.2f} kOhm, C1 {params['filter']['c1_f'] * 1e12:.1f} pF, "
+            f"start {initial * 1e12:.0f} ps, step agreement {agreement:.1f} %")
+    except (ValueError, KeyError) as failure:
+        lags = None
+        say(f"step agreement not measured: {failure}")
+    write_settle_plot(workdir / "settle_plot.csv", settle, lags)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"CPU {(usage.ru_utime + usage.ru_stime) / 60:.1f} min in simulations")
@@ -661,7 +661,12 @@ def main():
     print(f"vctrl_lock_v = {settle['vctrl']:.4f}")
     print(f"static_offset_ps = {settle['offset'] * 1e12:.1f}")
     print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+    print(f"vtune_load_pf = {point['cvar'] * 1e12:.3f}")
+    print(f"pump_slope_ua = {cycles['slope'] * 1e6:.1f}")
+    print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"band = {fit['band']}")
+    if agreement is not None:
+        print(f"step_agreement_pct = {agreement:.2f}")
 
 
 if __name__ == "__main__":

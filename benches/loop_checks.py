@@ -111,33 +111,6 @@ def cycle_counts(vco_edges, div_edges, words):
     return [bool(count == MODULUS_BASE + word) for count, word in zip(counts, words)], counts
 
 
-def net_charges(t, voltages, capacitors, bounds):
-    """Charge added to the filter between consecutive bounds, from its node voltages.
-
-    capacitors is a list of (plus, minus, farads); a node named "0" is ground.
-    """
-    t = np.asarray(t, dtype=float)
-    bounds = _edges("bounds", bounds, 2)
-    if bounds[0] < t[0] or bounds[-1] > t[-1]:
-        raise ValueError("charge bounds lie outside the trace")
-    if not capacitors:
-        raise ValueError("no capacitors given")
-
-    total = np.zeros(bounds.size)
-    for plus, minus, farads in capacitors:
-        if farads <= 0 or not np.isfinite(farads):
-            raise ValueError(f"capacitor {plus}-{minus} has a bad value {farads}")
-        across = np.zeros_like(t)
-        for node, sign in ((plus, 1.0), (minus, -1.0)):
-            if node == "0":
-                continue
-            if node not in voltages:
-                raise ValueError(f"no voltage recorded for node {node}")
-            across = across + sign * np.asarray(voltages[node], dtype=float)
-        total += farads * np.interp(bounds, t, across)
-    return np.diff(total)
-
-
 def pump_slope(lags, charges):
     """Least-squares slope of the cycle charge against the divider lag, in amperes."""
     lags = np.asarray(lags, dtype=float)

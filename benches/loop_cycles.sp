@@ -4,15 +4,15 @@
 .include ${kit}
 .include ${root}/circuits/coil.spice
 .include ${root}/circuits/qvco.spice
-.include ${root}/circuits/ostiq.spice
+.include ${parent}
 .option method=trap
 
 * supplies, bench cells on their own rail
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* whole chip
-xtop ref clk0 clk90 clk180 clk270 div late p0 p1 p2 p3 b0 b1 b2 b3 hold en vdd 0 ostiq
+* whole chip, pump current through a 0 V source
+xtop ref clk0 clk90 clk180 clk270 div late p0 p1 p2 p3 b0 b1 b2 b3 hold en vdd 0 ${subckt}
 
 * logic inputs
 ${inputs}
@@ -44,5 +44,8 @@ set xtrtol=7
 save ${saves}
 tran 5p ${stop} 0 ${tmax}
 wrdata cycles.txt ${saves}
+
+* pump charge of each aligned reference cycle
+${measures}
 .endc
 .end

@@ -1,4 +1,4 @@
-* ostiq loop bench, VCO and divider fit
+* ostiq loop bench, VCO and divider at one band
 .include ${header}
 .include ${netlist}
 .include ${kit}
@@ -15,8 +15,8 @@ vbench vbench 0 {vdd}
 xtop ip in qp qn vctrl icp clk0 clk90 clk180 clk270 div p0 p1 p2 p3 b0 b1 b2 b3 en vdd 0 ${subckt}
 xicp icp icp 0 0 sg13_lv_nmos w=10u l=1u ng=2 ; the pump reference diode
 
-* control voltage, its current gives the varactor charge
-vtune vctrl 0 pwl(${vtune})
+* control voltage, its current gives the vtune load
+vtune vctrl 0 ${vtune}
 
 * logic inputs
 ${inputs}
@@ -32,8 +32,8 @@ ikq qn qp pulse(0 ${kick} ${kick_q} 20p 20p ${kick_width} 1)
 .ic ${ic}
 
 .control
-save v(ip) v(in) v(qp) v(qn) v(div) i(vtune)
+save v(ip) v(in) v(qp) v(qn) v(div) v(vctrl) i(vtune)
 tran 5p ${stop} 0 ${tmax}
-wrdata ${name}.txt v(ip) v(in) v(qp) v(qn) v(div) i(vtune)
+wrdata ${name}.txt v(ip) v(in) v(qp) v(qn) v(div) v(vctrl) i(vtune)
 .endc
 .end

@@ -158,3 +158,161 @@ def fit_poly(x, y, degree):
     if np.unique(x).size < degree + 1:
         raise ValueError(f"degree {degree} needs {degree + 1} distinct x values, got {np.unique(x).size}")
     return np.polyfit(x, y, degree)
+
+
+def average(t, x, start, stop):
+    t = np.asarray(t, dtype=float)
+    return mean_power(t, np.ones_like(t), x, start, stop)
+
+
+def vtune_cap_pf(t, current, first, second, step, leak=0.0):
+    if step <= 0:
+        raise ValueError(f"vtune step must be positive, got {step}")
+    if second <= first:
+        raise ValueError(f"charge window is empty ({first:g} to {second:g} s)")
+    charge = (average(t, current, first, second) - leak) * (second - first)
+    return charge / step * 1e12
+
+
+def startup_ns(t, vdiff, kick, amplitude):
+    t, vdiff = _as_trace(t, vdiff, "voltage")
+    if amplitude <= 0:
+        raise ValueError(f"final amplitude must be positive, got {amplitude}")
+    grown = np.nonzero((t > kick) & (np.abs(vdiff) >= 0.9 * amplitude))[0]
+    if grown.size == 0:
+        raise ValueError("oscillation never reaches 90 % of its final amplitude")
+    return (t[grown[0]] - kick) * 1e9
+
+
+# slow sine responses under a fast carrier
+
+def cycle_means(t, x, edges):
+    """Mean of x over each interval between consecutive edges, at the interval's midpoint."""
+    t, x = _as_trace(t, x, "x")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError(f"need at least 2 edges, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must increase")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError(f"edges {edges[0]:g}..{edges[-1]:g} s lie outside the trace {t[0]:g}..{t[-1]:g} s")
+
+    # difference the running integral at the edges
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+    area = np.interp(edges, t, running)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(area) / np.diff(edges)
+
+
+def sine_phasor(t, x, freq, start, cycles=1, others=()):
+    """Complex amplitude X of x = a + b*t + Re(X*exp(j*2*pi*freq*t)) over whole cycles from start.
+
+    Each sample is weighted by the time it stands for, so uneven steps do not bias the fit, and the
+    straight line takes out a drifting level. A line is not orthogonal to a sine over a window, so any
+    other tone in x must be fitted too: list its frequencies in others."""
+    t, x = _as_trace(t, x, "x")
+    if freq <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise ValueError(f"need a positive frequency and a whole number of cycles, got {freq:g} Hz and {cycles}")
+    stop = start + cycles / freq
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise ValueError(f"window {start:g}..{stop:g} s lies outside the trace {t[0]:g}..{t[-1]:g} s")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 16 * cycles:
+        raise ValueError(f"only {np.count_nonzero(inside)} samples in {cycles} cycles, need {16 * cycles}")
+    t, x = t[inside], x[inside]
+
+    # weighted least squares on a line and the two quadratures of every tone
+    weight = np.sqrt(np.gradient(t))
+    columns = [np.ones_like(t), (t - start) * freq]
+    for tone in (freq, *others):
+        angle = 2 * np.pi * tone * t
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    solution = np.linalg.lstsq(basis * weight[:, None], x * weight, rcond=None)[0]
+    return complex(solution[2], -solution[3])
+
+
+def sine_capacitance(t, v, i, freq, start, cycles=1, edges=None, others=()):
+    """Capacitance and conductance of a node driven at freq, from its voltage and the current into it.
+
+    Drive the node with a small sine (a voltage source on vtune, say) and pass the current that flows into
+    the node, so a capacitor reads positive. With edges (the rising zero crossings of a fast carrier, such as
+    the tank), v and i are first averaged over each carrier cycle, which removes the carrier ripple. Other
+    tones in v or i (supply ripple, say) go in others. Returns cap_f, conductance_s and both amplitudes."""
+    t, v = _as_trace(t, v, "v")
+    t, i = _as_trace(t, i, "i")
+    if edges is not None:
+        edges = _edges_around(edges, start, start + cycles / freq)
+        _, v = cycle_means(t, v, edges)
+        t, i = cycle_means(t, i, edges)
+    volts = sine_phasor(t, v, freq, start, cycles, others)
+    amps = sine_phasor(t, i, freq, start, cycles, others)
+    if abs(volts) < 1e-9:
+        raise ValueError(f"the node does not move at the drive frequency ({abs(volts):.3g} V)")
+    admittance = amps / volts
+    return {"cap_f": admittance.imag / (2 * np.pi * freq), "conductance_s": admittance.real,
+            "v_amplitude": abs(volts), "i_amplitude": abs(amps)}
+
+
+def _edges_around(edges, start, stop):
+    # keep two carrier cycles either side, so the cycle midpoints span the whole window
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise ValueError(f"need at least 3 edges, got {edges.size}")
+    margin = 2 * np.median(np.diff(edges))
+    return edges[(edges >= start - margin) & (edges <= stop + margin)]
+
+
+def edge_frequency(edges):
+    """Frequency of each cycle between consecutive rising edges, at the cycle's midpoint."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise ValueError(f"need at least 3 edges, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must increase")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
+def pushing_mhz_per_v(t, supply, edges, freq, start, cycles=1, others=()):
+    """Size of the frequency swing over the supply swing at freq, in MHz/V; other tones that move the
+    frequency (a sine on vtune, say) go in others."""
+    middle, carrier = edge_frequency(_edges_around(edges, start, start + cycles / freq))
+    volts = sine_phasor(t, supply, freq, start, cycles, others)
+    hertz = sine_phasor(middle, carrier, freq, start, cycles, others)
+    if abs(volts) < 1e-9:
+        raise ValueError(f"the supply does not move at the ripple frequency ({abs(volts):.3g} V)")
+    return abs(hertz / volts) / 1e6
+
+
+# Loop bench measurements
+
+def settling_time(times, lags, final, band=50e-12, average=16):
+    """Time of the last reference cycle whose running mean of lags lies outside final +- band."""
+    times = np.asarray(times, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if times.ndim != 1 or times.shape != lags.shape or times.size <= average:
+        raise ValueError(f"need more than {average} cycles of times and lags of the same length")
+    if not np.all(np.isfinite(lags)) or not np.isfinite(final) or band <= 0:
+        raise ValueError("lags, final lag and band must be finite, the band positive")
+
+    # running mean centred on each cycle, ends left out
+    smooth = np.convolve(lags, np.ones(average) / average, mode="valid")
+    centres = times[average // 2:average // 2 + smooth.size]
+    outside = np.nonzero(np.abs(smooth - final) > band)[0]
+    return float(centres[outside[-1]]) if outside.size else float(times[0])
+
+
+def step_agreement_pct(lags, model_lags, initial):
+    """Largest gap between a measured and a modelled lag trajectory, over the initial error, in percent.
+
+    Both trajectories are deviations from their final lag on the same reference cycles, and the model
+    starts from the measured run's first lag and filter preset.
+    """
+    lags = np.asarray(lags, dtype=float)
+    model_lags = np.asarray(model_lags, dtype=float)
+    if lags.ndim != 1 or lags.shape != model_lags.shape or lags.size < 2:
+        raise ValueError("need two trajectories of the same length, at least 2 cycles")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(model_lags))):
+        raise ValueError("a trajectory holds nan or inf")
+    if not np.isfinite(initial) or initial == 0:
+        raise ValueError(f"the initial error must be finite and not zero, got {initial}")
+    return float(100 * np.max(np.abs(lags - model_lags)) / abs(initial))

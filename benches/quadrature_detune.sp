@@ -1,114 +1,26 @@
 * ostiq QVCO known answer, one core detuned by 0.1 %
 .include circuits/qvco.spice
+.include benches/qvco_harness.inc
 .option method=trap
-
-* kick for the rotation where qp lags ip, as in vco_quick
-.param kick_i=0.3n kick_q=0.3625n
 
 * Expected answer. A hard-limited two-tank model shifts the lag of Q behind I by about
 * -Q*eps/m^2 radians for small m, where eps is the fraction by which the Q core runs faster
 * than the I core. m is the coupling ratio gm(coupling pair)/(gm(PMOS pair) + gm(NMOS pair))
-* of core I at the bias point, read below. At typical (Q = 11, m = 0.64) a 0.1 % faster Q core
-* gives -1.52 deg, so Q lags I by less than 90 deg, and a 0.1 % slower one gives +1.52 deg.
-* The same model with the full m dependence, (1 + m^2)/m^2, and a 35 deg coupling lag gives
-* 1.73 deg. Each core in turn is slowed by a differential cparasitic across its own tank,
-* sized from the measured frequency so that it adds 0.2 % of the tank capacitance.
+* of core I at the bias point, read below. A faster Q core makes Q lag I by less than 90 deg and
+* a slower one by more, and the deck prints this estimate as expected_deg beside the measured
+* shifts. Each core in turn is slowed by a differential cparasitic across its own tank, sized from
+* the measured frequency so that it adds 0.2 % of the tank capacitance.
 
-* supplies, the QVCO on its own source for its current
-vdd vdd 0 {vdd}
-vcore vddcore 0 {vdd}
-
-* bias block, enabled through a kit inverter
-venb enb 0 0
-xen en enb vdd 0 sg13g2_inv_1
-xbias en icp ivco0 ivco1 ipre0 ipre1 itap0 itap1 ibuf0 ibuf1 ibuf2 ibuf3 vmid vdd 0 bias
-xicp icp icp 0 0 sg13_lv_nmos w=2u l=1u                 ; pump input stand-in
-xcvmid vmid 0 cap_cmim w=10u l=10u                      ; vmid load stand-in
-xwicp icp 0 cparasitic c=30f
-xwivco0 ivco0 0 cparasitic c=30f
-xwivco1 ivco1 0 cparasitic c=30f
-xwipre0 ipre0 0 cparasitic c=30f
-xwipre1 ipre1 0 cparasitic c=30f
-xwitap0 itap0 0 cparasitic c=30f
-xwitap1 itap1 0 cparasitic c=30f
-xwibuf0 ibuf0 0 cparasitic c=40f
-xwibuf1 ibuf1 0 cparasitic c=40f
-xwibuf2 ibuf2 0 cparasitic c=40f
-xwibuf3 ibuf3 0 cparasitic c=40f
-xwvmid vmid 0 cparasitic c=30f
-
-* band 8 from kit inverters
-vnb0 nb0 0 dc {vdd}
-vnb1 nb1 0 dc {vdd}
-vnb2 nb2 0 dc {vdd}
-vnb3 nb3 0 dc 0
-xbit0 b0 nb0 vdd 0 sg13g2_inv_1
-xbit1 b1 nb1 vdd 0 sg13g2_inv_1
-xbit2 b2 nb2 vdd 0 sg13g2_inv_1
-xbit3 b3 nb3 vdd 0 sg13g2_inv_1
-xwb0 b0 0 cparasitic c=20f
-xwb1 b1 0 cparasitic c=20f
-xwb2 b2 0 cparasitic c=20f
-xwb3 b3 0 cparasitic c=20f
-
-* vtune mid-window
-vvtune vtune 0 dc 0.55
-
-* oscillator and the two detuning capacitors, zero to start
-xqvco ip in qp qn vtune b0 b1 b2 b3 ivco0 ivco1 vddcore 0 qvco
+* detuning capacitors, zero to start
 xdeti ip in cparasitic c=1e-21
 xdetq qp qn cparasitic c=1e-21
 
-* tap buffers, each on a prescaler held at divide by 2 (the one on Q a dummy)
-xtapi ip in tip tin itap0 vdd 0 tap_buffer
-xtapq qp qn tqp tqn itap1 vdd 0 tap_buffer
-xwtip tip 0 cparasitic c=15f
-xwtin tin 0 cparasitic c=15f
-xwtqp tqp 0 cparasitic c=15f
-xwtqn tqn 0 cparasitic c=15f
-vctl ctlb 0 {vdd}
-xp0 p0 ctlb vdd 0 sg13g2_inv_1
-xmod mod ctlb vdd 0 sg13g2_inv_1
-xwp0 p0 0 cparasitic c=25f
-xwmod mod 0 cparasitic c=25f
-xprei tip tin p0 mod pre ipre0 vdd 0 prescaler
-xpreq tqp tqn p0 mod pred ipre1 vdd 0 prescaler
-xmmdi preb pre vdd 0 sg13g2_inv_1                       ; MMD input stand-in
-xmmdq predb pred vdd 0 sg13g2_inv_1
-xwpre pre 0 cparasitic c=15f
-xwpred pred 0 cparasitic c=15f
-
-* output buffers, each on four flop clock pins and 20 fF
-xob0 ip in clk0 ibuf0 vdd 0 output_buffer
-xob1 qp qn clk90 ibuf1 vdd 0 output_buffer
-xob2 in ip clk180 ibuf2 vdd 0 output_buffer
-xob3 qn qp clk270 ibuf3 vdd 0 output_buffer
-xwclk0 clk0 0 cparasitic c=20f
-xwclk90 clk90 0 cparasitic c=20f
-xwclk180 clk180 0 cparasitic c=20f
-xwclk270 clk270 0 cparasitic c=20f
-xf0a q0a qn0a clk0 0 vdd vdd 0 sg13g2_dfrbp_1
-xf0b q0b qn0b clk0 0 vdd vdd 0 sg13g2_dfrbp_1
-xf0c q0c qn0c clk0 0 vdd vdd 0 sg13g2_dfrbp_1
-xf0d q0d qn0d clk0 0 vdd vdd 0 sg13g2_dfrbp_1
-xf90a q90a qn90a clk90 0 vdd vdd 0 sg13g2_dfrbp_1
-xf90b q90b qn90b clk90 0 vdd vdd 0 sg13g2_dfrbp_1
-xf90c q90c qn90c clk90 0 vdd vdd 0 sg13g2_dfrbp_1
-xf90d q90d qn90d clk90 0 vdd vdd 0 sg13g2_dfrbp_1
-xf180a q180a qn180a clk180 0 vdd vdd 0 sg13g2_dfrbp_1
-xf180b q180b qn180b clk180 0 vdd vdd 0 sg13g2_dfrbp_1
-xf180c q180c qn180c clk180 0 vdd vdd 0 sg13g2_dfrbp_1
-xf180d q180d qn180d clk180 0 vdd vdd 0 sg13g2_dfrbp_1
-xf270a q270a qn270a clk270 0 vdd vdd 0 sg13g2_dfrbp_1
-xf270b q270b qn270b clk270 0 vdd vdd 0 sg13g2_dfrbp_1
-xf270c q270c qn270c clk270 0 vdd vdd 0 sg13g2_dfrbp_1
-xf270d q270d qn270d clk270 0 vdd vdd 0 sg13g2_dfrbp_1
-
-* kicks from the bench, 20 ps edges
-iki in ip pulse(0 1m {kick_i} 20p 20p 40p 1)
-ikq qn qp pulse(0 1m {kick_q} 20p 20p 40p 1)
-
 .control
+* band 8, with the kicks for the rotation where qp lags ip
+alter vnb3 dc = 0
+alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
+alter @ikq[pulse] = [ 0 1m 0.3625n 20p 20p 40p 1 ]
+
 * read the coupling ratio and the coil at the bias point
 echo "quadrature_detune: operating point"
 op

@@ -22,7 +22,9 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 
 def say(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
+    # one write a line, so that lines from parallel runs do not interleave
+    sys.stderr.write(f"# {text}\n")
+    sys.stderr.flush()
 
 
 def bench_env(name):
@@ -96,6 +98,19 @@ def read_netlist(path, seen=None):
                 continue
         parts.append(line)
     return "\n".join(parts)
+
+
+def top_wire(net):
+    """Wire load on one net of the top, from the top netlist."""
+    _, body = subckt_body((ROOT / "circuits/ostiq.spice").read_text(), "ostiq")
+    total = 0.0
+    for line in body:
+        _, nets, model, params = instance(line)
+        if model == "cparasitic" and net in nets:
+            total += spice_number(params["c"])
+    if total <= 0:
+        raise ValueError(f"the top has no wire load on {net}")
+    return total
 
 
 def kit_cells(netlist_text, texts, workdir, name="kit_cells.spice"):

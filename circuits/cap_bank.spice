@@ -16,25 +16,25 @@ xcfix tp tn cap_cmim w=20u l=1u                     ; trims band 8 to 4 GHz
 * with its junctions reverse-biased and a closed one at vss with the full gate drive.
 xcp0 tp sp0 cap_cmim w=5.8u l=3.5u   ; about 15 fF differential a step
 xcn0 tn sn0 cap_cmim w=5.8u l=3.5u
-xsw0 sp0 on0 sn0 vss sg13_lv_nmos w=8.75u l=0.13u ng=4   ; switch Q near 40 at 3.7 GHz
+xsw0 sp0 on0 sn0 vss sg13_lv_nmos w=8.75u l=0.13u ng=4 rfmode=1 ; switch Q near 40 at 3.7 GHz
 xrp0 sp0 b0 vss rppd w=0.5u l=38u
 xrn0 sn0 b0 vss rppd w=0.5u l=38u
 
 xcp1 tp sp1 cap_cmim w=5.8u l=7u
 xcn1 tn sn1 cap_cmim w=5.8u l=7u
-xsw1 sp1 on1 sn1 vss sg13_lv_nmos w=17.5u l=0.13u ng=8
+xsw1 sp1 on1 sn1 vss sg13_lv_nmos w=17.5u l=0.13u ng=8 rfmode=1
 xrp1 sp1 b1 vss rppd w=0.5u l=38u
 xrn1 sn1 b1 vss rppd w=0.5u l=38u
 
 xcp2 tp sp2 cap_cmim w=5.8u l=14u
 xcn2 tn sn2 cap_cmim w=5.8u l=14u
-xsw2 sp2 on2 sn2 vss sg13_lv_nmos w=35u l=0.13u ng=16
+xsw2 sp2 on2 sn2 vss sg13_lv_nmos w=35u l=0.13u ng=16 rfmode=1
 xrp2 sp2 b2 vss rppd w=0.5u l=38u
 xrn2 sn2 b2 vss rppd w=0.5u l=38u
 
 xcp3 tp sp3 cap_cmim w=5.8u l=28u
 xcn3 tn sn3 cap_cmim w=5.8u l=28u
-xsw3 sp3 on3 sn3 vss sg13_lv_nmos w=70u l=0.13u ng=32
+xsw3 sp3 on3 sn3 vss sg13_lv_nmos w=70u l=0.13u ng=32 rfmode=1
 xrp3 sp3 b3 vss rppd w=0.5u l=38u
 xrn3 sn3 b3 vss rppd w=0.5u l=38u
 

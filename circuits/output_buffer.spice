@@ -17,8 +17,8 @@ xmd ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 50 uA diode
 xmt tail ibias vss vss sg13_lv_nmos w=72u l=0.5u ng=36 ; 18x, 900 uA
 
 * steer the tail between the loads
-xm1 cn gp tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ; switches with 0.25 V a side
-xm2 cp gn tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ; matches xm1
+xm1 cn gp tail vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; switches with 0.25 V a side
+xm2 cp gn tail vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1 ; matches xm1
 xrl1 vdd cn vss rppd w=2u l=7.7u ; 1k, 0.9 V swing, 25 ps
 xrl2 vdd cp vss rppd w=2u l=7.7u ; matches xrl1
 

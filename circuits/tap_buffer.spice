@@ -20,8 +20,8 @@ xcg vg vss cap_cmim w=10u l=10u
 * switch the tail current between the loads
 * The outputs sit near 0.95 V with about 0.4 V single-ended (0.8 V differential) peak to peak
 * at 4.5 GHz into one prescaler input, which couples them in through its own caps.
-xm1 outn gp tail vss sg13_lv_nmos w=8u l=0.13u ng=2             ; small load on the tank
-xm2 outp gn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm1 outn gp tail vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1    ; small load on the tank
+xm2 outp gn tail vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xrl1 vdd outn vss rppd w=2u l=3.1u                              ; 400 ohm
 xrl2 vdd outp vss rppd w=2u l=3.1u
 

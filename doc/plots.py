@@ -55,11 +55,17 @@ def lock_transient(corner, run, label):
     time = [float(row["time_us"]) for row in rows]
     phase = [float(row["phase_error_ps"]) for row in rows]
     vctrl = [float(row["vctrl_v"]) for row in rows]
+    model = [(float(row["time_us"]), float(row["model_phase_error_ps"])) for row in rows
+             if row.get("model_phase_error_ps")]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=100, sharex=True)
     top.plot(time, vctrl, linewidth=1)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(time, phase, linewidth=0.8)
+    bottom.plot(time, phase, linewidth=0.8, label="transistor PFD, pump and filter")
+    if model:
+        bottom.plot([p[0] for p in model], [p[1] for p in model], linewidth=1.2, color="black",
+                    linestyle="--", label="model, same start and MASH steps")
+        bottom.legend(loc="upper right", fontsize=8)
     bottom.set_ylabel("divider lag (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)

@@ -5,7 +5,6 @@ import math
 import numpy as np
 from scipy.linalg import expm
 
-HOLD_TAU_S = 0.8e-6
 LATE_SAMPLE_S = 2e-9
 
 
@@ -89,7 +88,7 @@ class Plant:
             tied[1, 1] -= 1 / (_positive(params, "hold_tie_ohm") * c2)
             self.hold_step = expm(tied * self.period)
         else:
-            tau = _positive(params, "hold_tau_s") if "hold_tau_s" in params else HOLD_TAU_S
+            tau = _positive(params, "hold_tau_s")
             self.hold_step = np.eye(3) * math.exp(-self.period / tau)
 
         start = self.vmid if vctrl is None else float(vctrl)

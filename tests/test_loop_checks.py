@@ -1,14 +1,19 @@
 # Loop bench lock criteria
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import loop_checks as checks  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
 
 PERIOD = 1 / checks.F_REF
 STOP = 8e-6
@@ -132,28 +137,6 @@ def test_cycle_counts_reject_bad_input():
 
 # pump charge
 
-def test_net_charges_known_answer():
-    t = np.linspace(0, 4e-9, 401)
-    cp = 0.5 + 0.1 * (t > 1e-9)
-    n1 = 0.5 + 0.01 * (t > 3e-9)
-    caps = [("cp", "0", 3e-12), ("n1", "0", 90e-12), ("cp", "n1", 1e-12)]
-    charges = checks.net_charges(t, {"cp": cp, "n1": n1}, caps, [0.5e-9, 2e-9, 3.5e-9])
-    # 0.1 V on 3 pF and 1 pF, then 10 mV on 90 pF less 10 mV on 1 pF
-    assert charges == pytest.approx([0.4e-12, 0.89e-12])
-
-
-def test_net_charges_reject_missing_nodes_and_values():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
-        checks.net_charges(t, {"cp": t}, [("vctrl", "0", 1e-12)], [0.0, 1e-9])
-    with pytest.raises(ValueError):
-        checks.net_charges(t, {"cp": t}, [("cp", "0", -1e-12)], [0.0, 1e-9])
-    with pytest.raises(ValueError):
-        checks.net_charges(t, {"cp": t}, [("cp", "0", 1e-12)], [0.0, 2e-9])
-    with pytest.raises(ValueError):
-        checks.net_charges(t, {"cp": t}, [], [0.0, 1e-9])
-
-
 def test_pump_slope_known_answer_and_sign():
     lags = np.array([0.2, 0.7, 1.1, 1.8, 0.4]) * 1e-9
     offset = -40e-6 * PERIOD
@@ -190,45 +173,6 @@ def test_lock_faults_counts_failures():
         checks.lock_faults([True, 1])
 
 
-# filter capacitors read from the netlist
-
-FILTER = """* filter
-.subckt loop_filter cp vctrl vss
-xr1 cp nz vss rppd w=2u l=38.4u
-xc1 nz vss cap_cmim w=100u l=100u
-xc2 cp vss cap_cmim w=10u
-+ l=20u
-xw1 cp vss cparasitic c=2f ; wire
-.ends
-"""
-
-
-def test_spice_numbers():
-    assert loop.spice_number("38.4u") == pytest.approx(38.4e-6)
-    assert loop.spice_number("2f") == pytest.approx(2e-15)
-    assert loop.spice_number("1.5meg") == pytest.approx(1.5e6)
-    assert loop.spice_number("3e-12") == pytest.approx(3e-12)
-    with pytest.raises(ValueError):
-        loop.spice_number("{c1}")
-
-
-def test_filter_capacitors_known_answer():
-    caps = loop.filter_capacitors(FILTER, "typ")
-    assert caps[0] == ("nz", "vss", pytest.approx(100 * 100 * 1.5e-15 + 400 * 40e-18))
-    assert caps[1] == ("cp", "vss", pytest.approx(10 * 20 * 1.5e-15 + 60 * 40e-18))
-    assert caps[2] == ("cp", "vss", pytest.approx(2e-15))
-    slow = loop.filter_capacitors(FILTER, "wcs")
-    assert slow[0][2] > caps[0][2] > loop.filter_capacitors(FILTER, "bcs")[0][2]
-    assert loop.filter_nodes(FILTER) == ["nz"]
-
-
-def test_filter_capacitors_reject_a_missing_filter():
-    with pytest.raises(ValueError):
-        loop.filter_capacitors(FILTER.replace("loop_filter", "other"), "typ")
-    with pytest.raises(ValueError):
-        loop.filter_capacitors(FILTER.replace("cap_cmim", "resistor").replace("cparasitic", "x"), "typ")
-
-
 def test_cycle_counts_ignore_edges_that_sit_on_a_vco_edge():
     # divider edges within a picosecond of a VCO edge, on either side of it
     period = 0.25e-9
@@ -248,3 +192,119 @@ def test_cycle_counts_still_catch_an_extra_period():
     passed, counts = checks.cycle_counts(vco, div, np.array([10, 10, 10]))
     assert passed == [True, False, True]
     assert counts.tolist() == [26, 27, 26]
+
+
+# loop bench pieces
+
+FILTER = """* filter
+.subckt loop_filter cp vctrl vss
+xr1 cp nz vss rppd w=2u l=38.4u
+xc1 nz vss cap_cmim w=100u l=100u
+xr3 cp vctrl vss rppd w=1u
++ l=20u
+xw1 cp vss cparasitic c=2f ; wire
+.ends
+"""
+
+
+def test_filter_nodes_are_the_inner_nets():
+    assert loop.filter_nodes(FILTER) == ["nz"]
+    with pytest.raises(ValueError):
+        loop.filter_nodes(FILTER.replace("loop_filter", "other"))
+
+
+def test_sensed_top_puts_the_source_between_pump_and_filter():
+    text = loop.sensed_top("sensed")
+    _, body = loop.subckt_body(text, "sensed")
+    pump = next(line for line in body if line.startswith("xpump"))
+    filt = next(line for line in body if line.startswith("xfilter"))
+    assert loop.instance(pump)[1][4] == "cp_pump"
+    assert loop.instance(filt)[1][0] == "cp"
+    assert "vsense cp_pump cp 0" in body
+    _, top = loop.top_body()
+    assert len(body) == len(top) + 1
+
+
+def test_sensed_top_needs_the_pump(monkeypatch):
+    monkeypatch.setattr(loop, "PUMP", "xnopump")
+    with pytest.raises(ValueError):
+        loop.sensed_top("sensed")
+
+
+LOG = """anchor              =  3.200000e-09
+edge0               =  1.000000e-08
+charge0             =  2.000000e-13 from=  6.666e-09 to=  1.3333e-08
+edge1               =  1.666667e-08
+charge1             =  -3.500000e-14 from=  1.3333e-08 to=  2.0000e-08
+"""
+
+
+def test_cycle_charges_read_the_log():
+    edges, charges = loop.cycle_charges(LOG, 2)
+    assert edges == pytest.approx([10e-9, 16.66667e-9])
+    assert charges == pytest.approx([200e-15, -35e-15])
+
+
+def test_cycle_charges_reject_a_missing_or_backward_cycle():
+    with pytest.raises(ValueError):
+        loop.cycle_charges(LOG, 3)
+    with pytest.raises(ValueError):
+        loop.cycle_charges(LOG.replace("charge1 ", "chargeX "), 2)
+    with pytest.raises(ValueError):
+        loop.cycle_charges(LOG.replace("edge1               =  1.666667e-08",
+                                       "edge1               =  0.900000e-08"), 2)
+
+
+CHARGE_DECK = """* charge measures on known pulses
+.subckt sensed a b
+vsense a b 0
+.ends
+vref ref 0 pulse(0 1.2 {ref_at} 40p 40p 3n {period})
+vdiv div 0 pulse(0 1.2 3.5n 40p 40p 3n {period})
+ipump 0 a pulse(0 {current} {pump_at} 10p 10p 1n {period})
+xtop a 0 sensed
+.control
+tran 5p {stop} 0 10p
+{measures}
+.endc
+.end
+"""
+
+
+def test_charge_measures_integrate_each_reference_cycle(tmp_path):
+    # 400 uA for 1 ns after each reference edge is 400 fC a cycle
+    period = 1 / loop.F_REF
+    deck = CHARGE_DECK.format(ref_at="5n", period=f"{period:.8g}", current="400u", pump_at="5.2n",
+                              stop=f"{5e-9 + 4.6 * period:.6g}",
+                              measures=loop.charge_measures(1.2, 3))
+    (tmp_path / "charge.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-300:]
+    edges, charges = loop.cycle_charges(done.stdout, 3)
+    assert edges[0] == pytest.approx(5.02e-9 + period, abs=2e-12)
+    assert np.diff(edges) == pytest.approx([period] * 2, abs=2e-12)
+    assert charges == pytest.approx([400e-15] * 3, rel=0.01)
+
+
+def test_settling_time_known_answer():
+    times = np.arange(400) / loop.F_REF
+    lags = 0.7e-9 + 1e-9 * np.exp(-times / 200e-9)
+    # the running mean leaves the 50 ps band near 200 ns * ln(20) = 599 ns
+    settled = measure.settling_time(times, lags, 0.7e-9, 50e-12, 16)
+    assert settled == pytest.approx(599e-9, abs=60e-9)
+    assert measure.settling_time(times, lags, 0.7e-9, 200e-12, 16) < settled
+    with pytest.raises(ValueError):
+        measure.settling_time(times[:10], lags[:10], 0.7e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(times, lags * np.nan, 0.7e-9)
+
+
+def test_top_wire_sums_the_wire_loads():
+    # the same sum by a plain search of the top netlist
+    text = (ROOT / "circuits/ostiq.spice").read_text()
+    for net in ("vctrl", "cp"):
+        values = re.findall(rf"^x\w+ {net} vss cparasitic c=(\d+)f", text, re.MULTILINE)
+        assert values
+        assert spice.top_wire(net) == pytest.approx(sum(float(value) for value in values) * 1e-15)
+    with pytest.raises(ValueError):
+        spice.top_wire("nonet")

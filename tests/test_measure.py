@@ -211,3 +211,170 @@ def test_fit_poly_too_few_points():
         measure.fit_poly([1.0, 2.0], [1.0, 2.0], 2)
     with pytest.raises(ValueError, match="needs 2 distinct"):
         measure.fit_poly([1.0, 1.0], [1.0, 2.0], 1)
+
+
+# average and start-up
+
+def test_average_of_a_ramp():
+    t = uneven_time(10e-9, 0.05e-9)
+    assert measure.average(t, 2 * t / 1e-9, 2e-9, 6e-9) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_startup_exponential_growth():
+    # envelope 1 mV * exp(t / 0.5 ns) from the kick at 0.2 ns, limited at 0.3 V
+    t = np.linspace(0, 8e-9, 80001)
+    envelope = np.minimum(1e-3 * np.exp(np.clip(t - 0.2e-9, 0, None) / 0.5e-9), 0.3)
+    vdiff = envelope * np.sin(2 * np.pi * 4e9 * t)
+    expected = 0.5 * np.log(0.27 / 1e-3)
+    assert measure.startup_ns(t, vdiff, 0.2e-9, 0.3) == pytest.approx(expected, abs=0.07)
+
+
+def test_startup_never_grows():
+    t = np.linspace(0, 8e-9, 801)
+    with pytest.raises(ValueError, match="never reaches"):
+        measure.startup_ns(t, 0.01 * np.sin(2 * np.pi * 4e9 * t), 0.2e-9, 0.3)
+
+
+# vtune capacitance from a ramp
+
+def test_ramp_cap():
+    # 0.7 pF charged by 20 mV over a 0.5 ns ramp, plus a 4 GHz ripple over whole periods
+    t = np.linspace(0, 3e-9, 3001)
+    level = 0.7e-12 * 0.02 / 0.5e-9
+    ramp = np.interp(t, [0.999e-9, 1.001e-9, 1.499e-9, 1.501e-9], [0, level, level, 0])
+    current = ramp + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
+    assert measure.vtune_cap_pf(t, current, 0.5e-9, 2.5e-9, 0.02) == pytest.approx(0.7, rel=2e-3)
+    assert measure.vtune_cap_pf(t, current + 1e-6, 0.5e-9, 2.5e-9, 0.02, leak=1e-6) == pytest.approx(0.7, rel=2e-3)
+
+
+def test_ramp_cap_bad_window():
+    t = np.linspace(0, 2e-9, 201)
+    with pytest.raises(ValueError, match="empty"):
+        measure.vtune_cap_pf(t, np.zeros_like(t), 1e-9, 0.5e-9, 0.02)
+    with pytest.raises(ValueError, match="positive"):
+        measure.vtune_cap_pf(t, np.zeros_like(t), 0.0, 1e-9, 0.0)
+
+
+# slow sine under a 4 GHz carrier
+
+SLOW = 10e6
+
+
+def carrier_edges(stop, deviation=0.0, volts=None):
+    # rising edges of a 4 GHz carrier whose frequency moves by deviation * sin(2 pi SLOW t)
+    t = np.linspace(0, stop, int(stop * F0 * 400) + 1)
+    phase = F0 * t - deviation / (2 * np.pi * SLOW) * (np.cos(2 * np.pi * SLOW * t) - 1)
+    whole = np.floor(phase)
+    index = np.nonzero(np.diff(whole) > 0)[0]
+    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+@pytest.mark.parametrize("amplitude, degrees", [(0.02, 0.0), (0.01, 90.0), (0.03, -135.0)])
+def test_sine_phasor_known(amplitude, degrees):
+    t = uneven_time(2 / SLOW, 1e-9)
+    x = 0.55 + 1e6 * t + amplitude * np.cos(2 * np.pi * SLOW * t + np.radians(degrees))
+    phasor = measure.sine_phasor(t, x, SLOW, 0.3 / SLOW, cycles=1)
+    assert abs(phasor) == pytest.approx(amplitude, rel=1e-3)
+    assert np.degrees(np.angle(phasor)) == pytest.approx(degrees, abs=0.1)
+
+
+def test_sine_phasor_other_tone():
+    # a 20 MHz tone leaks into a 10 MHz fit through the line unless it is fitted as well
+    t = uneven_time(1.2 / SLOW, 1e-9)
+    x = 0.02 * np.sin(2 * np.pi * SLOW * t) + 0.05 * np.sin(2 * np.pi * 2 * SLOW * t)
+    alone = measure.sine_phasor(t, x, SLOW, 0.1 / SLOW)
+    joint = measure.sine_phasor(t, x, SLOW, 0.1 / SLOW, others=(2 * SLOW,))
+    assert abs(abs(alone) / 0.02 - 1) > 0.1
+    assert abs(joint) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_sine_phasor_rejects():
+    t = uneven_time(1.5 / SLOW, 1e-9)
+    x = np.sin(2 * np.pi * SLOW * t)
+    with pytest.raises(ValueError, match="outside the trace"):
+        measure.sine_phasor(t, x, SLOW, 0.0, cycles=2)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.sine_phasor(t, x, SLOW, 0.0, cycles=0.5)
+    with pytest.raises(ValueError, match="only 3 samples"):
+        measure.sine_phasor(np.linspace(0, 1 / SLOW, 3), np.zeros(3), SLOW, 0.0)
+
+
+def test_cycle_means_remove_the_carrier():
+    t = uneven_time(5 * PERIOD, PERIOD / 200)
+    x = 2.0 + np.sin(2 * np.pi * F0 * t) + 0.5 * np.sin(4 * np.pi * F0 * t)
+    middle, means = measure.cycle_means(t, x, PERIOD * np.arange(5))
+    assert np.allclose(middle, PERIOD * (np.arange(4) + 0.5))
+    assert np.allclose(means, 2.0, atol=1e-4)
+
+
+def test_cycle_means_edges_outside():
+    t = np.linspace(0, 2 * PERIOD, 101)
+    with pytest.raises(ValueError, match="outside the trace"):
+        measure.cycle_means(t, t, [0.0, PERIOD, 3 * PERIOD])
+
+
+def vtune_node(cap, conductance=1e-6, ripple=200e-6, leak=0.5e-6):
+    # v(vtune) with a 20 mV sine at 10 MHz, and the current into the node with an 8 GHz ripple
+    t = uneven_time(1.6 / SLOW, 4e-12)
+    omega = 2 * np.pi * SLOW
+    v = 0.55 + 0.02 * np.sin(omega * t)
+    i = (cap * 0.02 * omega * np.cos(omega * t) + conductance * (v - 0.55) + leak
+         + ripple * np.sin(2 * np.pi * 2 * F0 * t + 0.3))
+    return t, v, i
+
+
+@pytest.mark.parametrize("cap", [0.35e-12, 0.7e-12])
+def test_sine_capacitance_known(cap):
+    t, v, i = vtune_node(cap)
+    result = measure.sine_capacitance(t, v, i, SLOW, 0.5 / SLOW, edges=carrier_edges(t[-1]))
+    assert result["cap_f"] == pytest.approx(cap, rel=5e-3)
+    assert result["conductance_s"] == pytest.approx(1e-6, abs=0.3e-6)
+    assert result["v_amplitude"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_sine_capacitance_sign():
+    # the current out of the node reads as a negative capacitance
+    t, v, i = vtune_node(0.7e-12)
+    result = measure.sine_capacitance(t, v, -i, SLOW, 0.5 / SLOW, edges=carrier_edges(t[-1]))
+    assert result["cap_f"] == pytest.approx(-0.7e-12, rel=5e-3)
+
+
+def test_sine_capacitance_flat_node():
+    t, v, i = vtune_node(0.7e-12)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.sine_capacitance(t, np.full_like(t, 0.55), i, SLOW, 0.5 / SLOW, edges=carrier_edges(t[-1]))
+
+
+def test_sine_capacitance_short_trace():
+    t, v, i = vtune_node(0.7e-12)
+    with pytest.raises(ValueError, match="outside the trace"):
+        measure.sine_capacitance(t, v, i, SLOW, 0.9 / SLOW, edges=carrier_edges(t[-1]))
+
+
+# supply pushing
+
+def test_edge_frequency():
+    middle, freq = measure.edge_frequency([0.0, 1.0, 3.0, 4.0])
+    assert list(middle) == [0.5, 2.0, 3.5]
+    assert list(freq) == [1.0, 0.5, 1.0]
+    with pytest.raises(ValueError, match="increase"):
+        measure.edge_frequency([0.0, 2.0, 1.0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("mhz_per_v", [15.0, 115.0])
+def test_pushing_known(mhz_per_v, sign):
+    # 30 mV of supply ripple at 10 MHz moves the carrier by mhz_per_v * 30 mV, either way
+    stop = 1.6 / SLOW
+    t = np.linspace(0, stop, 20001)
+    supply = 1.2 + 0.03 * np.sin(2 * np.pi * SLOW * t)
+    edges = carrier_edges(stop, deviation=sign * mhz_per_v * 1e6 * 0.03)
+    assert measure.pushing_mhz_per_v(t, supply, edges, SLOW, 0.5 / SLOW) == pytest.approx(mhz_per_v, rel=0.01)
+
+
+def test_pushing_flat_supply():
+    stop = 1.6 / SLOW
+    t = np.linspace(0, stop, 20001)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.pushing_mhz_per_v(t, np.full_like(t, 1.2), carrier_edges(stop), SLOW, 0.5 / SLOW)

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.plant import HOLD_TAU_S, Plant  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 PARAMS = json.loads((ROOT / "tests" / "cases" / "logic_plant.json").read_text())
 BAND = 5
@@ -21,9 +21,9 @@ UNTIED = {key: value for key, value in PARAMS.items() if key != "hold_tie_ohm"}
 
 
 def test_hold_relaxes_to_vmid_with_its_time_constant():
-    print("hold from 0.80 V for one time constant")
-    plant = Plant(UNTIED, vctrl=0.80)
-    cycles = round(HOLD_TAU_S * PARAMS["f_ref_hz"])
+    print("hold from 0.80 V for one time constant of 0.8 us")
+    plant = Plant({**UNTIED, "hold_tau_s": 0.8e-6}, vctrl=0.80)
+    cycles = round(0.8e-6 * PARAMS["f_ref_hz"])
     for _ in range(cycles):
         plant.run_cycle(BAND, True, RATIO)
     expected = PARAMS["vmid_v"] + (0.80 - PARAMS["vmid_v"]) / math.e
@@ -131,3 +131,9 @@ def test_weaker_hold_tie_settles_slower():
             plant.run_cycle(BAND, True, RATIO)
         errors.append(plant.vctrl - PARAMS["vmid_v"])
     assert errors[0] > 2 * errors[1] > 0
+
+
+def test_hold_needs_a_tie_or_a_time_constant():
+    print("plant with neither hold figure")
+    with pytest.raises(ValueError, match="hold_tau_s"):
+        Plant(UNTIED)

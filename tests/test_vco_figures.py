@@ -94,74 +94,27 @@ def test_quadrature_error_rejects(lag):
         vco.quadrature_error_deg(lag)
 
 
-# vtune capacitance
-
-def test_cap_from_ramp():
-    # 0.7 pF charged by 20 mV over a 0.5 ns ramp, plus a 4 GHz ripple over whole periods
-    t = np.linspace(0, 3e-9, 3001)
-    level = 0.7e-12 * 0.02 / 0.5e-9
-    ramp = np.interp(t, [0.999e-9, 1.001e-9, 1.499e-9, 1.501e-9], [0, level, level, 0])
-    current = ramp + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
-    assert vco.vtune_cap_pf(t, current, 0.5e-9, 2.5e-9, 0.02) == pytest.approx(0.7, rel=2e-3)
-
-
-def test_cap_sign_follows_current():
-    t = np.linspace(0, 2e-9, 201)
-    current = np.full_like(t, -1e-6)
-    assert vco.vtune_cap_pf(t, current, 0.0, 1e-9, 0.01) == pytest.approx(-0.1)
-
-
-def test_cap_less_leak():
-    # a steady 1 uA leak over 2 ns would read as 0.1 pF on a 20 mV step
-    t = np.linspace(0, 3e-9, 3001)
-    level = 0.7e-12 * 0.02 / 0.5e-9
-    current = 1e-6 + np.interp(t, [0.999e-9, 1.001e-9, 1.499e-9, 1.501e-9], [0, level, level, 0])
-    assert vco.vtune_cap_pf(t, current, 0.5e-9, 2.5e-9, 0.02, leak=1e-6) == pytest.approx(0.7, rel=2e-3)
-    assert vco.vtune_cap_pf(t, current, 0.5e-9, 2.5e-9, 0.02) == pytest.approx(0.8, rel=2e-3)
-
-
-def test_cap_bad_window():
-    t = np.linspace(0, 2e-9, 201)
-    with pytest.raises(ValueError, match="empty"):
-        vco.vtune_cap_pf(t, np.zeros_like(t), 1e-9, 0.5e-9, 0.02)
-    with pytest.raises(ValueError, match="outside"):
-        vco.vtune_cap_pf(t, np.zeros_like(t), 1e-9, 3e-9, 0.02)
-    with pytest.raises(ValueError, match="positive"):
-        vco.vtune_cap_pf(t, np.zeros_like(t), 0.0, 1e-9, 0.0)
-
-
-# start-up
-
-def test_startup_exponential_growth():
-    # envelope 1 mV * exp(t / 0.5 ns) from the kick at 0.2 ns, limited at 0.3 V
-    t = np.linspace(0, 8e-9, 80001)
-    envelope = np.minimum(1e-3 * np.exp(np.clip(t - 0.2e-9, 0, None) / 0.5e-9), 0.3)
-    vdiff = envelope * np.sin(2 * np.pi * 4e9 * t)
-    expected = 0.5 * np.log(0.27 / 1e-3)
-    assert vco.startup_ns(t, vdiff, 0.2e-9, 0.3) == pytest.approx(expected, abs=0.07)
-
-
-def test_startup_never_grows():
-    t = np.linspace(0, 8e-9, 801)
-    with pytest.raises(ValueError, match="never reaches"):
-        vco.startup_ns(t, 0.01 * np.sin(2 * np.pi * 4e9 * t), 0.2e-9, 0.3)
-
-
 # schedule
 
 def test_plan_windows_follow_steps():
     schedule = vco.plan(3)
     windows = schedule["windows"]
     assert [w["vtune"] for w in windows] == [0.55, 0.30, 0.80]
-    assert windows[0]["start"] == pytest.approx(vco.KICK_AT + vco.EDGE + vco.LARGE_SETTLE)
-    assert all(b["start"] == pytest.approx(a["stop"] + vco.EDGE + vco.SETTLE)
+    assert windows[0]["start"] == pytest.approx(vco.KICK_AT + vco.BIAS_SETTLE)
+    assert all(b["start"] == pytest.approx(a["stop"] + vco.EDGE + vco.STEP_SETTLE)
                for a, b in zip(windows, windows[1:]))
     assert schedule["stop"] == pytest.approx(windows[-1]["stop"])
 
-    # vtune holds each level through its window
+    # vtune holds each level from before its check window to the end of its window
     for window in windows:
-        held = np.interp([window["start"], window["stop"]], *zip(*schedule["vtune"]))
+        held = np.interp([window["start"] - vco.WINDOW, window["stop"]], *zip(*schedule["vtune"]))
         assert held == pytest.approx([window["vtune"]] * 2)
+
+
+def test_settle_covers_the_bias_time_constants():
+    # coupling-gate bias 2k with about 1.1 pF, varactor gate bias 1.5k with about 0.5 pF
+    assert vco.BIAS_SETTLE - vco.WINDOW >= 3.5 * 2e3 * 1.1e-12
+    assert vco.STEP_SETTLE - vco.WINDOW >= 2.5 * 1.5e3 * 0.5e-12
 
 
 def test_plan_rotation_sets_kick_order():
@@ -182,18 +135,47 @@ def test_plan_cap_band_ramps():
     for ramp in schedule["ramps"]:
         first = schedule["windows"][ramp["first"]]
         second = schedule["windows"][ramp["second"]]
-        assert second["start"] - first["stop"] == pytest.approx(vco.RAMP + vco.SETTLE)
+        assert second["start"] - first["stop"] == pytest.approx(vco.RAMP + vco.STEP_SETTLE)
 
 
-def test_groups_cover_every_band_once():
-    runs = {name: schedule for group in vco.groups().values() for name, schedule in group.items()}
-    forward = sorted(s["band"] for s in runs.values() if s["rotation"] == "forward")
+def test_plan_sines_read_whole_cycles():
+    schedule = vco.plan_sines()
+    window = schedule["windows"][0]
+    assert window["stop"] - window["start"] == pytest.approx(1 / vco.RIPPLE_HZ)
+    assert window["start"] >= vco.KICK_AT + vco.BIAS_SETTLE
+    assert schedule["stop"] >= window["stop"] + vco.WINDOW
+    assert round(vco.SINE_HZ / vco.RIPPLE_HZ) * vco.RIPPLE_HZ == pytest.approx(vco.SINE_HZ)
+    assert 1e6 <= vco.SINE_HZ <= 20e6 and vco.RIPPLE_HZ == 10e6
+
+    # both sampled sines swing by their own amplitude about their own level
+    vtune = np.array([value for _, value in schedule["vtune"]])
+    ripple = np.array([value for _, value in schedule["ripple"]])
+    assert vtune.max() - 0.55 == pytest.approx(vco.SINE_VOLTS, rel=1e-3)
+    assert ripple.min() == pytest.approx(-vco.RIPPLE_VOLTS, rel=1e-3)
+    assert schedule["vtune"][-1][0] >= schedule["stop"]
+
+
+def test_schedules_cover_every_band_once():
+    runs = vco.schedules()
+    forward = sorted(s["band"] for name, s in runs.items() if name.startswith("band"))
     assert forward == list(range(vco.BANDS))
     reverse = sorted(s["band"] for s in runs.values() if s["rotation"] == "reverse")
     assert reverse == [0, vco.BANDS - 1]
     assert runs["band00"]["kick"] == vco.TINY_KICK
     assert runs["band15"]["kick"] == vco.TINY_KICK
-    assert runs["reverse00"]["kick"] == vco.LARGE_KICK
+    assert runs["band07"]["kick"] == vco.LARGE_KICK
+    assert [name for name, s in runs.items() if s["sines"]] == ["sines"]
+
+
+def test_groups_share_the_time():
+    runs = vco.schedules()
+    groups = vco.groups(runs)
+    assert len(groups) == vco.WORKERS
+    names = [name for group in groups.values() for name in group]
+    assert sorted(names) == sorted(runs)
+    spans = [sum(s["stop"] for s in group.values()) for group in groups.values()]
+    longest = max(s["stop"] for s in runs.values())
+    assert max(spans) - min(spans) <= longest
 
 
 def test_commands_invert_bits():
@@ -205,18 +187,34 @@ def test_commands_invert_bits():
     assert "alter vnb3 dc = 1.2" in lines
 
 
-def test_quadrature_deck_has_the_same_loads():
-    deck = (Path(vco.ROOT) / "benches" / "quadrature.sp").read_text().splitlines()
-    loads = vco.LOADS.format(vdd="{vdd}", flops=vco.flop_loads()).splitlines()
-    missing = [line for line in loads if line and not line.startswith("*") and line not in deck]
-    assert missing == []
+def test_commands_ripple_only_in_the_sine_run():
+    held = vco.commands("band05", vco.plan(5), 1.2).splitlines()
+    sines = vco.commands("sines", vco.plan_sines(), 1.2).splitlines()
+    assert "alter @vdd[pwl] = [ 0 1.2 ]" in held
+    assert "alter @vcore[pwl] = [ 0 1.2 ]" in held
+    rippled = [line for line in sines if line.startswith("alter @vcore[pwl]")][0]
+    values = [float(word) for word in rippled.split("= [")[1].split("]")[0].split()]
+    assert max(values[1::2]) == pytest.approx(1.2 + vco.RIPPLE_VOLTS, rel=1e-4)
+    assert min(values[1::2]) == pytest.approx(1.2 - vco.RIPPLE_VOLTS, rel=1e-4)
+
+
+def test_benches_share_the_harness():
+    deck = vco.deck("group0", {"band05": vco.plan(5)}, "header.spice", "netlist.spice", 1.2, "kit.spice")
+    assert f".include {vco.HARNESS}" in deck.splitlines()
+    for name in ("quadrature.sp", "quadrature_detune.sp", "vco_quick.sp"):
+        text = (Path(vco.ROOT) / "benches" / name).read_text().splitlines()
+        assert ".include benches/qvco_harness.inc" in text
+        # no source or instance of the harness is repeated in the deck
+        harness = {line.split()[0] for line in vco.HARNESS.read_text().splitlines()
+                   if line.strip() and not line.startswith("*")}
+        assert not [line for line in text if line.split() and line.split()[0] in harness]
 
 
 # whole analysis on synthetic tanks
 
-def tanks(schedule, lag_deg=90.0, freq=4e9, amplitude=0.4, core=6e-3):
+def tanks(schedule, lag_deg=90.0, freq=4e9, amplitude=0.4, core=6e-3, chirp=0.0):
     t = np.arange(0, schedule["stop"] + 1e-12, 4e-12)
-    phase = 2 * np.pi * freq * t
+    phase = 2 * np.pi * (freq * t + 0.5 * chirp * t**2)
     lag = np.radians(lag_deg)
     return {
         "time": t,
@@ -224,8 +222,10 @@ def tanks(schedule, lag_deg=90.0, freq=4e9, amplitude=0.4, core=6e-3):
         "in": 0.7 - amplitude * np.sin(phase),
         "qp": 0.7 + amplitude * np.sin(phase - lag),
         "qn": 0.7 - amplitude * np.sin(phase - lag),
-        "vtune": np.zeros_like(t),
-        "vcore": np.full_like(t, -core),
+        "vtune": np.interp(t, *zip(*schedule["vtune"])),
+        "itune": np.zeros_like(t),
+        "icore": np.full_like(t, -core),
+        "vcore": np.full_like(t, 1.2),
     }
 
 
@@ -238,6 +238,13 @@ def test_analyse_known_tanks():
         assert point["lag"] == pytest.approx(90.0, abs=0.5)
         assert point["current"] == pytest.approx(6e-3)
         assert point["amplitude"] == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("lag", [80.0, 100.0])
+def test_analyse_lag_either_side(lag):
+    schedule = vco.plan(0, levels=vco.ORDER[:1])
+    result = vco.analyse("band00", tanks(schedule, lag_deg=lag), schedule)
+    assert vco.quadrature_error_deg(result["points"][0]["lag"]) == pytest.approx(10.0, abs=0.5)
 
 
 def test_analyse_reversed_rotation():
@@ -259,8 +266,15 @@ def test_analyse_growing_tank():
     grow = np.clip(data["time"] / schedule["windows"][0]["stop"], 0.1, 1.0)
     for node in ("ip", "in", "qp", "qn"):
         data[node] = 0.7 + (data[node] - 0.7) * grow
-    with pytest.raises(ValueError, match="amplitude still moving"):
+    with pytest.raises(ValueError, match="not settled"):
         vco.analyse("band03", data, schedule)
+
+
+def test_analyse_drifting_frequency():
+    # 4 MHz a ns still moving, as with an unsettled bias
+    schedule = vco.plan(3)
+    with pytest.raises(ValueError, match="not settled"):
+        vco.analyse("band03", tanks(schedule, chirp=4e6 / 1e-9), schedule)
 
 
 def test_analyse_cap_band_with_leak():
@@ -268,8 +282,33 @@ def test_analyse_cap_band_with_leak():
     schedule = vco.plan(vco.CAP_BAND)
     data = tanks(schedule)
     volts = np.interp(data["time"], *zip(*schedule["vtune"]))
-    data["vtune"] = -(0.6e-12 * np.gradient(volts, data["time"]) + 0.5e-6)
+    data["itune"] = -(0.6e-12 * np.gradient(volts, data["time"]) + 0.5e-6)
     caps = vco.analyse("band07", data, schedule)["caps"]
     assert sorted(caps) == sorted(vco.VTUNE)
     for value in caps.values():
         assert value == pytest.approx(0.6, rel=5e-3)
+
+
+@pytest.mark.parametrize("mhz_per_v", [15.0, -40.0])
+@pytest.mark.parametrize("cap", [0.35e-12, 0.7e-12])
+def test_analyse_sine_run(mhz_per_v, cap):
+    # the tank follows the ripple by mhz_per_v and the vtune sine by 250 MHz/V, and vtune carries cap
+    schedule = vco.plan_sines()
+    data = tanks(schedule)
+    t = data["time"]
+    ripple = 2 * np.pi * vco.RIPPLE_HZ
+    sine = 2 * np.pi * vco.SINE_HZ
+    deviation = mhz_per_v * 1e6 * vco.RIPPLE_VOLTS
+    tuned = 250e6 * vco.SINE_VOLTS
+    phase = (2 * np.pi * 4e9 * t - deviation / vco.RIPPLE_HZ * (np.cos(ripple * t) - 1)
+             - tuned / vco.SINE_HZ * (np.cos(sine * t) - 1))
+    for node, sign, shift in (("ip", 1, 0), ("in", -1, 0), ("qp", 1, np.pi / 2), ("qn", -1, np.pi / 2)):
+        data[node] = 0.7 + sign * 0.4 * np.sin(phase - shift)
+    data["vcore"] = 1.2 + vco.RIPPLE_VOLTS * np.sin(ripple * t)
+    data["vtune"] = 0.55 + vco.SINE_VOLTS * np.sin(sine * t)
+    # the ripple also pushes 1 pF worth of current into vtune at 10 MHz
+    data["itune"] = -(cap * vco.SINE_VOLTS * sine * np.cos(sine * t) + 0.2e-6
+                      + 1e-12 * vco.RIPPLE_VOLTS * ripple * np.cos(ripple * t))
+    result = vco.analyse("sines", data, schedule)
+    assert result["pushing"] == pytest.approx(abs(mhz_per_v), rel=0.02)
+    assert result["sine_cap"] == pytest.approx(cap * 1e12, rel=0.01)

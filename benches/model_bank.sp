@@ -1,0 +1,15 @@
+* ostiq model bench, capacitor bank at each code
+.include ${header}
+.include ${netlist}
+.include ${kit}
+
+vdd vdd 0 {vdd}
+
+* one bank for each code, driven differentially about the tank level
+${banks}
+
+.control
+ac lin 1 ${freq} ${freq}
+${reads}
+.endc
+.end
