@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, and a reading of the first closed loop added R3-1 to R3-10. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - DR-1
      - One count in a 64-cycle window is 62.5 MHz, so a loop railed 6 MHz short reads within ±1 count and is declared locked. Loss needs three counts, so a retune that rails is never seen.
      - serious
-     - Lock is judged by phase (the PFD's ``late`` flag) and by a running clk_div minus clk_ref count that is never cleared each window.
-     - The PFD's ``late`` flag is built and exercised by the ``pfd_quick`` deck. The logic-bench cases (loop railed 3 to 6 MHz short, 40 and 80 MHz retune) come with the logic, which is not built yet.
+     - Lock is judged by phase (the PFD's ``late`` flag) and by a running clk_div minus clk_ref count that is never cleared while the loop stays closed. Lock needs 512 quiet reference cycles, not 256, because a loop railed 3 MHz short keeps ``late`` low for about 400 cycles after pull-in and slips no cycle in that time.
+     - Logic bench cases ``railed_short`` (3, 4.5 and 6 MHz short, no lock in 5000 cycles), ``retune_80mhz`` (loss, search and relock) and ``drift_loss_relock``. A loop railed less than about 2.3 MHz short can still be declared locked and is lost after two cycle slips (about 53 µs at 1 MHz); this residual case is kept in the datasheet's limitations.
    * - DR-2
      - The band search keeps band k when band k+1 counts 256.19 against a 256 threshold, and band k tops out below the target, so vctrl leaves its window.
      - serious
      - After the binary search the neighbour band is counted and the nearer count kept. Bands overlap by at least 32 MHz. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count.
-     - Band overlap is measured by the ``vco`` bench at every corner (row ``band_overlap``). The logic-bench sweep across a band step and the model's lock time come with the logic and the model, which are not built yet.
+     - Band overlap is measured by the ``vco`` bench at every corner (row ``band_overlap``). The logic-bench case ``band_step_sweep`` sweeps 73 targets in 1 MHz steps across two band steps of a table with 26 MHz overlap, and every searched band reaches its target. The model bench gives the cold-start lock time at every corner with the logic's own search (row ``lock_time``).
    * - DR-3
      - Gate coupling with no phase shift admits both the +90° and the −90° mode, and a bench started one way never sees the reversed one, which swaps clk90 and clk270.
      - serious
@@ -41,7 +41,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - Four varactors put 0.5 to 0.9 pF on vctrl beside C3, so the R3·C3 pole falls and the worst phase margin drops to 45 to 49° while a model without the load reports 56°.
      - serious
      - The ``vco`` bench measures the vtune capacitance at 0.30, 0.55 and 0.80 V at every corner, and the behavioural oscillator of the settling run carries it.
-     - ``vtune_cap_pf`` of the ``vco`` bench and the settling run of the ``loop`` bench. The model's phase margin, its pytest case (0.9 pF, 195 MHz/V) and the circuit fault that doubles the varactor width come with the model, which is not built yet.
+     - ``vtune_cap_pf`` of the ``vco`` bench, the settling run of the ``loop`` bench, and the model's phase margin at every corner (row ``phase_margin``). The pytest case with 0.9 pF at 195 MHz/V gives 54.7° against 61.8° without the load, on the planned filter. The planted circuit fault ``r1_short`` (R1 drawn at a third of its length) moves the fitted R1 from 5.00 to 1.69 kΩ, the crossover from 2.94 to 1.0 MHz and the phase margin from 51.3° to 38.0° at typical (``model`` bench on a patched copy, before the last changes of the noise decks), so the row ``phase_margin`` fails.
    * - DR-7
      - The bare current-reuse stack has 0.32× the typical gm at slow, −40 °C and 1.14 V, so a core without a bias does not start cold, and it draws over 4 mA at fast and −40 °C.
      - serious
@@ -51,7 +51,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - With no oscillation the clk_div count window never closes, so the search hangs with no cal_fail, and a synchronous reset in the clk_div domain never acts.
      - serious
      - A count that does not return within 64 reference cycles reads as zero, zero in every band raises cal_fail, and reset is asserted asynchronously and released through two flops in each domain.
-     - The MASH resets asynchronously. The logic-bench cases (clk_div stopped, reset mid-window) come with the logic, which is not built yet.
+     - Logic bench cases ``divider_stopped`` (clk_div dead from the start gives cal_fail from the search, clk_div stopped in the second window gives cal_fail after the sequencer's two retries) and ``reset_mid_window``, and the reset check ``unknown_outputs`` on every edge of both clocks (row ``logic_reset``).
    * - DR-9
      - The Vaucher chain reads p3 first and p0 last, so a word that lands late mixes old and new bits, and 8 to 7 divides by 31.
      - serious
@@ -66,19 +66,54 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - NINT outside 26 to 27 drives clk_div to 240 to 260 MHz during a search, beyond its 5.0 ns constraint.
      - minor
      - The registers refuse NINT outside 26 to 27 and flag it.
-     - The logic-bench case with bad register writes comes with the logic, which is not built yet.
+     - Logic bench case ``nint_out_of_range`` (writes of 25, 28, 0, 19, 31 and 255 refused and flagged, 26 and 27 accepted).
    * - R2-1
      - A retune from 4.000 to 4.040 GHz at 170 MHz/V asks for 0.94 V on vctrl, outside the window, while the phase error stays near 0.6 ns so ``late`` stays low and lock stays asserted. Writing the top FRAC byte before NINT briefly requests 26.004 instead of 27.004.
      - serious
      - The NINT and FRAC bytes are staged and applied together on one commit write, passed to the clk_div domain by a handshake, and every commit starts a band search.
-     - The rule is part of the register and sequencer description below. Its logic-bench case comes with the logic, which is not built yet.
+     - Logic bench case ``retune_staged`` (4.000 to 4.040 GHz and 4.040 to 4.0506 GHz, FRAC bytes written before NINT while the clk_div word stays unchanged, then one commit, one word step, a search and relock).
    * - R2-2
      - With the loop closed in a band 5 MHz above the target, the divider edge gains 8.3 ps a cycle. DN is cleared by the next reference edge, so a sample 2 ns after the reference edge reads low for about 560 cycles, and lock is declared with the clocks 1250 ppm fast.
      - serious
      - The PFD samples UP 2 ns after the reference edge and DN 2 ns after the divider edge, and ``late`` is the OR of the two samples.
-     - The ``pfd_quick`` deck offsets the divider both ways and checks ``late``. The logic-bench case with the loop railed slightly fast comes with the logic, which is not built yet.
+     - The ``pfd_quick`` deck offsets the divider both ways and checks ``late`` (own row ``pfd_late_both_ways``). Logic bench case ``railed_fast`` (3 and 5 MHz fast, no lock in 5000 cycles).
+   * - R3-1
+     - The varactors used the kit's quasi-static model. With the RF model on the varactors alone (slow, band 8, 0.55 V) the tank loss rose from 2.71 to 2.96 mS and the loop gain fell from 3.26 to 3.06.
+     - serious
+     - Every device on the tanks is simulated with ``rfmode=1`` (PMOS and NMOS pairs, coupling pair, varactors, bank switches, tap and output buffer inputs). At slow the tank loss of band 0 is 4.32 mS against 3.21 mS with the quasi-static model, most of it in the PMOS pair. The loop gain is 2.95 at typical and 2.27 at slow (``vco_quick``), below the plan's 3, and the core current cannot rise because the fast corner draws 3.89 mA. The QVCO starts within 3 ns at every corner, and the shortfall stands in ``signoff/pending``.
+     - The ``vco`` bench at every corner (band ends, start-up, core current), ``vco_quick`` and the crossing runs.
+   * - R3-2
+     - Kvco, the locked vctrl and the vtune load were read 0.6 to 0.8 ns after each vtune step, inside the gate-bias settling, and the ten-cycle pump slopes read 12 to 16 % below Icp.
+     - serious
+     - The gate biases were made faster (1.5 kΩ on the varactors, 2 kΩ on the coupling gates, 5 kΩ on the NMOS pair), and the ``vco`` bench reads each level 3 ns after its step and 9 ns after the kick, and fails when the last nanosecond still moves by 1 MHz. The vtune load is taken from settled 20 mV steps and from a 20 MHz sine read by correlation over whole cycles (0.49 pF both ways at typical). The loop bench makes each level its own run and adds a 70 ns load run. Settled Kvco is 181 to 187 MHz/V with 28 µm varactors, and the band overlap is 40 to 47 MHz at every corner, above the 32 MHz of two counts. The pump slope still reads 0.88 to 0.91 of Icp, and the 100 kΩ filters of vb and vn are not seen to settle in the loop bench. Both stand in ``signoff/pending``.
+     - The ``vco`` bench (row ``band_overlap``), the ``loop`` and ``model`` benches.
+   * - R3-3
+     - Quadrature was timed at single-ended crossings 7 to 8.5 ns after the kick, and the worst of 12 samples (1.99°) was five times what the planned mismatch implies.
+     - serious
+     - Differential zero crossings after 30 ns. A sensitivity run (band 0, typical) found the 1 × 0.6 µm lag rppd dominant (0.58° for its 2.9 % sigma, against 0.02° for a 1 % change of either capacitor), so it is now 2 × 1.47 µm with the same 225 Ω. The NMOS capacitors first used in the bias filters also spread the quadrature by their leakage, so the filters use cap_cmim. The worst of 12 samples is 1.02°.
+     - The ``quadrature`` deck, 12 samples at typical (row ``quadrature_error``), each sample's figure printed.
+   * - R3-4
+     - The varactor and NMOS gate biases were dividers of vdd, about 115 MHz/V of pushing (estimate).
+     - serious
+     - Both biases pass through 100 kΩ and 60 × 60 µm cap_cmim filters (about 250 kHz), which took about 160 MHz/V out. The pushing at 10 MHz is 50.8 MHz/V at typical, 6.6 at slow and 131.9 at fast, against the aim of 20. What is left follows vdd through the tank common mode, the bias block and the band-bit levels. The own row stands in ``signoff/pending``.
+     - ``pushing_mhz_per_v`` of the ``vco`` bench at every corner (own row ``vco_pushing``).
+   * - R3-5
+     - vmid had 3.9 kΩ behind it, and in hold C1 settled through R1 with a time constant near 0.8 µs. vctrl was 45 mV from vmid 128 cycles after hold and needed 320 cycles.
+     - serious
+     - vmid comes from a 2 kΩ rppd divider (0.5 kΩ seen at vmid, 0.7 mW more) and the pump's hold tie is about 35 Ω. vctrl is within 10 mV of vmid after 69 cycles at typical, 98 at slow and 117 at the slow and cold crossing, so the band search waits 128 cycles after hold is first asserted and 16 cycles between steps. The plant of the logic bench ties the pump node to vmid through the measured tie resistance.
+     - The ``hold_quick`` deck at −40 and 125 °C at every corner (own row ``hold_vmid_settle``), and the logic-bench case ``search_after_rail``.
+   * - R3-6
+     - The divider chain passes at 4.5 GHz and fails at 4.6 GHz at slow on the schematic, and the dummy prescaler shares the main chain's control drive.
+     - serious
+     - Not done yet. It comes with the prescaler layout.
+     - Not run yet; listed in ``signoff/pending``.
+   * - R3-7 to R3-10
+     - Device voltages on open bank switches near 1.6 to 1.7 V peak at fast (estimate), lock only at 4.000 GHz, acquisition never from the window's edge, and ``div`` not retimed.
+     - lesser
+     - Not done yet, except that the model now shows the cost of the un-retimed ``div``: the divider's delay steps by about 13 ps over P and folds MASH noise into 1.24 ps of the 1.64 ps jitter at slow.
+     - The ``model`` bench's folding part; the other runs are not made yet and stand in ``signoff/pending``.
 
-Logic rules for the later logic
--------------------------------
+Register staging
+----------------
 
 The registers stage FRAC[23:0] and NINT and apply all four bytes together when the commit bit of CTRL is written. The clk_div domain takes the new word through a request and acknowledge handshake, so the MASH never sees a mix of old and new bytes. Every commit starts a band search, because a retune of more than about 40 MHz can leave vctrl outside 0.30 to 0.80 V while the phase error stays small.

@@ -577,3 +577,58 @@ The vco bench takes 724 to 739 CPU-s at fast against 544 to 633 CPU-s at slow an
 171 ns of transients. The step count is set by the maximum step, so the extra time goes into Newton
 iterations. Shorter windows were ruled out, because a 1 ns window is the least that always holds three
 rising edges at 3.58 GHz. The bench is left at about 12 CPU-minutes at fast.
+
+Repairs after the first loop
+----------------------------
+
+Each entry gives what failed, the cause, the fix and the run that showed it. Runs named ``signoff sim ... BENCH --corner C`` went through the project's configuration on the schematic. Scratch runs were made on copies of the decks under ``build/``.
+
+QVCO
+~~~~
+
+1. **Loop gain below 3 with the RF model.** With ``rfmode=1`` on every tank device the tank loss of band 0 at slow rose from 3.21 to 4.32 mS (AC at resonance, bias off), 0.8 mS of it in the PMOS pair. More fingers on the pair made it worse, so it is not gate resistance. Fix: none found within the current limit. The core current is 3.89 mA at fast against 4 mA, and a narrower pair (192 µm) takes 0.38 mS off but also gm. Best figures: loop gain 2.95 at typical and 2.27 at slow (``vco_quick``). Listed.
+2. **Levels read inside the bias settling (R3-2).** The varactor, coupling-gate and NMOS-gate biases had 5, 20 and 20 kΩ behind 0.5, 1.2 and 0.17 pF, and the bench read 0.8 ns after each step. Fix: 1.5, 2 and 5 kΩ (about 0.75, 2.2 and 0.9 ns), reads 9 ns after the kick and 3 ns after each step, and a check that fails on more than 1 MHz or 2 % of amplitude of drift in the last nanosecond. Cost: 0.17 mS more tank loss at slow. Run: ``vco`` at typical, largest drift 0.08 MHz.
+3. **Settled Kvco above the plan.** Read after the gates settle, Kvco was 230 to 290 MHz/V (model bench, 40 µm varactors), against about 150 MHz/V from the fast reads. Fix: varactors 28/0.5 µm, settled Kvco 181 to 187 MHz/V near 4 GHz. Runs: ``model`` and ``vco`` at typical.
+4. **Quadrature spread from the lag resistor (R3-3).** One core's lag rppd changed by 2.9 % gave 0.58° (band 0, typical, differential crossings from 30 ns), and a 1 % change of either capacitor 0.02°. The 1 × 0.6 µm resistor had about 2.8 % sigma. Fix: 2 × 1.47 µm, the same 225 Ω with about 1.2 %. Run: sensitivity runs of the ``quadrature`` deck.
+5. **Bias filter capacitors.** NMOS capacitors (20/20 µm) in the new vb and vn filters printed "singular matrix" at every fast operating point before gmin stepping, their gate leakage pulled vb down by 10 mV through the 100 kΩ, and their leakage mismatch between the cores set the quadrature spread (1.92° worst of 12). Fix: 60 × 60 µm cap_cmim, worst of 12 now 1.02°. Runs: ``vco`` at fast and ``quadrature`` at typical.
+6. **Supply pushing above 20 MHz/V (R3-4).** With the filters bypassed the pushing was about 230 MHz/V, and the filters take about 160 MHz/V out. The rest (50.8 MHz/V at typical, 131.9 at fast, 6.6 at slow) follows vdd through the tank common mode, the bias block's reference filter and the band-bit levels on the open switches. Fix: none yet. Listed.
+7. **Pushing and sine load fitted with one tone.** A straight line and one sine are not orthogonal over a finite window, so the 20 MHz vtune sine leaked into the 10 MHz ripple fit (80.2 MHz/V printed against 52.8). Fix: ``measure.sine_phasor`` fits every tone jointly, with a test. Run: ``vco`` at typical, read again from its waveforms.
+8. **vco_quick read band 0 as band 8.** A ``foreach`` left the bits of band 0 set. Fixed. Run: ``vco_quick`` at slow.
+9. **Harness cost.** The prescalers and the 16 flip-flops took four fifths of the ``vco`` bench's time (7 s per simulated ns). They are left out of the ``vco`` and ``quadrature`` harness, which moves band 8 by 0.65 MHz and the quadrature by 0.003°. The ``loop`` bench keeps them.
+
+Loop bench
+~~~~~~~~~~
+
+10. **Step agreement of 40 to 47 %.** The MASH starts from reset with five cycles of N = 26 against 26.667, which moves the divider by −833 ps in the first 33 ns, so most of the 1 ns step was the MASH's start. Fix: each division cycle's MASH phase step enters the model through its own step response, and both lags are averaged over 16 cycles. The figure is 4.8 to 5.4 % at the three corners. Runs: the loop bench's analysis on its typical, slow and fast run folders.
+11. **Model package hidden.** ``benches/model_blocks.py`` puts ``benches/`` first on the import path, so ``from model import pll`` found ``benches/model.py``. Fix: the loop and model benches import the model package before the bench modules. Run: ``make loop`` at typical, which crashed at its end.
+12. **vtune load window.** The 20 MHz sine read 0.41, 0.53 and 0.59 pF from windows opening at 5, 10 and 20 ns, because the bias drift after the kick adds to the vtune current. Fix: the window opens at 20 ns with 20 mV of sine. Run: load runs at typical.
+13. **CPU time.** The ten-cycle run takes about 26 CPU-minutes since the tank devices use the RF model (about 15 before), and the load run 15 to 18. The bench needs 45 to 60 CPU-minutes a corner against the 30 planned.
+
+Model bench
+~~~~~~~~~~~
+
+14. **Noise after an operating point.** ``.noise`` after an ``op`` in the same deck stopped with "Too many iterations without convergence". Fix: noise first in each state, an AC value on the input source and ``rshunt=1e12``. Run: pump static deck at typical.
+15. **Divider delay wrapped.** Timing the ``div`` edge from the last prescaler edge gave 646 to 654 ps at fast against 351 to 362 at typical, because the prescaler's own delay is close to one VCO period. Fix: the lag behind the VCO edges is read modulo one period and unwrapped about its mean. Run: ``model`` at fast.
+16. **Impulse sensitivity did not cover the cycle.** With kicks walking 1/20 of a cycle, a band 0.13 % off 4.00 GHz left the kicks over 0.11 to 5.52 rad, and the mean ISF came out at 26 % of its rms. Fix: kicks walk 1/17 of a cycle and the mean is taken over a uniform phase grid. Run: ``model`` at typical.
+17. **Bias start-up never settled at fast.** Trap rang on the mirror outputs (120.7 and 119.2 µA on alternate points). Fix: gear in the bias deck and the final value taken as the mean of the last tenth. Run: ``model`` at fast.
+18. **Singular matrix at the fast operating point.** ``spice.run`` counts the warning as a failure even when gmin stepping then converges. Fix: a ``.nodeset`` on the bias reference in the QVCO deck. Run: ``model`` at fast.
+19. **Pump noise 7 to 8 times too high in power.** The three in-lock states were added in power, so the bias and reference-diode noise, which scales the source, the sink and the offset sink together and cancels in lock, counted in full, and flicker was weighted by the duty instead of its square. Fix: ``.noise`` writes each device's contribution, and the devices are combined by kind (``benches/model_noise.py``). At slow the pump part fell from 1.23 to 0.45 ps. Run: ``model`` at slow and typical, compared with a per-device hand estimate.
+20. **Edge noise 80 to 290 times too high in power.** The first deck held one buffer at its trip point and took the 10 MHz spot noise over the slope, which is the first stage's flicker amplified by the second. Fix: a transient of the whole PFD and divider edge paths with seeded channel noise on every device, gated off with the device, read as 2σ²/f_ref. Stationary sources first gave 2.8 ps, because off devices charged the TSPC and latch nodes. Run: edge transient at slow and typical (1.06 and 0.45 ps per edge at slow).
+21. **Folding by the charge table's kinks.** The piecewise-linear charge curve doubled the folded MASH noise (0.44 against 0.15 ps). Fix: a least-squares cubic of the charge against the lag. Run: the model on the slow corner's figures.
+22. **Jitter above the limit at slow.** With the corrected parts the estimate is 1.636 ps at slow against 1.5, and 1.24 ps of it is MASH noise folded by the divider's delay steps against P (380.6 ps at P = 7 to 394.2 at P = 13). Fix: not made yet. Retiming ``div`` is the usual cure. First recorded attempt, listed. Run: ``model`` at slow.
+23. **Hold tie sign.** The first hold-tie reading took the sensed current's rise with the forced voltage, but the sense source carries current into the forcing source, so it falls, and the bench refused the figure. Fixed, with a test. Run: ``model`` at slow (620 Ω).
+
+Control logic
+~~~~~~~~~~~~~
+
+24. **Railed loop declared locked (DR-1).** With 256 quiet cycles a loop railed 3 or 4.5 MHz short or 3 MHz fast was declared locked, because after pull-in its lag grows by only about 5 ps a cycle, so ``late`` stays low for about 400 cycles with no slip. Fix: lock after 512 cycles. Cost: about 1.7 µs of lock time. Run: logic-bench cases ``railed_short`` and ``railed_fast``.
+25. **First writes after reset lost.** The clk_ref reset is released two edges after ``rst_n``, so a write in the next cycle hit registers still in reset. Fix: writes from the third edge, in the bench and in the user guide. Run: ``nint_out_of_range``.
+26. **Tie between neighbour bands.** With a tie going to the band below, a 4094 MHz target took a band that tops out 0.3 MHz short and locked falsely. Fix: a tie goes to the band above. Run: ``band_step_sweep`` at 26 MHz overlap, 73 targets.
+27. **Stale band after enable toggled.** A search abandoned by clearing enable handed its old band to the next start. Fix: a start restarts the search from any state. Run: ``enable_toggle_mid_search``.
+
+Hold and crossings
+~~~~~~~~~~~~~~~~~~
+
+28. **vctrl away from vmid in hold (R3-5).** vctrl was 45 mV from vmid at 128 cycles and needed 320. Cause: 4 kΩ behind vmid and a 200 Ω tie. Fix: a 2 kΩ vmid divider and a 35 Ω tie, 69 to 117 cycles over the corners and crossings. Run: ``hold_quick``.
+29. **PFD late threshold at the crossings.** The threshold is an rppd and cap_cmim one-shot against three kit delay cells, which only cancel where passives and transistors move together. It falls to 0.6 ns at ss with bcs passives and rises to 2.75 ns at ss −40 °C. Fix: not made yet, listed. Run: ``make crossings``.
+30. **MMD at the fast and hot crossing.** At ff, 1.14 V and 125 °C the weight-8 part of P is lost when the lower bits are set (word 15 counts 23). Fix: not made yet, listed. Run: ``make crossings``.

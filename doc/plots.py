@@ -77,8 +77,27 @@ def lock_transient(corner, run, label):
     print(f"plots: wrote {output}")
 
 
+def phase_noise(corner, run, label):
+    import json
+    sys.path.insert(0, str(ROOT))
+    from model import plots
+
+    path = bench_folder(run, "model", corner) / "params.json"
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run the model bench first")
+    output = ROOT / "doc" / "phase_noise.png"
+    plots.phase_noise_png(json.loads(path.read_text()), output,
+                          f"Phase noise by source, model, {corner} corner, worst point ({label})")
+    print(f"plots: wrote {output}")
+
+
 # Plot from `signoff sim` folders by default, or from a `signoff run` folder given with its label
 if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "phase-noise":
+        corner = sys.argv[2] if len(sys.argv) > 2 else "slow"
+        run = sys.argv[3] if len(sys.argv) > 3 else "sim"
+        phase_noise(corner, run, sys.argv[4] if len(sys.argv) > 4 else f"signoff sim, {corner}")
+        sys.exit(0)
     corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
     run = sys.argv[2] if len(sys.argv) > 2 else "sim"
     label = sys.argv[3] if len(sys.argv) > 3 else f"signoff sim, {corner}"

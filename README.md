@@ -2,7 +2,7 @@
 
 ostiq is a 4 GHz quadrature fractional-N PLL for IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, −40 to 125 °C). It clocks the quarter-rate transmitter of a 16 Gb/s serial link with four phases (0°, 90°, 180° and 270°) from a 150 MHz reference, over 3.92 to 4.08 GHz (N = 26.13 to 27.2). The loop is a type-II charge-pump PLL with a third-order passive filter and a bandwidth of about 2 MHz. Its oscillator is a current-reuse quadrature LC VCO in which each stacked PMOS/NMOS core carries an extra NMOS pair, and the two cores are coupled in quadrature through the gates of those pairs. A MASH 1-1-1 sets the division ratio every reference cycle.
 
-Every analog block is a hand-written SPICE subcircuit on kit devices in `circuits/`, simulated with ngspice 45. The MASH is SystemVerilog in `rtl/` with a bit-exact Python twin in `model/`.
+Every analog block is a hand-written SPICE subcircuit on kit devices in `circuits/`, simulated with ngspice 45. The calibration and lock logic (`pll_ctrl`, with the MASH) is SystemVerilog in `rtl/`. The phase-domain noise, spur and lock model is Python in `model/`, with a bit-exact twin of the MASH.
 
 ```
  ref 150 MHz ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► QVCO ──I,Ī,Q,Q̄──► 4 output buffers ──► clk0/90/180/270
@@ -11,46 +11,59 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
                   │                  │                               │            ▼           ▼
                   └──── TSPC MMD ◄──clk── CML ÷2/3 prescaler ◄───────┼──────── (I)       dummy prescaler (Q)
                         ▲ p[3:0] (latched inside the MMD)            │
-   MASH 1-1-1 (clk_div)                                              │
+   pll_ctrl: registers, band search, lock detector, sequencer, MASH 1-1-1
    bias generator: icp, ivco, ipre, itap, ibuf, vmid, en
 ```
 
 ## Results
 
-All figures below come from the schematic (kit devices with estimated wire loads) in the CI run `signoff run signoff/ostiq.toml` of 2026-12-22 on a clean clone, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, coil Q 10) and fast (ff, 1.26 V, −40 °C, coil Q 12). No figure comes from the model or from an extracted layout yet.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/ostiq.toml`) of 2026-12-22, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. No figure comes from an extracted layout yet. Rows in bold are not met and stand in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.712 | 3.690 | 3.722 | `vco` |
-| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.332 | 4.375 | 4.267 | `vco` |
-| Smallest band overlap (band_overlap) | ≥ 0 MHz | 28.6 | 29.2 | 26.2 | `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.011 | 0.020 | 0.031 | `vco` |
-| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.99 | | | `quadrature` |
-| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 32.0 | | | `loop`, ten-cycle run |
-| `late` errors, divider leading and lagging (own row) | 0 | 0 | 0 | 0 | `pfd_quick` |
-| Count errors with P stepped late in the cycle (own row) | 0 | 0 | 0 | 0 | `mmd_quick` |
-| Integrated jitter, reference spur, phase margin, lock time, step agreement, fractional spur | see the specification | not measured | | | the model is not built yet |
+| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
+| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.316 | 4.351 | 4.249 | schematic, `vco` |
+| Smallest band overlap (band_overlap) | ≥ 0 MHz | 45.5 | 40.3 | 47.0 | schematic, `vco` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.003 | 0.005 | 0.003 | schematic, `vco` |
+| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.02 | | | schematic, `quadrature` |
+| **Integrated jitter, 10 kHz to 100 MHz (jitter)** | ≤ 1.5 ps at slow | 1.58 | **1.64** | 1.84 | model, `model` |
+| Reference spur (reference_spur) | ≤ −40 dBc at slow | −52.8 | −56.5 | −49.4 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 52.7 | 51.4 | 54.2 | model, `model` |
+| Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 12.3 | 12.3 | model and RTL, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −47.7 | −45.6 | −50.8 | model, `model` |
+| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 32.5 | | | schematic, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.66 | 4.68 | 4.48 | schematic and model, `loop` |
+| Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 15, 0 | | | RTL and plant, `logic` |
+| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0015 | 0.0012 | 0.0006 | schematic, `vco_quick` |
+| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **50.8** | 6.6 | **131.9** | schematic, `vco` |
+| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
+| Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
+| vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
+| `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
+| Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, `mmd_quick` |
+| Flow slack, violations and derate | see the specification | not run | | | the flow is not built yet |
 
 Other figures of the same run:
 
-| Figure | Typical | Slow | Fast | Bench |
+| Figure | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|
-| Kvco near 4.0 GHz (MHz/V) | 149.7 | 157.6 | 137.0 | `vco` |
-| vtune capacitance at 0.30, 0.55, 0.80 V (pF) | 0.73, 0.50, 0.27 | 0.71, 0.48, 0.27 | 0.76, 0.53, 0.23 | `vco` |
-| Core current, worst band (mA a core) | 3.22 | 2.69 | 3.90 | `vco` |
-| Start-up from a small kick (ns) | 1.35 | 1.89 | 1.07 | `vco` |
-| Operating band and locked vctrl (V) | 8, 0.484 | 8, 0.465 | 8, 0.661 | `loop`, fit |
-| Fitted Kvco at the operating point (MHz/V) | 150.2 | 154.4 | 131.5 | `loop`, fit |
-| Settling time of the settling run (µs) | 0.32 | 0.66 | 0.32 | `loop`, settling run |
-| Static divider lag in lock (ps) | 670 | 683 | 731 | `loop`, settling run |
-| Power in lock (mW) | 32.0 | 24.9 | 40.7 | `loop`, ten-cycle run |
+| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 187.2 (band 9) | 181.2 (band 8) | 183.5 (band 10) | schematic, `vco` |
+| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.82, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
+| vtune load at 0.55 V, 20 MHz sine (pF) | 0.490 | 0.439 | 0.565 | schematic, `vco` |
+| Crossover, worst point (MHz) | 2.77 | 2.47 | 3.01 | model, `model` |
+| Jitter parts: MASH, folding, pump, PFD, VCO, reference (ps) | 1.22, 0.87, 0.37, 0.19, 0.16, 0.17 | 0.87, 1.24, 0.45, 0.27, 0.19, 0.16 | 1.73, 0.47, 0.30, 0.09, 0.14, 0.18 | model, `model` |
+| Icp, UP (µA) and hold tie to vmid (Ω) | 405.0, 525 | 339.9, 620 | 485.4, 446 | schematic, `model` decks |
+| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 196.1, 0.62 | 8, 167.9, 0.39 | 10, 172.7, 0.67 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.44, 662 | 0.70, 766 | 0.24, 650 | schematic, `loop` settling run |
+| Pump slope against Icp of the same run (µA) | 358 / 404 | 299 / 339 | 437 / 483 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 32.5 | 25.0 | 41.4 | schematic, `loop` ten-cycle run |
 
-The tuning curves at typical (`doc/tuning_curves.png`) and the lock transient of the settling run (`doc/lock_transient.png`) are written by `make loop` from `signoff sim` runs at the typical corner.
+The tuning curves at typical (`doc/tuning_curves.png`), the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from this CI run. `make loop` draws the first two from its own typical runs.
 
 ## Getting started
 
-You need ngspice 45, Icarus Verilog, GNU make, Python 3.11 and the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which the project uses to judge every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, Yosys with `read_slang`, GNU make, Python 3.11 and the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which the project uses to judge every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Install the pinned Python packages once:
 
@@ -64,13 +77,15 @@ Run the closed loop and the VCO bench at the typical corner and write the plots 
 make loop
 ```
 
+Each stage reports when it starts and ends, the bench's progress is shown while it runs, and the rows' verdicts are printed at the end. A row that fails does not stop the stages. The target fails only when a stage prints no figure at all or the plots cannot be drawn. It takes about 40 minutes on a quiet machine.
+
 Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
 ```
 make test
 ```
 
-`.ci/run` checks the tools, installs the Python packages and runs `make test`. To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`.
+`.ci/run` checks the tools, installs the Python packages and runs `make test`. To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI.
 
 ## Blocks
 
@@ -90,12 +105,15 @@ make test
 | Output buffer | `circuits/output_buffer.spice` | inp inn out ibias vdd vss |
 | Top | `circuits/ostiq.spice` | ref clk0 clk90 clk180 clk270 div late p0 p1 p2 p3 b0 b1 b2 b3 hold en vdd vss |
 | MASH 1-1-1 | `rtl/mash111.sv` | clk_div rst_n frac[23:0] nint[4:0] dither_en y[3:0] p[3:0] |
+| Control logic | `rtl/pll_ctrl.sv` with `band_search.sv`, `lock_detector.sv`, `sequencer.sv`, `registers.sv` | clk_ref clk_div rst_n late addr[2:0] wdata[7:0] wr rdata[7:0] band[3:0] hold en p[3:0] |
 
 ### Oscillator
 
-Each core of the QVCO is a PMOS cross-coupled pair (256/0.13 µm) stacked on two NMOS pairs that share one tail, so one current serves both the PMOS and the NMOS negative resistance. The main NMOS pair (10 µm) is cross-coupled within the core. The extra NMOS pair (96 µm) is the coupling pair, and its gates take the other core: core I takes Q straight and core Q takes I crossed. An rppd in series with each coupling gate works against the pair's gate capacitance for a lag of about 40°, so the +90° rotation (qp lags ip) wins from either start. Small cap_cmim neutralise the coupling pair's Cgd, so the coupling gate sees about 0.7 of the other tank's swing. Both NMOS pairs are AC-coupled with their gates at 0.7·vdd, which leaves the tail about 0.25 V of headroom at 1.14 V.
+Each core of the QVCO is a PMOS cross-coupled pair (256/0.13 µm) stacked on two NMOS pairs that share one tail, so one current serves both the PMOS and the NMOS negative resistance. The main NMOS pair (10 µm) is cross-coupled within the core. The extra NMOS pair (96 µm) is the coupling pair, and its gates take the other core: core I takes Q straight and core Q takes I crossed. An rppd in series with each coupling gate works against the pair's gate capacitance for a lag of about 40°, so the +90° rotation (qp lags ip) wins from either start. Small cap_cmim neutralise the coupling pair's Cgd, so the coupling gate sees about 0.7 of the other tank's swing. Both NMOS pairs are AC-coupled with their gates at 0.7·vdd, which leaves the tail about 0.25 V of headroom at 1.14 V. The lag resistors are 2 × 1.47 µm (225 Ω), because their mismatch dominates the quadrature error and the first 1 × 0.6 µm resistor had about 2.8 % of sigma against 1.2 % now.
 
-The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (40/0.5 µm) AC-coupled from the tank and biased at 0.77·vdd through 5 kΩ, so their steepest region sits near the middle of the 0.30 to 0.80 V window. They use the kit's quasi-static model (`rfmode=0`), because the kit's RF model gives a varactor Q of 3 to 5 at 4 GHz, and that choice is still open. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code.
+The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank and biased at 0.77·vdd, so their steepest region sits near the middle of the 0.30 to 0.80 V window and the settled Kvco near 4 GHz is 181 to 187 MHz/V. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code.
+
+Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varactors, the bank switches and the input pairs of the tap and output buffers) is simulated with the kit's RF model (`rfmode=1`), which adds the channel's non-quasi-static loss and the gate and junction resistances. At the slow corner it raises the tank loss of band 0 from 3.21 to 4.32 mS, most of it in the PMOS pair. The gate biases of the AC-coupled nodes settle within a few nanoseconds (1.5 kΩ on the varactor gates, 2 kΩ on the coupling gates and 5 kΩ on the NMOS pair), so the benches can read settled figures. The bias voltages themselves (0.77·vdd and 0.7·vdd) pass through 100 kΩ and 60 × 60 µm cap_cmim filters with a corner near 250 kHz, which take the varactor bias out of the supply pushing above the loop bandwidth. Note that these filters need about 3 µs to charge after vdd rises.
 
 ### Divider
 
@@ -105,7 +123,7 @@ The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4�
 
 The PFD uses two sg13g2_dfrbp_1 with a NAND and a kit delay cell in the reset path. `late` is the OR of two kit flip-flops, one sampling UP about 2 ns after the reference edge and one sampling DN about 2 ns after the divider edge, so a leading and a lagging divider both show. The sample time comes from a self-resetting rppd and cap_cmim one-shot, because a chain of kit delay cells spread by +45/−29 % over the corners.
 
-The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` (405 µA at typical) and a constant 40 µA sink, so in lock the PFD sits on the UP side across the MASH's phase swing. `hold` turns the output switches off and ties the filter to `vmid`. The loop filter is rppd and cap_cmim:
+The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` (405 µA at typical) and a constant 40 µA sink, so in lock the PFD sits on the UP side across the MASH's phase swing. `hold` turns the output switches off and ties the filter to `vmid` through about 35 Ω, and the stiff `vmid` takes the charge of C1 through R1, so vctrl is within 10 mV of vmid 128 reference cycles after hold is asserted from either end of the window. The loop filter is rppd and cap_cmim:
 
 | Element | Value | Size |
 |---|---|---|
@@ -117,63 +135,110 @@ The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` (405 
 
 ### Bias and outputs
 
-The bias block forces a quarter of vdd across a 6.1 kΩ rppd and hands out cascoded PMOS mirror currents of 50 µA units (100 µA on `ivco0` and `ivco1`). Every current is k·vdd/R, so Icp·R1 moves only with vdd while the absolute currents move with the rppd corner (−16 % at slow, +20 % at fast). `en` low cuts every branch, and a start-up circuit restarts it. `vmid` comes from a divider with about 3.9 kΩ of output impedance.
+The bias block forces a quarter of vdd across a 6.1 kΩ rppd and hands out cascoded PMOS mirror currents of 50 µA units (100 µA on `ivco0` and `ivco1`). Every current is k·vdd/R, so Icp·R1 moves only with vdd while the absolute currents move with the rppd corner (−16 % at slow, +20 % at fast). `en` low cuts every branch, and a start-up circuit restarts it. `vmid` (11/24 of vdd, 0.552 V at typical) comes from a 2 kΩ rppd divider with about 0.5 kΩ of output impedance, which draws 0.6 mA.
 
 Each output buffer AC-couples the tank into one CML stage (900 µA tail, 1 kΩ loads), converts to CMOS through self-biased inverters in two paths and drives the clock pins of four kit flip-flops and 20 fF of wire. The two paths drive shorted halves of the output driver, which holds the duty cycle within 50 ± 1 % at the corners.
 
 ### MASH
 
-`rtl/mash111.sv` is a MASH 1-1-1 with 24-bit accumulators, each split into two 12-bit halves with a registered carry, because one 24-bit carry chain missed 5.0 ns in a synthesis estimate on the slow library, and a 23-bit LFSR dither (x^23 + x^18 + 1) at the LSB of the first accumulator. Its output y runs from −3 to +4, and P = NINT + y − 16. `model/mash.py` is its bit-exact Python twin.
+`rtl/mash111.sv` is a MASH 1-1-1 with 24-bit accumulators, each split into two 12-bit halves with a registered carry, because one 24-bit carry chain missed 5.0 ns in a synthesis estimate on the slow library, and a 23-bit LFSR dither (x^23 + x^18 + 1) at the LSB of the first accumulator. Its output y runs from −3 to +4, and P = NINT + y − 16. `model/mash.py` is its bit-exact Python twin. The MASH takes its word only from the clk_div-domain register that `pll_ctrl` loads through its handshake.
+
+### Control logic
+
+`rtl/pll_ctrl.sv` holds the registers, the band search, the lock detector, the sequencer and the MASH. `clk_ref` runs at 150 MHz and `clk_div` is the MMD output (at most 177 MHz). Reset is asserted at once in both domains and released through two flops of each clock, so the registers accept writes from the third `clk_ref` edge after `rst_n` rises.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| clk_ref | in | 1 | | 150 MHz reference |
+| clk_div | in | 1 | | MMD output |
+| rst_n | in | 1 | asynchronous | reset, low active |
+| late | in | 1 | asynchronous | PFD late flag, two flops into clk_ref |
+| addr, wdata, wr | in | 3, 8, 1 | clk_ref | register bus, one cycle a write |
+| rdata | out | 8 | clk_ref | read data |
+| band | out | 4 | clk_ref | capacitor bank code |
+| hold | out | 1 | clk_ref | pump off, filter tied to vmid |
+| en | out | 1 | clk_ref | bias enable |
+| p | out | 4 | clk_div | divider word P = NINT + y − 16 |
+
+| Address | Register | Bits | Access | Function |
+|---|---|---|---|---|
+| 0, 1, 2 | FRAC_LO, FRAC_MID, FRAC_HI | 7:0 | RW | FRAC[23:0], staged |
+| 3 | NINT | 4:0 | RW | staged; a write outside 26 to 27 is refused and sets STATUS.range_error |
+| 4 | CTRL | 0 enable, 1 band override, 2 dither, 3 commit | RW, commit reads 0 | commit applies FRAC, NINT and dither together and starts a band search |
+| 5 | BAND_OVR | 3:0 | RW | band used while band override is set |
+| 6 | STATUS | 0 lock, 1 cal_fail, 2 range_error, 7:4 state | RO, write 1 to bit 2 to clear | |
+| 7 | BAND | 3:0 | RO | band in use |
+
+The states read in STATUS are 0 off, 1 starting, 2 searching, 3 settling, 4 waiting for lock, 5 locked and 6 failed. After enable the sequencer waits 64 reference cycles for the bias and the QVCO, then runs the band search with `hold` asserted. The search waits 128 cycles for vctrl to reach vmid, then counts `clk_div` over 256 reference cycles for each step of a binary search, with 16 cycles of settling between steps. It keeps the band whose count lies nearer the target of the two bands on either side of it, and raises cal_fail when the kept count is more than 3 from the target. The count crosses into `clk_div` through two flops and comes back after its window. A count that does not come back within 64 cycles reads as zero, so a stopped divider ends the search with cal_fail. The loop is then closed, and lock is declared after 512 cycles with `late` low and the running `clk_div` minus `clk_ref` count within ±1. Lock is lost after 4 late cycles in 64 or a running count beyond ±2, and a new search follows. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count and tries twice before it flags cal_fail. A commit stages the new word into `clk_div` through a request and acknowledge handshake, so the MASH never sees a mix of old and new bytes, and every commit starts a search.
 
 ## Verification
 
-CI runs `signoff run signoff/ostiq.toml`, which runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. Every figure comes from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+CI runs `signoff run signoff/ostiq.toml`, which runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. The block figures come from the schematic with estimated wire loads, and the model rows come from the phase-domain model fed by those block figures. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| `vco` | command (`benches/vco.py`) | QVCO with its real loads (tap buffers, prescaler and dummy, four output buffers on four flip-flop clock pins each) and the bias block. 16 bands at vtune 0.30, 0.55 and 0.80 V, bands 0 and 15 started in both rotations, vtune capacitance from a 20 mV step | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma |
-| `quadrature` | deck, 12 mismatch samples at typical | bands 0 and 15 at vtune 0.55 V, each started in both rotations, error against +90° | error_deg |
-| `loop` | command (`benches/loop.py`) | fits the QVCO at the band nearest 4.000 GHz and the divider delay at the corner, then runs two ngspice processes in parallel: the settling run (behavioural oscillator with the fitted f(vtune) and vtune capacitance, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7) | lock_faults, power_mw, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, band |
+| `vco` | command (`benches/vco.py`) | QVCO with the bias block, tap buffers and four output buffers on their clock wires (`benches/qvco_harness.inc`, shared with the `quadrature` deck). 16 bands at vtune 0.30, 0.55 and 0.80 V, each read 9 ns after the kick and 3 ns after each step, with a check that the last nanosecond before each read moved by less than 1 MHz. Bands 0 and 15 started in both rotations, the vtune load from settled 20 mV steps and from a 20 MHz sine, and the pushing from 30 mV of 10 MHz ripple on both supplies | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma, pushing_mhz_per_v |
+| `quadrature` | deck, 12 mismatch samples at typical | bands 0 and 15 at vtune 0.55 V, each started in both rotations, differential zero crossings after 30 ns, error against +90° | error_deg |
+| `vco_quick` | deck | band 8 at 0.55 V from one kick, tank loss, loop gain and quadrature | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
+| `loop` | command (`benches/loop.py`) | level runs of the band nearest 4.000 GHz at 0.30, 0.55 and 0.80 V, a 70 ns load run at the fitted vctrl (vtune load by a 20 MHz sine, settled frequency), then in parallel the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band |
+| `model` | command (`benches/model.py`) | block decks at the corner (bias start-up, band scale and bank steps, operating points at 3.92, 4.00 and 4.08 GHz, impulse sensitivity and device noise of the QVCO, pump states, lag sweep and lock cycle, pump noise by device, edge jitter, divider delay against P, filter fit), then the model and the cold start of `pll_ctrl` around the plant | jitter_ps, ref_spur_dbc, phase_margin_deg, lock_time_us, frac_spur_dbc and their parts |
+| `logic` | command (`benches/logic.py`), no corners | `pll_ctrl` in Icarus with cocotb around the plant of `model/plant.py`, 15 cases, every output checked for X and Z on every edge of both clocks | failures, cases, unknown_outputs |
+| `hold_quick` | deck, at −40 and 125 °C at every corner | bias, pump in hold and loop filter with the vtune load, started from 0.30 and 0.80 V | hold_error_mv (own row `hold_vmid_settle`) |
 | `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump | late_errors (own row `pfd_late_both_ways`) and pulse widths |
 | `mmd_quick` | deck | transistor prescaler and MMD at 3.92 and 4.08 GHz with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
 
-`lock_faults` counts the failed criteria of both loop runs, as defined in `benches/loop_checks.py`: the settled phase and the settled frequency of the settling run, the VCO period count of each of the ten transistor cycles against 16 + P of that cycle, and a pump correction of the right sign (the net charge per cycle, from the filter node voltages, must rise with the divider lag with a slope within a factor of two of Icp). The planted fault `tests/faults/coupling_polarity.patch` wires core Q to core I straight instead of crossed, and `signoff run` checks that the row `quadrature_corners` then fails.
+`lock_faults` counts the failed criteria of both loop runs, as defined in `benches/loop_checks.py`: the settled phase and the settled frequency of the settling run, the VCO period count of each of the ten transistor cycles against 16 + P of that cycle, and a pump correction of the right sign (the net charge per reference cycle, integrated by ngspice through a 0 V source in series with the pump output, must rise with the divider lag with a slope within a factor of two of the Icp measured in the same run).
 
-The other decks (`vco_quick`, `tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`.
+`step_agreement_pct` compares the settling run with the model started from the same state. The settling run gives the divider lag L(k) at every reference edge, and its final lag Lf is the mean over the last microsecond. The model (`model.pll.step_response`) starts from the run's first lag and from the −40 mV preset on every filter capacitor, with the bench's own Kvco, vtune load and divider delay and the pump and filter figures measured in the same run, and each division cycle's MASH phase step enters it through the same response. Both deviations from the final lag are averaged over 16 reference cycles, and the figure is the largest difference between them over the whole 3 µs run, as a percentage of the initial deviation. Doubling Icp in the model gives 38.5 % on the test trajectories (`tests/test_step_agreement.py`).
 
-The whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`) took 37 minutes (2203 s), of which the spec check took 29 minutes and the planted fault 7 minutes. CPU time of each bench, one corner or sample a run:
+The planted faults and the checks that catch them:
 
-| Bench | CPU minutes a run | Where the figure comes from |
+| Fault | Slip | Caught by |
 |---|---|---|
-| `loop` | 26.4 typical, 23.1 slow, 29.6 fast | the bench's own count of its ngspice processes in the CI run |
-| `vco` | 9.4 to 12.3 | the measurement code's development runs on an earlier version of the QVCO, not the CI run |
-| `quadrature` | about 2.5 a sample, 30 for the 12 samples | the same development runs, not the CI run |
-| `pfd_quick`, `mmd_quick` | not measured | |
+| `tests/faults/coupling_polarity.patch` | core Q coupled to core I straight instead of crossed | row `quadrature_quick` (180° at every corner) |
+| `tests/faults/r1_short.patch` | R1 drawn at a third of its length | row `phase_margin` (38.0° at typical in a run on a patched copy) |
+| `tests/faults/band_neighbour.patch` | the band search keeps the highest band below the target without the neighbour check | row `logic_failures` (2 failed cases in a run on a patched copy) |
+
+The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
+
+The whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`) took 64 minutes (3826 s), over the 60 minutes aimed at. The spec check took 51 minutes and the three planted faults 12 minutes. The `loop` bench is the long pole: its ten-cycle run grew from about 15 to 26 CPU-minutes when the tank devices moved to the RF model, and it now needs 45 to 60 CPU-minutes a corner. The `vco` bench took 11 to 21 CPU-minutes a corner, the `model` bench 8 to 14 and a `quadrature` sample about 2.4 (development runs on a loaded machine, not counted in the CI run).
+
+### Phase-domain model
+
+The model in `model/` is a linear type-II loop: G(s) = Icp·Kvco·Zt(s)·e^(−sτ)/(N·s), where Zt is the filter's transimpedance with the vtune load and the vctrl wire added to C3 and τ is the PFD delay plus the divider delay. The phase margin is the worst of the three operating points. Phase noise is summed by source through the loop's transfer functions: the QVCO (impulse sensitivity from 20 charge kicks in one transient and device noise from `.noise` at eight points of the cycle, flicker included), the pump (`.noise` by device at its in-lock states, combined so that the bias noise shared by UP, DN and the offset sink cancels), the filter resistors, the PFD and divider edges (a transient with seeded channel noise on every device of the edge paths, taken as white), the MASH quantization from the bit-exact twin with dither, the folding of that quantization by the pump's measured charge curve and the divider's delay against P, and the reference. The jitter is therefore an estimate from simulated device noise and sensitivities. It is never taken from a noiseless transient. The reference is assumed to be a 150 MHz source with −130 dBc/Hz at 10 kHz falling at 10 dB a decade onto a −150 dBc/Hz floor.
+
+The reference spur is the 150 MHz harmonic of the in-lock pump current over one reference cycle, into the filter with the vtune load, then narrowband FM through Kvco. The fractional spur runs a word near an integer through the bit-exact MASH and a per-cycle loop with the measured charge curve and divider delays. The lock time runs the cold-start case of the logic bench with the corner's block figures and adds the bias and QVCO start-up.
 
 ### Crossings
 
-Each block's shortest deck was run once outside CI at the crossings that the specification's ranges allow, as far as listed here.
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic, on 2026-12-22 between 05:02 and 07:00 UTC, with the blocks as they stood then (the QVCO as repaired, the bias and pump after the vmid change).
 
-| Block | Crossing | Result | Run |
-|---|---|---|---|
-| QVCO | ss, 1.14 V, −40 °C | loop gain 4.00, core current 2.56 mA, starts within 1 ns | `vco_quick` by hand with the kit's ss models, before the varactor coupling caps went from 13 to 12 µm |
-| QVCO | ff, 1.14 V, 125 °C | loop gain 3.31, core current 3.44 mA | `vco_quick` by hand, first cut before the start-up rework |
-| Bias | ss, 1.14 V, −40 °C and ff, 1.14 V, 125 °C | icp 42.9 and 53.9 µA, ivco 85.9 and 108.2 µA, start-up 194 and 141 ns | `bias_quick` by hand |
-| Output buffer | ss, 1.14 V, −40 °C and ff, 1.14 V, 125 °C | duty cycle 49.2 and 50.5 % | `output_buffer_quick` by hand |
-| Divider | ss, 1.14 V, −40 °C | divides correctly to at least 4.6 GHz (P = 15) and 4.8 GHz (P = 7) | scratch runs of the prescaler and MMD |
+| Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
+|---|---|---|---|---|
+| Bias (`bias_quick`) | icp 42.9 µA, start-up 198 ns | icp 53.9 µA, 141 ns | icp 50.4 µA, 159 ns | icp 49.5 µA, 200 ns |
+| Charge pump (`charge_pump_quick`) | up 344 µA, mismatch 1.6 % | up 441 µA, mismatch 4.1 % | up 410 µA, mismatch 3.7 % | up 402 µA, mismatch 1.9 % |
+| Loop filter (`loop_filter_quick`) | zero 295 kHz | zero 427 kHz | zero 427 kHz | zero 295 kHz |
+| Hold (`hold_quick`) | 8.8 mV, met | 3.1 mV, met | 3.9 mV, met | 6.2 mV, met |
+| PFD (`pfd_quick`) | late at 2.75 ns, **missed** | late at 1.15 ns, **missed** | late at 0.6 ns, **missed** | late at 2.75 ns, **missed** |
+| Output buffer | duty 49.2 % | duty 50.5 % | duty 49.9 % | duty 50.3 % |
+| Tap buffer and prescaler | divides by 2 and 3 at 4.5 GHz | same | same | same |
+| MMD (`mmd_quick`) | 0 errors | **6 errors in 14 cycles** | 0 errors | 0 errors |
+| QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.010° | loop gain 2.67, 0.002° | loop gain 3.12, 0.002° |
 
-The PFD, charge pump and loop filter were not run at the crossings, and the QVCO was not rerun at ff, 1.14 V, 125 °C after its start-up rework.
+The PFD's late threshold and the MMD at the fast and hot crossing miss their own rows there, and both stand in `signoff/pending`. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
 
 ### Known limitations
 
-- The varactors use the kit's quasi-static model (`rfmode=0`). The kit's RF model (`rfmode=1`) gives them a Q of 3 to 5 at 4 GHz, which would roughly halve the tank Q in band 0. Which model is closer to silicon is open.
-- `vtune_cap_pf` and the fitted vtune load are the fast part of the varactor capacitance, taken 1.1 ns after a step, which reads 10 to 20 % below the value at loop frequencies.
+- The QVCO's small-signal loop gain is 2.95 at typical and 2.27 at slow (`vco_quick`), against the plan's 3, since the RF model adds tank loss and the core current cannot rise at the fast corner (3.89 mA against the 4 mA limit). It starts within 3 ns at every corner and crossing run.
+- The supply pushing at 10 MHz is 50.8 MHz/V at typical and 131.9 MHz/V at fast, against the 20 MHz/V that the own row `vco_pushing` asks for.
+- The `vco` and `quadrature` benches leave the prescalers and the flip-flops on the clock outputs out of the harness, because they took four fifths of the simulation time. With them in place, band 8 ran 0.65 MHz faster and the quadrature moved by 0.003°. The `loop` bench keeps them.
+- The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
+- The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
+- The divider's delay steps by about 13 ps over P (380 to 394 ps at slow), and this folds MASH noise into the jitter (1.24 ps of the 1.64 ps at slow). `div` is not retimed.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
-- The core current at the fast corner is 3.9 mA against the 4 mA limit, and the prescaler draws 6.1 mW at fast against its 5 mW share of the power budget.
 - The divider chain divides correctly to 4.5 GHz at the slow corner and fails at 4.6 GHz.
-- The smallest band overlap is 26 to 29 MHz against the 32 MHz (two counts of the band search) that the plan asks for, and Kvco at the fast corner is 131 to 137 MHz/V against the planned 150 to 190 MHz/V.
-- The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions.
-- FRAC and NINT reach the clk_div domain without a synchroniser in `rtl/mash111.sv`. The register block that will stage them is not written yet.
+- Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
+- The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions. It was not rerun after the repairs.
 
 ## Pending
 
