@@ -55,8 +55,8 @@ xw_p3 p3 0 cparasitic c=20f
 xpre inp inn p0r mod out ipre vddpre 0 prescaler
 xmmd out p0 p1 p2 p3 mod p0r div vddmmd 0 mmd
 xw_out out 0 cparasitic c=15f
-xw_mod mod 0 cparasitic c=15f
-xw_p0r p0r 0 cparasitic c=15f
+xw_mod mod 0 cparasitic c=15f ; as the top, since the dummy prescaler has its own tie
+xw_p0r p0r 0 cparasitic c=15f ; as the top
 
 * load div with a PFD clock pin and its route
 xpfd q qn div vdd vdd vdd 0 sg13g2_dfrbp_1
@@ -71,12 +71,13 @@ xw_div div 0 cparasitic c=30f
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
 .control
+* The third frequency is the top band's with vctrl at vdd at slow (4.36 GHz) plus 5 %.
 * Vectors live in the plot of the run that made them, so each run recomputes
 * what it needs and the totals are kept in shell variables.
 set nerr = 0
 set ncyc = 0
 
-foreach f 3.92e9 4.08e9
+foreach f 3.92e9 4.08e9 4.58e9
   echo "mmd_quick: $f Hz, finding the first division edge"
   alterparam fin = $f
   alterparam ta = 1
@@ -189,10 +190,15 @@ foreach f 3.92e9 4.08e9
   if $f < 4e9
     set delay392 = "$&delay"
     set immd392 = "$&immd_ma"
-  else
-    set delay408 = "$&delay"
-    set immd408 = "$&immd_ma"
-    set ipre408 = "$&ipre_ma"
+  end
+  if $f > 4e9
+    if $f < 4.5e9
+      set delay408 = "$&delay"
+      set immd408 = "$&immd_ma"
+      set ipre408 = "$&ipre_ma"
+    else
+      set delay458 = "$&delay"
+    end
   end
 end
 
@@ -201,6 +207,7 @@ echo "mmd_count_errors = $nerr"
 echo "mmd_cycles = $ncyc"
 echo "mmd_delay_392_ps = $delay392"
 echo "mmd_delay_408_ps = $delay408"
+echo "mmd_delay_458_ps = $delay458"
 echo "mmd_current_392_ma = $immd392"
 echo "mmd_current_408_ma = $immd408"
 echo "prescaler_current_408_ma = $ipre408"

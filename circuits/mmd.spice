@@ -56,15 +56,35 @@ xw_b b vss cparasitic c=1f
 xw_qb qb vss cparasitic c=2f
 .ends mmd_tspc3
 
+* sample nand(x, y, z) with an output strong enough to drive the modulus inverter fast
+.subckt mmd_tspc3s qb clk x y z vdd vss
+xp1 n1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ; feeds three pull-ups
+xp2 a x n1 vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel, one conducts
+xp3 a y n1 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp2
+xp4 a z n1 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp2
+xn1 a x n2 vss sg13_lv_nmos w=1.5u l=0.13u ; three in series
+xn2 n2 y n3 vss sg13_lv_nmos w=1.5u l=0.13u ; as xn1
+xn3 n3 z vss vss sg13_lv_nmos w=1.5u l=0.13u ; as xn1
+xp5 b clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; precharge
+xn4 b a n4 vss sg13_lv_nmos w=1.5u l=0.13u ; evaluate
+xn5 n4 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; as xn4
+xp6 qb b vdd vdd sg13_lv_pmos w=4u l=0.13u ; output pull-up, modulus loop
+xn6 qb clk n5 vss sg13_lv_nmos w=3u l=0.13u ; output pull-down, modulus loop
+xn7 n5 b vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6
+xw_a a vss cparasitic c=1f
+xw_b b vss cparasitic c=1f
+xw_qb qb vss cparasitic c=2f
+.ends mmd_tspc3s
+
 * divide by 2, or by 3 once per cycle when modin and p are high
 * The next cell is clocked by q1b, so it moves when q1 falls. This gives the
 * previous cell two of its input cycles to see modout.
 .subckt mmd_cell clk modin p fo modout vdd vss
 xfa fo clk fo q2b vdd vss mmd_tspc2s
 xfb q2b clk q1 modin p vdd vss mmd_tspc3
-xfc mb clk modin fo q2b vdd vss mmd_tspc3
+xfc mb clk modin fo q2b vdd vss mmd_tspc3s
 xi1 q1 fo vdd vss sg13g2_inv_1 ; one flip-flop input
-xi3 modout mb vdd vss sg13g2_inv_4 ; route and prescaler switch
+xi3 modout mb vdd vss sg13g2_inv_8 ; route and prescaler switch
 xw_q1 q1 vss cparasitic c=2f
 xw_q2b q2b vss cparasitic c=2f
 xw_mod modout vss cparasitic c=2f

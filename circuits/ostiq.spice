@@ -21,8 +21,12 @@ xtapq qp qn tqp tqn itap1 vdd vss tap_buffer
 xpre tip tin p0r mod pre ipre0 vdd vss prescaler
 xmmd pre p0 p1 p2 p3 mod p0r div vdd vss mmd
 
-* dummy prescaler on core Q, same control as the main one
-xpred tqp tqn p0r mod pred ipre1 vdd vss prescaler
+* dummy prescaler on core Q, held at divide by 2 by its own tie cell
+* Its control inputs once shared mod and p0r with the main prescaler, which put a second load on
+* the modulus loop. The tap buffer sees the same clock amplifier gates whatever the modulus, so
+* both tanks stay loaded alike.
+xtied dlo vdd vss sg13g2_tielo ; mod and p0 of the dummy
+xpred tqp tqn dlo dlo pred ipre1 vdd vss prescaler
 
 * MMD input stand-in, about the 19 um of gate in the first cell's three TSPC clock inputs
 xmmdla predb pred vdd vss sg13g2_inv_8
@@ -51,8 +55,9 @@ xwtqn tqn vss cparasitic c=15f
 xwpre pre vss cparasitic c=15f
 xwpred pred vss cparasitic c=15f
 xwpredb predb vss cparasitic c=10f
-xwmod mod vss cparasitic c=25f ; runs to both prescalers
-xwp0r p0r vss cparasitic c=25f ; runs to both prescalers
+xwmod mod vss cparasitic c=15f ; MMD to the main prescaler beside it
+xwp0r p0r vss cparasitic c=15f ; as mod
+xwdlo dlo vss cparasitic c=2f ; tie cell beside the dummy
 xwdiv div vss cparasitic c=30f ; MMD to PFD and logic
 
 * phase detector and pump nets

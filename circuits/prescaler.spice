@@ -29,14 +29,14 @@ xr_ckp vdd ckp vss rppd w=1u l=1.6u ; 450 Ohm, 4.5 GHz into 32 um of gates
 xr_ckn vdd ckn vss rppd w=1u l=1.6u ; as xr_ckp
 xa1 ckn gp ta vss sg13_lv_nmos w=12u l=0.13u ; gain near 2.5
 xa2 ckp gn ta vss sg13_lv_nmos w=12u l=0.13u ; as xa1
-xat ta ibias vss vss sg13_lv_nmos w=120u l=0.26u ng=30 ; 30 units, 1.2 mA
+xat ta ibias vss vss sg13_lv_nmos w=160u l=0.26u ng=40 ; 40 units, 1.6 mA, clock swing holds to 5.1 GHz at slow
 
 * gate mod with the latched p0
 * A transmission gate steered by p0 passes mod to the q2 switch. The modulus loop
 * then sees no logic delay, and the q2 stack holds a single switch.
 xinv_p0 p0b p0 vdd vss sg13g2_inv_1 ; static, p0 moves once a cycle
-xtg_n mod p0 en vss sg13_lv_nmos w=2u l=0.13u ; 300 Ohm with xtg_p
-xtg_p mod p0b en vdd sg13_lv_pmos w=4u l=0.13u ; as xtg_n
+xtg_n mod p0 en vss sg13_lv_nmos w=4u l=0.13u ; 150 Ohm with xtg_p, en within 25 ps at slow
+xtg_p mod p0b en vdd sg13_lv_pmos w=8u l=0.13u ; as xtg_n
 xen_off en p0b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds en low
 
 * sample nor(q1, q2) into master 1 while ckp is high
@@ -95,34 +95,6 @@ xc2a na m1p tc vss sg13_lv_nmos w=6u l=0.13u ; input pair
 xc2b nb m1n tc vss sg13_lv_nmos w=6u l=0.13u ; as xc2a
 xc2d na na vdd vdd sg13_lv_pmos w=6u l=0.13u ; mirror load
 xc2e nb na vdd vdd sg13_lv_pmos w=6u l=0.13u ; as xc2d
-xc2t tc ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 ; 9 units, 0.35 mA
+xc2t tc ibias vss vss sg13_lv_nmos w=72u l=0.26u ng=18 ; 18 units, 0.7 mA
 xinv_out out nb vdd vss sg13g2_inv_8 ; 50 fF of MMD clock and route
-
-* add the wire loads
-xw_ibias ibias vss cparasitic c=3f
-xw_pm pm vss cparasitic c=1f
-xw_vin vin vss cparasitic c=2f
-xw_vrs vrs vss cparasitic c=1f
-xw_gp gp vss cparasitic c=2f
-xw_gn gn vss cparasitic c=2f
-xw_ta ta vss cparasitic c=1f
-xw_ckp ckp vss cparasitic c=4f
-xw_ckn ckn vss cparasitic c=4f
-xw_p0b p0b vss cparasitic c=2f
-xw_en en vss cparasitic c=2f
-xw_m1p m1p vss cparasitic c=2f
-xw_m1n m1n vss cparasitic c=2f
-xw_q1p q1p vss cparasitic c=3f
-xw_q1n q1n vss cparasitic c=3f
-xw_m2p m2p vss cparasitic c=2f
-xw_m2n m2n vss cparasitic c=2f
-xw_q2p q2p vss cparasitic c=2f
-xw_q2n q2n vss cparasitic c=2f
-xw_c1 c1 vss cparasitic c=1f
-xw_c2 c2 vss cparasitic c=1f
-xw_c3 c3 vss cparasitic c=1f
-xw_c4 c4 vss cparasitic c=1f
-xw_na na vss cparasitic c=1f
-xw_nb nb vss cparasitic c=2f
-xw_tc tc vss cparasitic c=1f
 .ends prescaler
