@@ -1,16 +1,17 @@
 # ostiq build and test
 
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The prescaler's own configuration is short and runs first.
+CONFIGS := signoff/prescaler.toml $(filter-out signoff/prescaler.toml %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 JOBS ?= $(shell nproc)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all deps rtl test pytest signoff pending loop quick crossings clean
+.PHONY: all deps rtl layout test pytest signoff pending loop quick crossings clean
 
-all: rtl
+all: rtl layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,11 +29,21 @@ build/mash/mash_cosim_expected.inc: benches/mash_expected.py model/mash.py
 	@mkdir -p build/mash
 	$(PYTHON) benches/mash_expected.py --nint 26 --frac 5592405 --dither 1 --count 60 --out $@
 
+# The drawn prescaler, from its klayout.db script, and its picture for the docs
+layout: build/layout/prescaler.gds
+
+build/layout/prescaler.gds: layout/prescaler.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/prescaler.py $@
+
+doc/prescaler_layout.png: layout/prescaler.py
+	$(PYTHON) layout/prescaler.py build/layout/prescaler.gds --png $@
+
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off configuration and print the pending list; SIGNOFF OPEN passes
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || status=$$?; \
@@ -50,7 +61,7 @@ test: pytest signoff
 # that cannot be drawn, make the target fail. The bench's progress is followed from its log.
 LOOP_STAGES ?= loop vco
 
-loop: rtl
+loop: rtl layout
 	@crashed=0; \
 	for bench in $(LOOP_STAGES); do \
 	  out=build/signoff/ostiq.sim.$$bench; \
@@ -84,11 +95,11 @@ loop: rtl
 
 # Block decks at the corner crossings, outside CI: make crossings CROSSING_JOBS=2
 CROSSING_JOBS ?= 1
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
 
 # One block deck at one corner: make quick BENCH=pfd_quick CORNER=slow
-quick: rtl
+quick: rtl layout
 	signoff sim signoff/ostiq.toml $(BENCH) --corner $(CORNER)
 
 # Logic bench around the plant, and the latch check on every rtl/*.sv

@@ -1,0 +1,72 @@
+* ostiq prescaler range, divide by 2 then by 3 at one input frequency
+* Filled in by benches/prescaler.py: the input frequency and the times, which are counted in input
+* cycles so that every step runs the same number of them.
+.include ${header}
+.include ${netlist}
+.include ${fixtures}
+.include ${kit}
+.option method=trap
+.param fin=${freq}
+
+* feed the supplies, the prescaler on its own source for its current
+vdd vdd 0 {vdd}
+vpre vddpre 0 {vdd}
+
+* enable the bias block through a kit inverter, unused outputs into diodes
+venb enb 0 0
+xen en enb vdd 0 sg13g2_inv_1
+xbias en icp ivco0 ivco1 ipre itap1 itap itap2 ibuf0 ibuf1 ibuf2 ibuf3 vmid vdd 0 bias
+xd_icp icp icp 0 0 sg13_lv_nmos w=2u l=1u
+xd_ivco0 ivco0 ivco0 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xd_ivco1 ivco1 ivco1 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xd_ipre1 itap1 itap1 0 0 sg13_lv_nmos w=4u l=0.26u
+xd_itap1 itap2 itap2 0 0 sg13_lv_nmos w=2u l=0.5u
+xd_ibuf0 ibuf0 ibuf0 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xd_ibuf1 ibuf1 ibuf1 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xd_ibuf2 ibuf2 ibuf2 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xd_ibuf3 ibuf3 ibuf3 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xw_ipre ipre 0 cparasitic c=${ipre_wire}
+xw_itap itap 0 cparasitic c=30f
+
+* drive the tap buffer like a tank, 0.5 V differential peak through 200 ohm a side
+vsp sp 0 sin(0.6 0.25 {fin} 0 0 90)
+vsn sn 0 sin(0.6 0.25 {fin} 0 0 270)
+rsp sp tkp 200
+rsn sn tkn 200
+xw_tkp tkp 0 cparasitic c=20f
+xw_tkn tkn 0 cparasitic c=20f
+xtap tkp tkn inp inn itap vdd 0 tap_buffer
+xw_inp inp 0 cparasitic c=${tap_wire}
+xw_inn inn 0 cparasitic c=${tap_wire}
+
+* hold mod high and raise p0 after the divide-by-2 window, both through kit buffers
+vp0 p0s 0 pwl(0 0 ${t_p0} 0 ${t_p0_up} {vdd})
+vmod mods 0 {vdd}
+xbp0 p0 p0s vdd 0 sg13g2_buf_2
+xbmod mod mods vdd 0 sg13g2_buf_2
+xw_p0 p0 0 cparasitic c=${p0_wire}
+xw_mod mod 0 cparasitic c=${mod_wire}
+
+* load the prescaler with the MMD, whose first cell takes the output, through its route
+xpre inp inn p0 mod out ipre vddpre 0 prescaler
+xw_out out 0 cparasitic c=${out_wire}
+xmmd out vdd vdd vdd vdd mload p0load div vdd 0 mmd
+xw_mload mload 0 cparasitic c=20f
+xw_p0load p0load 0 cparasitic c=20f
+xw_div div 0 cparasitic c=20f
+
+* start from q1 = q2 = 0 with the clock high
+* The operating point does not converge with the CML latches balanced and the
+* prescaler output at mid-rail in front of the TSPC cells, so both get a state.
+.ic v(xpre.ckp)={vdd-0.1} v(xpre.ckn)={vdd-0.5} v(xpre.nb)={vdd}
+.ic v(xpre.q1p)={vdd-0.5} v(xpre.q1n)={vdd} v(xpre.q2p)={vdd-0.5} v(xpre.q2n)={vdd}
+.ic v(xpre.m1p)={vdd} v(xpre.m1n)={vdd-0.5} v(xpre.m2p)={vdd-0.5} v(xpre.m2n)={vdd}
+.ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
+
+.control
+tran ${tstep} ${tstop} 0 ${tstep}
+let half = vecmax(v(vdd))/2
+wrdata ${name}.txt v(out) i(vpre)
+echo "half = $&half"
+.endc
+.end
