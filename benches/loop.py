@@ -82,7 +82,7 @@ WORD_LEAD = 100e-12
 PUMP_SKIP = 1
 EDGE_MATCH = 5e-12
 
-FIT_BLOCKS = ("xbias", "xqvco", "xtapi", "xtapq", "xpre", "xmmd", "xpred", "xmmdla", "xmmdlb",
+FIT_BLOCKS = ("xbias", "xqvco", "xtapi", "xtapq", "xpre", "xmmd", "xpred", "xtied", "xmmdla", "xmmdlb",
               "xmmdlc", "xob0", "xob1", "xob2", "xob3")
 FIT_PORTS = "ip in qp qn vctrl icp clk0 clk90 clk180 clk270 div p0 p1 p2 p3 b0 b1 b2 b3 en vdd vss"
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")

@@ -316,3 +316,20 @@ def step_agreement_pct(lags, model_lags, initial):
     if not np.isfinite(initial) or initial == 0:
         raise ValueError(f"the initial error must be finite and not zero, got {initial}")
     return float(100 * np.max(np.abs(lags - model_lags)) / abs(initial))
+
+
+def division_ratios(t, v, level, period, start, count):
+    """Lengths of the first count output periods after start, in input periods.
+
+    Fewer are returned when the output stops toggling, so a stalled divider gives a short list."""
+    if period <= 0 or count < 1:
+        raise ValueError("the input period and the count must be positive")
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start][:count + 1]
+    return np.diff(edges) / period
+
+
+def divides_by(ratios, ratio, count, tolerance=0.05):
+    """True when there are count periods and each is ratio input periods within the tolerance."""
+    ratios = np.asarray(ratios, dtype=float)
+    return len(ratios) == count and bool(np.all(np.abs(ratios - ratio) <= tolerance))

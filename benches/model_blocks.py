@@ -615,15 +615,20 @@ DIVIDER_WORDS = tuple(range(15, 6, -1))
 DIVIDER_FREQ = 4.0e9
 DIVIDER_START = 6e-9
 WORD_HOLD = 1.3
+# The first word holds one cycle more, so that a whole cycle of it starts after the second div edge
+# read, however the first edges fall about the start. With one cycle less, a fast chain put its
+# first edge just before the start and word 15 went unread.
+FIRST_HOLD = WORD_HOLD + 1
 
 
 def word_sources(words, vdd, freq=DIVIDER_FREQ, start=DIVIDER_START):
-    """PWL of each word bit: the first word from the start, each later one for WORD_HOLD cycles."""
+    """PWL of each word bit: the first word from time 0 to FIRST_HOLD cycles after the start, each
+    later one for WORD_HOLD cycles."""
     period = 1 / freq
     times = [0.0]
     t = start
-    for word in words[:-1]:
-        t += WORD_HOLD * (16 + word) * period
+    for index, word in enumerate(words[:-1]):
+        t += (FIRST_HOLD if index == 0 else WORD_HOLD) * (16 + word) * period
         times.append(t)
     stop = t + 3.2 * (16 + words[-1]) * period
     bits = []

@@ -1,6 +1,7 @@
 * ostiq quadrature error, band ends at differential crossings after the biases settle
 .include circuits/qvco.spice
 .include benches/qvco_harness.inc
+.include benches/prescaler_loads.inc
 .option method=trap
 
 .control

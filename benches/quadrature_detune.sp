@@ -1,6 +1,7 @@
 * ostiq QVCO known answer, one core detuned by 0.1 %
 .include circuits/qvco.spice
 .include benches/qvco_harness.inc
+.include benches/prescaler_stand_in.inc
 .option method=trap
 
 * Expected answer. A hard-limited two-tank model shifts the lag of Q behind I by about

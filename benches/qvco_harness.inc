@@ -24,10 +24,6 @@ xwibuf2 ibuf2 0 cparasitic c=40f
 xwibuf3 ibuf3 0 cparasitic c=40f
 xwvmid vmid 0 cparasitic c=30f
 
-* prescaler bias inputs, unused here
-xpre0 ipre0 ipre0 0 0 sg13_lv_nmos w=4u l=0.26u         ; prescaler input diode
-xpre1 ipre1 ipre1 0 0 sg13_lv_nmos w=4u l=0.26u
-
 * oscillator and tank taps
 xqvco ip in qp qn vtune b0 b1 b2 b3 ivco0 ivco1 vddcore 0 qvco
 xwip ip 0 cparasitic c=15f
@@ -53,9 +49,10 @@ xwb2 b2 0 cparasitic c=20f
 xwb3 b3 0 cparasitic c=20f
 
 * tap buffers
-* The prescalers behind them and the flops behind the output buffers are left out, because they
-* took four fifths of the simulation time. With both in place the tank ran 0.65 MHz faster at band 8
-* and the lag moved by 0.003 deg (typical).
+* The prescalers behind them are added by the deck, either as their bias diodes alone
+* (benches/prescaler_stand_in.inc) or whole (benches/prescaler_loads.inc). The flops behind the
+* output buffers are left out. Leaving out both took four fifths off the simulation time, and moved
+* the tank 0.65 MHz at band 8 and the lag by 0.003 deg (typical, schematic).
 xtapi ip in tip tin itap0 vdd 0 tap_buffer
 xtapq qp qn tqp tqn itap1 vdd 0 tap_buffer
 xwtip tip 0 cparasitic c=15f

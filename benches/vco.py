@@ -13,6 +13,13 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 HARNESS = ROOT / "benches" / "qvco_harness.inc"
+# Both prescalers, behind the tap buffers and held at divide by 2, in the four runs that give the
+# quadrature rows (DR-5). The frequency, load and pushing runs keep their bias diodes alone: with
+# both prescalers in every run the bench ran over 50 minutes a corner in CI, and leaving them out
+# moved band 8 by 0.65 MHz (typical, schematic).
+PRESCALERS = ROOT / "benches" / "prescaler_loads.inc"
+STAND_IN = ROOT / "benches" / "prescaler_stand_in.inc"
+QUADRATURE_RUNS = (("band00", "reverse00"), ("band15", "reverse15"))
 
 BANDS = 16
 VTUNE = (0.30, 0.55, 0.80)
@@ -139,7 +146,7 @@ def commands(name, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(title, runs, header, netlist, vdd, kit):
+def deck(title, runs, header, netlist, vdd, kit, loads):
     control = "\n\n".join(commands(name, schedule, vdd) for name, schedule in runs.items())
     return f"""* ostiq vco bench, {title}
 .include {header}
@@ -148,6 +155,7 @@ def deck(title, runs, header, netlist, vdd, kit):
 .include {ROOT}/circuits/coil.spice
 .include {ROOT}/circuits/qvco.spice
 .include {HARNESS}
+.include {loads}
 .option method=trap
 
 .control
@@ -255,7 +263,7 @@ def analyse(name, data, schedule):
     return result
 
 
-def simulate(title, runs, env, kit):
+def simulate(title, runs, env, kit, loads):
     # clear waveforms left by an earlier run
     workdir = env["workdir"]
     for name in runs:
@@ -263,7 +271,7 @@ def simulate(title, runs, env, kit):
 
     span = sum(schedule["stop"] for schedule in runs.values()) * 1e9
     spice.say(f"{title}: {len(runs)} transients, {span:.0f} ns")
-    spice.run(title, deck(title, runs, env["header"], env["netlist"], env["vdd"], kit), workdir)
+    spice.run(title, deck(title, runs, env["header"], env["netlist"], env["vdd"], kit, loads), workdir)
 
     results = {}
     for name, schedule in runs.items():
@@ -318,6 +326,17 @@ def groups(runs, count=WORKERS):
     return {f"group{index}": group for index, group in enumerate(result)}
 
 
+def decks(runs):
+    """Title, runs and prescaler loads of each deck: the quadrature runs in pairs with both
+    prescalers, the others shared among the workers with the stand-in."""
+    taken = {name for pair in QUADRATURE_RUNS for name in pair}
+    plan = [(f"prescalers{index}", {name: runs[name] for name in pair}, PRESCALERS)
+            for index, pair in enumerate(QUADRATURE_RUNS)]
+    rest = {name: schedule for name, schedule in runs.items() if name not in taken}
+    plan += [(title, group, STAND_IN) for title, group in groups(rest).items()]
+    return plan
+
+
 def main():
     env = spice.bench_env("vco")
     corner = env["corner"]
@@ -326,9 +345,10 @@ def main():
     results = {}
     try:
         netlist = spice.read_netlist(env["netlist"])
-        kit, _ = spice.kit_cells(netlist, [netlist, HARNESS.read_text()], env["workdir"])
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = [pool.submit(simulate, title, runs, env, kit) for title, runs in groups(schedules()).items()]
+        kit, _ = spice.kit_cells(netlist, [netlist, HARNESS.read_text(), PRESCALERS.read_text()], env["workdir"])
+        plan = decks(schedules())
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(plan)) as pool:
+            jobs = [pool.submit(simulate, title, runs, env, kit, loads) for title, runs, loads in plan]
             for job in jobs:
                 results.update(job.result())
     except (RuntimeError, ValueError) as failure:

@@ -1,6 +1,7 @@
 * ostiq QVCO quick check, band 8 at vtune 0.55 V
 .include circuits/qvco.spice
 .include benches/qvco_harness.inc
+.include benches/prescaler_loads.inc
 .option method=trap
 
 .control

@@ -283,10 +283,11 @@ def test_word_sources_encode_each_word():
     for text in bits:
         values = [float(value) for value in text.split()]
         times, volts = values[::2], values[1::2]
-        levels.append([np.interp(t, times, volts) for t in (3e-9, 14e-9, 25e-9)])
-    words = [sum(int(levels[bit][k] > 0.6) << bit for bit in range(4)) for k in range(3)]
-    assert words == [7, 8, 15]
-    assert stop > 25e-9
+        levels.append([np.interp(t, times, volts) for t in (3e-9, 18e-9, 22e-9, 30e-9)])
+    words = [sum(int(levels[bit][k] > 0.6) << bit for bit in range(4)) for k in range(4)]
+    # word 7 holds 2.3 cycles of 23 periods after 6 ns (to 19.2 ns), word 8 1.3 cycles (to 27.0 ns)
+    assert words == [7, 7, 8, 15]
+    assert stop > 30e-9
 
 
 # bias

@@ -167,6 +167,18 @@ def test_schedules_cover_every_band_once():
     assert [name for name, s in runs.items() if s["sines"]] == ["sines"]
 
 
+def test_quadrature_runs_hold_the_prescalers():
+    runs = vco.schedules()
+    plan = vco.decks(runs)
+    names = [name for _, group, _ in plan for name in group]
+    assert sorted(names) == sorted(runs)
+    loaded = {name for _, group, loads in plan if loads == vco.PRESCALERS for name in group}
+    assert loaded == {"band00", "band15", "reverse00", "reverse15"}
+    deck = vco.deck("prescalers0", {"band00": runs["band00"]}, "h", "n", 1.2, "k", vco.PRESCALERS)
+    assert f".include {vco.PRESCALERS}" in deck.splitlines()
+    assert f".include {vco.STAND_IN}" not in deck.splitlines()
+
+
 def test_groups_share_the_time():
     runs = vco.schedules()
     groups = vco.groups(runs)
@@ -199,7 +211,8 @@ def test_commands_ripple_only_in_the_sine_run():
 
 
 def test_benches_share_the_harness():
-    deck = vco.deck("group0", {"band05": vco.plan(5)}, "header.spice", "netlist.spice", 1.2, "kit.spice")
+    deck = vco.deck("group0", {"band05": vco.plan(5)}, "header.spice", "netlist.spice", 1.2, "kit.spice",
+                    vco.STAND_IN)
     assert f".include {vco.HARNESS}" in deck.splitlines()
     for name in ("quadrature.sp", "quadrature_detune.sp", "vco_quick.sp"):
         text = (Path(vco.ROOT) / "benches" / name).read_text().splitlines()
