@@ -36,7 +36,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - A prescaler on core I against a fixed dummy on core Q leaves 2 to 10 fF of load difference after extraction, worth 0.5 to 2.6° each fF.
      - serious
      - Only identical cells touch the tanks: a tap buffer on each core, the prescaler behind the one on I and a second prescaler instance behind the one on Q, and output buffers that load I, Ī, Q and Q̄ alike.
-     - The ``vco`` and ``quadrature`` benches load both tanks with the real tap buffers, prescalers and output buffers. The rerun with the extracted prescaler and its twin comes with the layout, which is not drawn yet.
+     - The ``vco`` and ``quadrature`` benches load both tanks with the real tap buffers, both prescalers as extracted from the drawn layout (capacitance), and the output buffers. The ``quadrature`` deck at typical without mismatch gave an error of 0.0010 to 0.0049° with both prescalers as schematics and 0.0005 to 0.0016° with both extracted (``signoff sim`` runs of 2026-12-22); the ``vco`` bench at slow gave 0 to 0.002° with both extracted, against 0.005° in the CI run before the prescalers were in its harness. Over the 12 mismatch samples at typical the worst error is 1.90° with both prescalers extracted (CI run of 2026-12-22 on the commit that keeps them in the ``vco`` bench's quadrature runs), against 1.02° in the earlier CI run with their bias diodes alone; the two sets of samples need not be the same draws, since the prescalers' own devices now take part in the mismatch.
    * - DR-6
      - Four varactors put 0.5 to 0.9 pF on vctrl beside C3, so the R3·C3 pole falls and the worst phase margin drops to 45 to 49° while a model without the load reports 56°.
      - serious
@@ -95,7 +95,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R3-4
      - The varactor and NMOS gate biases were dividers of vdd, about 115 MHz/V of pushing (estimate).
      - serious
-     - Both biases pass through 100 kΩ and 60 × 60 µm cap_cmim filters (about 250 kHz), which took about 160 MHz/V out. The pushing at 10 MHz is 50.8 MHz/V at typical, 6.6 at slow and 131.9 at fast, against the aim of 20. What is left follows vdd through the tank common mode, the bias block and the band-bit levels. The own row stands in ``signoff/pending``.
+     - Both biases pass through 100 kΩ and 60 × 60 µm cap_cmim filters (about 250 kHz), which took about 160 MHz/V out. The pushing at 10 MHz is 50.7 MHz/V at typical, 6.6 at slow and 132.0 at fast (CI run of 2026-12-22), against the aim of 20. What is left follows vdd through the tank common mode, the bias block and the band-bit levels. The own row stands in ``signoff/pending``.
      - ``pushing_mhz_per_v`` of the ``vco`` bench at every corner (own row ``vco_pushing``).
    * - R3-5
      - vmid had 3.9 kΩ behind it, and in hold C1 settled through R1 with a time constant near 0.8 µs. vctrl was 45 mV from vmid 128 cycles after hold and needed 320 cycles.
@@ -105,12 +105,12 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R3-6
      - The divider chain passes at 4.5 GHz and fails at 4.6 GHz at slow on the schematic, and the dummy prescaler shares the main chain's control drive.
      - serious
-     - Not done yet. It comes with the prescaler layout.
-     - Not run yet; listed in ``signoff/pending``.
+     - The dummy prescaler holds divide by 2 from its own tie cell, so ``mod`` and ``p0r`` carry the main prescaler alone. The modulus path is faster (transmission gate doubled, first MMD cell's modulus flip-flop and inverter stronger), and the clock amplifier runs at 1.6 mA. The chain counted right to 4.8 GHz at slow on the schematic, about 5 % above the 4.58 GHz needed (top band, vctrl at vdd, plus 5 %), short of the 25 % aimed for. With the extracted prescaler it counts right at 4.58 GHz and misses at 4.7 GHz, under 3 % of margin.
+     - ``mmd_quick`` at 3.92, 4.08 and 4.58 GHz with the top's loads (row ``mmd_word_latch``), and the ``prescaler`` bench of the prescaler's own configuration (row ``prescaler_fmax``), both on the extracted prescaler. The margin stands in ``signoff/pending`` with its three recorded attempts.
    * - R3-7 to R3-10
      - Device voltages on open bank switches near 1.6 to 1.7 V peak at fast (estimate), lock only at 4.000 GHz, acquisition never from the window's edge, and ``div`` not retimed.
      - lesser
-     - Not done yet, except that the model now shows the cost of the un-retimed ``div``: the divider's delay steps by about 13 ps over P and folds MASH noise into 1.24 ps of the 1.64 ps jitter at slow.
+     - Not done yet, except that the model now shows the cost of the un-retimed ``div``: the divider's delay steps by about 13 ps over P and folds MASH noise into 1.24 ps of the 1.63 ps jitter at slow.
      - The ``model`` bench's folding part; the other runs are not made yet and stand in ``signoff/pending``.
 
 Register staging

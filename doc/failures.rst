@@ -632,3 +632,26 @@ Hold and crossings
 28. **vctrl away from vmid in hold (R3-5).** vctrl was 45 mV from vmid at 128 cycles and needed 320. Cause: 4 kΩ behind vmid and a 200 Ω tie. Fix: a 2 kΩ vmid divider and a 35 Ω tie, 69 to 117 cycles over the corners and crossings. Run: ``hold_quick``.
 29. **PFD late threshold at the crossings.** The threshold is an rppd and cap_cmim one-shot against three kit delay cells, which only cancel where passives and transistors move together. It falls to 0.6 ns at ss with bcs passives and rises to 2.75 ns at ss −40 °C. Fix: not made yet, listed. Run: ``make crossings``.
 30. **MMD at the fast and hot crossing.** At ff, 1.14 V and 125 °C the weight-8 part of P is lost when the lower bits are set (word 15 counts 23). Fix: not made yet, listed. Run: ``make crossings``.
+
+Divider speed before drawing (R3-6)
+-----------------------------------
+
+The need is the top band with vctrl at vdd at slow, 4.36 GHz (scratch run of the QVCO deck, band 15), plus 5 %, which is 4.58 GHz. The chain was judged with word 15 (a division by 3 in every MMD cycle) and the top's loads, counting 31 VCO periods per ``div`` cycle. Scratch runs on copies of ``mmd_quick``, schematic, slow.
+
+31. **Modulus loop too slow.** The chain counted 32 and 31 at 4.5 GHz and 30 at 4.8 GHz. Cause: from the input edge ``en`` arrived 442 ps later at 4.8 GHz (input to clock 21 ps, clock to master 1 71, master 1 to the converter 69, converter to ``out`` 83, ``out`` to ``mb`` 81, ``mb`` to ``mod`` 80, ``mod`` to ``en`` 37), after master 2 had sampled. Fix, first attempt: the dummy prescaler takes its control from its own tie cell (divide by 2), so ``mod`` and ``p0r`` carry one prescaler and 15 fF each, the transmission gate is doubled (4 and 8 µm), the first MMD cell's modulus flip-flop has a doubled output stage and drives an ``sg13g2_inv_8``. The chain then counts 31 at 4.58 and 4.8 GHz.
+32. **Wider converter slowed master 1.** Doubling the converter's tail and widening its input pair to 10 µm loaded master 1 and dropped the prescaler's own range at slow from 4.9 to 4.8 GHz. Fix, second attempt: the input pair stays at 6 µm and only the tail is doubled (0.7 mA).
+33. **Latches at their limit.** At 5 GHz master 1 reached only +0.33 V of its 0.7 V swing in the short phase of the division by 3, and the clock was ±0.25 V. Lower load resistors (1.1 kΩ) at the same current lowered the swing and the range (4.7 GHz). Doubled latch current stopped the division at 1.14 V, because the clock pairs lost their headroom. Fix, third attempt: the clock amplifier's tail goes from 1.2 to 1.6 mA, and the prescaler divides to 5.1 GHz with its wire loads and to 5.3 GHz without them. At 2 mA its output sat too low for the clock pairs and the division by 3 failed at 5.1 GHz.
+
+With the estimated wire loads removed from the prescaler (the extraction supplies them), the chain counts 31 at 4.58, 4.8 and 5.0 GHz at slow but 30 in one of two cycles at 4.9 GHz, so its margin over 4.58 GHz is about 5 %, against the 25 % aimed for. The next step is known but not made. Gating the modulus at master 1 (``nor(q1, q2·en)``) in place of master 2 (``q1·en``) gives ``en`` one more input period, since ``q2`` follows ``q1`` by one.
+
+34. **Extraction took the rest of the margin.** With the drawn prescaler extracted (capacitance only), the chain counts right at 3.92, 4.08 and 4.58 GHz at slow, but counts 32 for word 15 and 24 for word 7 at 4.7 GHz (4 of 7 cycles one period long), and loses its division edges at 4.8, 4.9 and 5.0 GHz (copies of ``mmd_quick`` at one more frequency each, 2026-12-22). The prescaler alone still divides to 5.0 GHz there (``prescaler`` bench, extracted), so the modulus loop through the MMD, not the latches, sets the limit. The margin over 4.58 GHz is now under 3 %. Not fixed: gating the modulus at master 1 is the step above, and it needs the prescaler redrawn. The margin is listed in ``signoff/pending``.
+
+Drawing and extracting the prescaler
+------------------------------------
+
+The prescaler's layout script drew a block with zero DRC errors and an LVS match in the runs of this work; the entries below are what the extracted prescaler showed in the benches around it.
+
+35. **vco bench too slow with the prescalers.** With both extracted prescalers in all 19 runs of the ``vco`` bench, the bench ran over 50 minutes a corner at typical and fast in a CI run on 8 cores, which was stopped for it. Cause: every run simulated both prescalers (67 devices each, with their extracted capacitance), while only the quadrature rows need them. Fix: the four runs that give the quadrature rows hold both prescalers; the frequency, load and pushing runs keep their bias diodes alone, which moved band 8 by 0.65 MHz in an earlier run.
+36. **Divider deck lost word 15 at fast.** The ``model`` bench failed at fast in CI: its divider deck read no division cycle of word 15. Cause: the extracted prescaler put the chain's first full edge at 5.83 ns, just before the 6 ns start of the read, so the only cycle of word 15 left began at the first edge read, which is not filed. Fix: the first word holds one cycle more; the ``model`` bench alone at fast then gave every word, and its rows (``signoff sim``, 2026-12-22).
+37. **Coupling fault no longer caught.** In the same CI run the planted fault ``coupling_polarity`` (core Q coupled to core I straight) left ``quadrature_quick`` met at every corner: band 8 read 0.001 to 0.003° on the patched copy, where it read 180° before ``vco_quick`` held both prescalers. Not fixed and the cause not found: the deck's kicks start the +90° rotation, and with the prescalers in place the swapped coupling did not turn it within the read. The fault stays, listed as missed in ``signoff/pending``.
+

@@ -17,47 +17,49 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/ostiq.toml`) of 2026-12-22, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. No figure comes from an extracted layout yet. Rows in bold are not met and stand in `signoff/pending`.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/ostiq.toml`) of 2026-12-22 on the commit that drew the prescaler and keeps it in the `vco` bench's quadrature runs, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". In that run the `model` bench failed at the fast corner (its divider deck read no cycle of word 15), so the model's fast figures come from a `signoff sim` run of the `model` bench alone at fast after that deck was mended. Rows in bold are not met and stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
-| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.316 | 4.351 | 4.249 | schematic, `vco` |
+| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.676 | 3.651 | 3.683 | schematic, `vco` |
+| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.317 | 4.352 | 4.251 | schematic, `vco` |
 | Smallest band overlap (band_overlap) | ≥ 0 MHz | 45.5 | 40.3 | 47.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.003 | 0.005 | 0.003 | schematic, `vco` |
-| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.02 | | | schematic, `quadrature` |
-| **Integrated jitter, 10 kHz to 100 MHz (jitter)** | ≤ 1.5 ps at slow | 1.58 | **1.64** | 1.84 | model, `model` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.003 | 0.002 | 0.003 | schematic, extracted prescalers, `vco` |
+| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.90 | | | schematic, extracted prescalers, `quadrature` |
+| **Integrated jitter, 10 kHz to 100 MHz (jitter)** | ≤ 1.5 ps at slow | 1.57 | **1.63** | 1.83 | model, extracted prescaler, `model` |
 | Reference spur (reference_spur) | ≤ −40 dBc at slow | −52.8 | −56.5 | −49.4 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 52.7 | 51.4 | 54.2 | model, `model` |
-| Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 12.3 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −47.7 | −45.6 | −50.8 | model, `model` |
-| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 32.5 | | | schematic, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.66 | 4.68 | 4.48 | schematic and model, `loop` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 52.65 | 51.44 | 54.22 | model, `model` |
+| Lock time from cold start (lock_time) | ≤ 20 µs | 12.3 | 12.3 | 12.3 | model and RTL, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −49.1 | −46.4 | −53.2 | model, extracted prescaler, `model` |
+| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 33.5 | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.94 | 4.64 | 4.62 | schematic and model, `loop` |
 | Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 15, 0 | | | RTL and plant, `logic` |
-| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0015 | 0.0012 | 0.0006 | schematic, `vco_quick` |
-| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **50.8** | 6.6 | **131.9** | schematic, `vco` |
+| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0036 | 0.0027 | 0.0021 | schematic, extracted prescalers, `vco_quick` |
+| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **50.7** | 6.6 | **132.0** | schematic, `vco` |
 | Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
 | Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
 | vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
-| Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, `mmd_quick` |
+| Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
+| Prescaler range (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 5.8 | 5.0 | 6.6 | extracted prescaler, `prescaler` |
 | Flow slack, violations and derate | see the specification | not run | | | the flow is not built yet |
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|
-| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 187.2 (band 9) | 181.2 (band 8) | 183.5 (band 10) | schematic, `vco` |
+| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 187.1 (band 9) | 181.2 (band 8) | 183.5 (band 10) | schematic, `vco` |
 | vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.82, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
-| vtune load at 0.55 V, 20 MHz sine (pF) | 0.490 | 0.439 | 0.565 | schematic, `vco` |
-| Crossover, worst point (MHz) | 2.77 | 2.47 | 3.01 | model, `model` |
-| Jitter parts: MASH, folding, pump, PFD, VCO, reference (ps) | 1.22, 0.87, 0.37, 0.19, 0.16, 0.17 | 0.87, 1.24, 0.45, 0.27, 0.19, 0.16 | 1.73, 0.47, 0.30, 0.09, 0.14, 0.18 | model, `model` |
+| vtune load at 0.55 V, 20 MHz sine (pF) | 0.491 | 0.439 | 0.565 | schematic, `vco` |
+| Crossover, worst point (MHz) | 2.77 | 2.46 | 3.01 | model, `model` |
+| Jitter parts: MASH, folding, pump, PFD, VCO, reference (ps) | 1.21, 0.87, 0.36, 0.19, 0.16, 0.17 | 0.87, 1.24, 0.45, 0.27, 0.19, 0.16 | 1.73, 0.45, 0.30, 0.09, 0.14, 0.18 | model, `model` |
+| Divider delay over P = 7 to 15 (ps) | 334 to 344 | 367 to 380 | 380 to 387 | extracted prescaler, `model` divider deck |
 | Icp, UP (µA) and hold tie to vmid (Ω) | 405.0, 525 | 339.9, 620 | 485.4, 446 | schematic, `model` decks |
-| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 196.1, 0.62 | 8, 167.9, 0.39 | 10, 172.7, 0.67 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.44, 662 | 0.70, 766 | 0.24, 650 | schematic, `loop` settling run |
-| Pump slope against Icp of the same run (µA) | 358 / 404 | 299 / 339 | 437 / 483 | schematic, `loop` ten-cycle run |
-| Power in lock (mW) | 32.5 | 25.0 | 41.4 | schematic, `loop` ten-cycle run |
+| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 196.3, 0.62 | 8, 168.2, 0.39 | 10, 172.4, 0.67 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.44, 660 | 0.70, 766 | 0.26, 647 | schematic, extracted prescaler, `loop` settling run |
+| Pump slope against Icp of the same run (µA) | 357 / 404 | 299 / 339 | 437 / 483 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 33.5 | 25.8 | 42.9 | schematic, extracted prescalers, `loop` ten-cycle run |
 
 The tuning curves at typical (`doc/tuning_curves.png`), the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from this CI run. `make loop` draws the first two from its own typical runs.
 
@@ -117,7 +119,24 @@ Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varac
 
 ### Divider
 
-The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The first cell is the CML prescaler, with an AC-coupled clock amplifier, four CML latches and its own CML-to-CMOS stage. A tap buffer on each tank drives the prescaler from core I and an identical dummy prescaler from core Q, so both tanks see the same cells. The other three cells are TSPC. The last cell's q1 is high for the last eight VCO periods of each cycle and is buffered to `div`, whose rising edge closes four kit latches on p0 to p3. The MASH can therefore change P at any time in the cycle, and the word present at a `div` edge sets the length of the next cycle.
+The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The first cell is the CML prescaler, with an AC-coupled clock amplifier, four CML latches and its own CML-to-CMOS stage. A tap buffer on each tank drives the prescaler from core I and an identical dummy prescaler from core Q, so both tanks see the same cells. The dummy holds divide by 2 from its own tie cell, so the main chain's modulus loop carries one prescaler. The other three cells are TSPC. The last cell's q1 is high for the last eight VCO periods of each cycle and is buffered to `div`, whose rising edge closes four kit latches on p0 to p3. The MASH can therefore change P at any time in the cycle, and the word present at a `div` edge sets the length of the next cycle.
+
+### Prescaler layout
+
+The prescaler is the one drawn block of ostiq. `layout/prescaler.py` draws it with `klayout.db` and the kit's own PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1 and ntap1) and the kit's inverters, and `make layout` writes `build/layout/prescaler.gds`. The NMOS stand in two rows: the mirror and the tail sources along the vss strap, and the latches, the clock amplifier, the converter and the modulus gate above them. The loads and the PMOS hang from the vdd strap. Between the rows run Metal3 channels with one track a net, and every strip drops straight onto its track. Each latch keeps its n side, its clock pair and its p side in that order, so its two signal paths mirror each other, and each load sits above its own half. The MIM capacitors (input coupling and the replica's decoupling) and the long rppd of the input bias lie above the vdd strap.
+
+![Prescaler layout](doc/prescaler_layout.png)
+
+The picture was drawn by `make doc/prescaler_layout.png` (`layout/prescaler.py --png`) from the layout signed off below.
+
+| Figure | Typical | Slow | Fast | Source, run |
+|---|---|---|---|---|
+| Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` of 2026-12-22 |
+| DRC errors (kit KLayout deck), LVS | 0, 67 devices and 8 ports match | | | layout, same run |
+| Highest input frequency dividing by 2 and 3 (row `prescaler_fmax`, at least 4.6 GHz) | 5.8 GHz | 5.0 GHz | 6.6 GHz | extracted layout, `prescaler` bench, same run |
+| The same on the schematic without wire loads | 6.3 GHz | 5.3 GHz | 7.1 GHz | schematic, `prescaler` bench, run of 2026-12-22 before drawing |
+
+That run ended in `SIGNOFF PASS`. The extraction is capacitance only (`parasitics = "c"`), so wire resistance is not in these figures.
 
 ### Phase detector, pump and filter
 
@@ -173,19 +192,20 @@ The states read in STATUS are 0 off, 1 starting, 2 searching, 3 settling, 4 wait
 
 ## Verification
 
-CI runs `signoff run signoff/ostiq.toml`, which runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. The block figures come from the schematic with estimated wire loads, and the model rows come from the phase-domain model fed by those block figures. No block is drawn yet, so no figure comes from an extracted layout.
+CI runs `signoff run signoff/prescaler.toml` and then `signoff run signoff/ostiq.toml`. The second runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. The block figures come from the schematic with estimated wire loads, and the model rows come from the phase-domain model fed by those block figures. The prescaler is the exception: every bench that holds it (`vco`, `quadrature`, `vco_quick`, `loop`, `model`, `mmd_quick`, `prescaler_quick`, `tap_buffer_quick` and `prescaler`) simulates the netlist extracted from its layout, with its capacitance, for the main prescaler and its twin on core Q alike. The first configuration, of kind analog, also checks the drawn prescaler with the kit's DRC and LVS decks.
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
-| `vco` | command (`benches/vco.py`) | QVCO with the bias block, tap buffers and four output buffers on their clock wires (`benches/qvco_harness.inc`, shared with the `quadrature` deck). 16 bands at vtune 0.30, 0.55 and 0.80 V, each read 9 ns after the kick and 3 ns after each step, with a check that the last nanosecond before each read moved by less than 1 MHz. Bands 0 and 15 started in both rotations, the vtune load from settled 20 mV steps and from a 20 MHz sine, and the pushing from 30 mV of 10 MHz ripple on both supplies | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma, pushing_mhz_per_v |
-| `quadrature` | deck, 12 mismatch samples at typical | bands 0 and 15 at vtune 0.55 V, each started in both rotations, differential zero crossings after 30 ns, error against +90° | error_deg |
-| `vco_quick` | deck | band 8 at 0.55 V from one kick, tank loss, loop gain and quadrature | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
+| `vco` | command (`benches/vco.py`) | QVCO with the bias block, tap buffers and four output buffers on their clock wires (`benches/qvco_harness.inc`, shared with the `quadrature` deck). The four runs that give the quadrature rows also hold both extracted prescalers at divide by 2 with the MMD's first clock inputs as their load (`benches/prescaler_loads.inc`); the other runs keep only the prescalers' bias diodes (`benches/prescaler_stand_in.inc`). 16 bands at vtune 0.30, 0.55 and 0.80 V, each read 9 ns after the kick and 3 ns after each step, with a check that the last nanosecond before each read moved by less than 1 MHz. Bands 0 and 15 started in both rotations, the vtune load from settled 20 mV steps and from a 20 MHz sine, and the pushing from 30 mV of 10 MHz ripple on both supplies | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma, pushing_mhz_per_v |
+| `quadrature` | deck, 12 mismatch samples at typical | the `vco` bench's harness with both extracted prescalers; bands 0 and 15 at vtune 0.55 V, each started in both rotations, differential zero crossings after 30 ns, error against +90° | error_deg |
+| `vco_quick` | deck | band 8 at 0.55 V from one kick with both prescalers behind the tap buffers, tank loss, loop gain and quadrature | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
 | `loop` | command (`benches/loop.py`) | level runs of the band nearest 4.000 GHz at 0.30, 0.55 and 0.80 V, a 70 ns load run at the fitted vctrl (vtune load by a 20 MHz sine, settled frequency), then in parallel the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band |
 | `model` | command (`benches/model.py`) | block decks at the corner (bias start-up, band scale and bank steps, operating points at 3.92, 4.00 and 4.08 GHz, impulse sensitivity and device noise of the QVCO, pump states, lag sweep and lock cycle, pump noise by device, edge jitter, divider delay against P, filter fit), then the model and the cold start of `pll_ctrl` around the plant | jitter_ps, ref_spur_dbc, phase_margin_deg, lock_time_us, frac_spur_dbc and their parts |
 | `logic` | command (`benches/logic.py`), no corners | `pll_ctrl` in Icarus with cocotb around the plant of `model/plant.py`, 15 cases, every output checked for X and Z on every edge of both clocks | failures, cases, unknown_outputs |
 | `hold_quick` | deck, at −40 and 125 °C at every corner | bias, pump in hold and loop filter with the vtune load, started from 0.30 and 0.80 V | hold_error_mv (own row `hold_vmid_settle`) |
 | `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump | late_errors (own row `pfd_late_both_ways`) and pulse widths |
-| `mmd_quick` | deck | transistor prescaler and MMD at 3.92 and 4.08 GHz with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
+| `mmd_quick` | deck | transistor prescaler and MMD with the top's loads at 3.92, 4.08 and 4.58 GHz (the top band with vctrl at vdd at slow, plus 5 %) with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
+| `prescaler` | command (`benches/prescaler.py`), in `signoff/prescaler.toml` | extracted prescaler driven by the tap buffer and loaded by the MMD (both schematics, read by the bench as its fixtures), input stepped by 100 MHz from 3.5 GHz, divide by 2 and by 3 at each step (eight output periods each, within a quarter of an input period) | fmax_ghz (row `prescaler_fmax`) |
 
 `lock_faults` counts the failed criteria of both loop runs, as defined in `benches/loop_checks.py`: the settled phase and the settled frequency of the settling run, the VCO period count of each of the ten transistor cycles against 16 + P of that cycle, and a pump correction of the right sign (the net charge per reference cycle, integrated by ngspice through a 0 V source in series with the pump output, must rise with the divider lag with a slope within a factor of two of the Icp measured in the same run).
 
@@ -195,13 +215,14 @@ The planted faults and the checks that catch them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/coupling_polarity.patch` | core Q coupled to core I straight instead of crossed | row `quadrature_quick` (180° at every corner) |
-| `tests/faults/r1_short.patch` | R1 drawn at a third of its length | row `phase_margin` (38.0° at typical in a run on a patched copy) |
+| `tests/faults/coupling_polarity.patch` | core Q coupled to core I straight instead of crossed | row `quadrature_quick` (180° at every corner with the prescalers' bias diodes alone). **Missed** since `vco_quick` holds both prescalers: the patched copy still read 0.001 to 0.003° in the CI run of 2026-12-22; listed in `signoff/pending` |
+| `tests/faults/r1_short.patch` | R1 drawn at a third of its length | row `phase_margin` (38.0° at typical in a run on a patched copy); in the CI run of 2026-12-22 it could not be judged, because the row failed at fast without the fault too (the divider deck, since mended) |
 | `tests/faults/band_neighbour.patch` | the band search keeps the highest band below the target without the neighbour check | row `logic_failures` (2 failed cases in a run on a patched copy) |
+| `tests/faults/prescaler_hold_gate.patch` (in `signoff/prescaler.toml`, built by `make -B layout`) | a hold device of master 1 drawn with its gate on its own drain, as a copied line left unedited would give | check `lvs` |
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`) took 64 minutes (3826 s), over the 60 minutes aimed at. The spec check took 51 minutes and the three planted faults 12 minutes. The `loop` bench is the long pole: its ten-cycle run grew from about 15 to 26 CPU-minutes when the tank devices moved to the RF model, and it now needs 45 to 60 CPU-minutes a corner. The `vco` bench took 11 to 21 CPU-minutes a corner, the `model` bench 8 to 14 and a `quadrature` sample about 2.4 (development runs on a loaded machine, not counted in the CI run).
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`, 2026-12-22) took about 104 minutes (from 22:10 to 23:55 UTC; `.ci/run` printed no wall time because the run failed), over the 60 minutes aimed at. The prescaler's configuration took 7 minutes (its `prescaler` bench 416 s), the PLL's spec check 77 minutes (4628 s) and its three planted faults 20 minutes (1179 s). signoff starts the `vco` corners and the twelve `quadrature` samples first, and each sample took 10 to 15 minutes with both extracted prescalers on a full machine, so the `loop` corners, the long pole at 45 to 52 minutes each, started 25 minutes into the spec check. That run also failed: the `model` bench at fast read no cycle of word 15 in its divider deck. The deck was mended and the `model` bench alone at fast then passed (`signoff sim`), but the whole CI was not run again on the mended commit. Earlier figures: the `vco` bench took 11 to 21 CPU-minutes a corner with the prescalers' bias diodes alone, the `model` bench 8 to 14 and a `quadrature` sample about 2.4 with the stand-in (development runs).
 
 ### Phase-domain model
 
@@ -230,13 +251,13 @@ The PFD's late threshold and the MMD at the fast and hot crossing miss their own
 ### Known limitations
 
 - The QVCO's small-signal loop gain is 2.95 at typical and 2.27 at slow (`vco_quick`), against the plan's 3, since the RF model adds tank loss and the core current cannot rise at the fast corner (3.89 mA against the 4 mA limit). It starts within 3 ns at every corner and crossing run.
-- The supply pushing at 10 MHz is 50.8 MHz/V at typical and 131.9 MHz/V at fast, against the 20 MHz/V that the own row `vco_pushing` asks for.
-- The `vco` and `quadrature` benches leave the prescalers and the flip-flops on the clock outputs out of the harness, because they took four fifths of the simulation time. With them in place, band 8 ran 0.65 MHz faster and the quadrature moved by 0.003°. The `loop` bench keeps them.
+- The supply pushing at 10 MHz is 50.7 MHz/V at typical and 132.0 MHz/V at fast (CI run of 2026-12-22), against the 20 MHz/V that the own row `vco_pushing` asks for.
+- The `vco` and `quadrature` benches leave the flip-flops on the clock outputs out of the harness. The `vco` bench holds both extracted prescalers only in its four quadrature runs. With them in all 19 runs it took 1071 s at slow with two workers in a development run, and over 50 minutes a corner at typical and fast in a CI run that was stopped for it, against 11 to 21 CPU-minutes a corner without them. Leaving them out moved band 8 by 0.65 MHz in an earlier run (typical, schematic).
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
-- The divider's delay steps by about 13 ps over P (380 to 394 ps at slow), and this folds MASH noise into the jitter (1.24 ps of the 1.64 ps at slow). `div` is not retimed.
+- The divider's delay steps by about 13 ps over P (367 to 380 ps at slow with the extracted prescaler, CI run of 2026-12-22), and this folds MASH noise into the jitter (1.24 ps of the 1.63 ps at slow). `div` is not retimed.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
-- The divider chain divides correctly to 4.5 GHz at the slow corner and fails at 4.6 GHz.
+- The divider chain (prescaler and MMD with the top's loads) counts right at 4.58 GHz at the slow corner, the top band with vctrl at vdd plus 5 %, but with the extracted prescaler it counts one period too many in 4 of 7 cycles at 4.7 GHz (copies of `mmd_quick`, 2026-12-22), so its margin is under 3 % against the 25 % aimed for. On the schematic it counted right to 4.8 GHz. The prescaler alone divides to 5.0 GHz there, extracted, so the modulus loop through the MMD sets the limit.
 - Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
 - The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions. It was not rerun after the repairs.
 
