@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all deps rtl layout test pytest signoff pending loop quick crossings clean
+.PHONY: all deps rtl layout test pytest signoff pending loop loop-full quick crossings flow clean
 
 all: rtl layout
 
@@ -42,11 +42,19 @@ doc/prescaler_layout.png: layout/prescaler.py
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Run every sign-off configuration and print the pending list; SIGNOFF OPEN passes
+# Run every sign-off configuration at once, each line marked with its configuration, then give
+# each verdict and the pending list; SIGNOFF OPEN passes
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || status=$$?; \
+	  ( signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff/$$name.log | sed -u "s/^/[$$name] /" ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== $$config"; tail -n 1 build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -110,6 +118,24 @@ logic:
 
 logic-lint:
 	yosys -q -p 'read_slang $(wildcard rtl/*.sv) --top pll_ctrl; proc; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr'
+
+# Whole chip on transistors from the settling run's start, typical corner, several hours
+FULL_US ?= 2
+
+loop-full: rtl layout
+	@echo "== loop-full: $(FULL_US) us of the whole chip at typical, started $$(date -u +%H:%M:%S)"
+	@rm -rf build/loop-full; mkdir -p build/loop-full/spec/loop/typical; \
+	( until [ -f build/loop-full/spec/loop/typical/command.log ]; do sleep 1; done; \
+	  exec tail -s 5 -n +1 -F build/loop-full/spec/loop/typical/command.log 2>/dev/null ) & follower=$$!; \
+	status=0; LOOP_FULL_US=$(FULL_US) signoff sim benches/loop_full.toml loop --corner typical \
+	  --out build/loop-full > build/loop-full.txt 2>&1 || status=$$?; \
+	kill $$follower 2>/dev/null || true; cat build/loop-full.txt; \
+	echo "== loop-full: finished $$(date -u +%H:%M:%S), signoff sim status $$status"; \
+	grep -q "^loop typical: .*lock_faults=" build/loop-full.txt
+
+# pll_ctrl through the OpenROAD flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -52,6 +52,7 @@ xw_vmid vmid 0 cparasitic c=30f
 xw_en en 0 cparasitic c=20f
 
 .control
+set num_threads=1
 echo "bias_quick: transient, en rises at 0.2 us, falls at 2.2 us, rises at 3.0 us"
 tran 1n 5u 0 2n
 

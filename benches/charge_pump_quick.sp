@@ -61,6 +61,7 @@ xw10 icp 0 cparasitic c=30f
 xw11 vmid 0 cparasitic c=30f
 
 .control
+set num_threads=1
 set failures = 0
 
 * Measure static currents across the window

@@ -99,6 +99,7 @@ xwhi4 icphi 0 cparasitic c=30f
 .ic v(cphi)=0.80 v(xlfhi.nz)=0.80 v(vchi)=0.80
 
 .control
+set num_threads=1
 echo "hold_quick: hold from both rails, first window after $&settle cycles"
 echo "hold_settle_cycles = $&settle"
 echo "hold_windows = 5"

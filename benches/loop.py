@@ -8,6 +8,7 @@ import resource
 import string
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -25,13 +26,17 @@ import spice  # noqa: E402
 from spice import instance, say, subckt_body  # noqa: E402
 
 # operating point, N = 26 + 2/3
+# The review's runs at the band edges and from the window's edge move it through LOOP_NINT,
+# LOOP_FRAC, LOOP_BAND, LOOP_START_V, LOOP_PHASE_ERROR_NS and LOOP_SETTLE_US, outside CI.
 F_REF = checks.F_REF
-NINT = 26
-FRAC = round(2**24 * 2 / 3)
+NINT = int(os.environ.get("LOOP_NINT", 26))
+FRAC = int(os.environ.get("LOOP_FRAC", round(2**24 * 2 / 3)))
+FORCED_BAND = int(os.environ["LOOP_BAND"]) if "LOOP_BAND" in os.environ else None
 F_TARGET = (NINT + FRAC / 2**24) * F_REF
 FIT_WORD = NINT - 16
 BANDS = 16
-FIRST_BAND = 7
+# bands 8, 9 and 10 hold 4.000 GHz at slow, typical and fast in the runs so far
+FIRST_BANDS = (7, 8, 9, 10)
 VTUNE = (0.30, 0.55, 0.80)
 OFFSET_RATIO = 0.1
 
@@ -45,7 +50,7 @@ SETTLE = 2.5e-9
 WINDOW = 1.0e-9
 EDGE = 50e-12
 FIT_TMAX = 1 / (50 * 4.6e9)
-PROBES = 4
+PROBE_ROUNDS = 3
 NOMINAL_STEP = (4.35e9 - 3.70e9) / 15
 
 # load run at the fitted vctrl
@@ -59,17 +64,20 @@ LOAD_CYCLES = 1
 LOAD_MARGIN = 0.5e-9
 
 # settling run
-SETTLE_STOP = 3e-6
+SETTLE_STOP = float(os.environ.get("LOOP_SETTLE_US", 3)) * 1e-6
 COSIM_DELAY = 200e-12
 SETTLE_TMAX = 100e-12
 TICK_STEP = 8
 START_OFFSET = -0.04
-PHASE_ERROR = 1.0e-9
+PHASE_ERROR = float(os.environ.get("LOOP_PHASE_ERROR_NS", 1)) * 1e-9
 FIRST_COUNT = 40
 BUFFER_DELAY = 55e-12
 TABLE_VOLTS = np.round(np.arange(0.20, 0.901, 0.05), 2)
 SMOOTH = 16
 SETTLE_BAND = 50e-12
+
+# whole transistor settling run, a make target outside CI
+FULL_STOP = float(os.environ["LOOP_FULL_US"]) * 1e-6 if "LOOP_FULL_US" in os.environ else None
 
 # ten-cycle run
 CYCLES = 10
@@ -78,6 +86,7 @@ LONGEST_CYCLE = 31 / 3.92e9
 FORCE_AT = 5
 TRAIL = 100e-12
 TANK_KICK = 0.02
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 WORD_LEAD = 100e-12
 PUMP_SKIP = 1
 EDGE_MATCH = 5e-12
@@ -176,7 +185,7 @@ def static_inputs(band=None, word=None, hold=0, en=1):
 
 def clock_loads():
     lines = []
-    for clock in ("clk0", "clk90", "clk180", "clk270"):
+    for clock in CLOCKS:
         lines.append(f"xw{clock} {clock} 0 cparasitic c=20f")
         for k in range(4):
             lines.append(f"xf{clock}_{k} q{clock}_{k} qn{clock}_{k} {clock} 0 vbench vbench 0 "
@@ -218,7 +227,8 @@ def divider_presets():
 
 def open_loop_run(name, band, vtune, stop, workdir, env):
     """QVCO and divider at one band with vtune from a source, kicked at KICK_AT."""
-    parent = workdir / "ostiq_fit.spice"
+    # Each run writes its own copy, since the probes run side by side in one folder.
+    parent = workdir / f"{name}_top.spice"
     parent.write_text(open_top(FIT_BLOCKS, FIT_PORTS, "ostiq_fit"))
     deck = fill("loop_fit.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"], root=ROOT,
                 parent=parent, subckt="ostiq_fit", name=name, vtune=vtune,
@@ -258,27 +268,32 @@ def curve_point(coefficients):
 
 
 def fit_vco(workdir, env):
-    """Probe bands at mid-window until two adjacent ones bracket the target, then fit the nearer."""
+    """Probe bands at mid-window, a few at a time, until two adjacent ones bracket the target,
+    then fit the nearer."""
     mid = {}
-    band = FIRST_BAND
-    for _ in range(PROBES):
-        mid[band] = level_frequency(band, VTUNE[1], workdir, env)
-        say(f"band {band}: {mid[band]['freq'] / 1e9:.4f} GHz at {VTUNE[1]:.2f} V")
+    candidates = FIRST_BANDS if FORCED_BAND is None else (FORCED_BAND,)
+    for _ in range(PROBE_ROUNDS):
+        bands = [band for band in candidates if 0 <= band < BANDS and band not in mid]
+        if not bands:
+            break
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(bands)) as pool:
+            jobs = {band: pool.submit(level_frequency, band, VTUNE[1], workdir, env) for band in bands}
+            for band in bands:
+                mid[band] = jobs[band].result()
+                say(f"band {band}: {mid[band]['freq'] / 1e9:.4f} GHz at {VTUNE[1]:.2f} V")
         hertz = {key: value["freq"] for key, value in mid.items()}
-        if any(key + 1 in hertz and hertz[key] <= F_TARGET <= hertz[key + 1] for key in hertz):
+        bracket = any(key + 1 in hertz and hertz[key] <= F_TARGET <= hertz[key + 1] for key in hertz)
+        if bracket or FORCED_BAND is not None:
             break
 
-        # step by the band spacing seen so far, at least one band
-        spacing = NOMINAL_STEP
-        if len(mid) > 1:
-            keys = sorted(mid)
-            spacing = max(NOMINAL_STEP / 4, (hertz[keys[-1]] - hertz[keys[0]]) / (keys[-1] - keys[0]))
-        jump = int(np.clip(round((F_TARGET - hertz[band]) / spacing), -3, 3))
+        # step from the nearest band by the band spacing seen so far
+        keys = sorted(mid)
+        spacing = max(NOMINAL_STEP / 4, (hertz[keys[-1]] - hertz[keys[0]]) / max(1, keys[-1] - keys[0]))
+        nearest = min(mid, key=lambda key: abs(hertz[key] - F_TARGET))
+        jump = int(np.clip(round((F_TARGET - hertz[nearest]) / spacing), -3, 3))
         if jump == 0:
-            jump = 1 if hertz[band] < F_TARGET else -1
-        band = band + jump
-        if not 0 <= band < BANDS or band in mid:
-            break
+            jump = 1 if hertz[nearest] < F_TARGET else -1
+        candidates = range(nearest + jump - 1, nearest + jump + 2)
     best = min(mid, key=lambda key: abs(mid[key]["freq"] - F_TARGET))
 
     # the two outer levels side by side
@@ -340,8 +355,14 @@ def load_run(fit, workdir, env):
 
 # settling run
 
+def start_vctrl(point):
+    if "LOOP_START_V" in os.environ:
+        return float(os.environ["LOOP_START_V"])
+    return point["vlock"] + START_OFFSET
+
+
 def settle_run(workdir, env, fit, point, netlist_text):
-    vstart = point["vlock"] + START_OFFSET
+    vstart = start_vctrl(point)
     table = np.polyval(point["coefficients"], TABLE_VOLTS)
     f_start = float(np.polyval(point["coefficients"], vstart))
 
@@ -393,7 +414,7 @@ def analyse_settle(data, point, vdd):
         f"frequency {'settled' if freq_ok else 'NOT settled'}")
     return {"phase_ok": phase_ok, "freq_ok": freq_ok, "settle": float(settle), "offset": float(final),
             "vctrl": float(vmean), "times": times, "lags": lags, "div": div,
-            "preset": point["vlock"] + START_OFFSET, "vctrl_at": np.interp(times, t, data["vctrl"])}
+            "preset": start_vctrl(point), "vctrl_at": np.interp(times, t, data["vctrl"])}
 
 
 def write_settle_plot(path, settle, model_lags):
@@ -453,7 +474,7 @@ def cycles_run(workdir, env, fit, netlist_text):
     parent = workdir / "ostiq_sensed.spice"
     parent.write_text(sensed_top("ostiq_sensed"))
     saves = ["v(ref)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xtop.ip)", "v(xtop.in)",
-             "i(v.xtop.vsense)", "i(vdd)"]
+             "i(v.xtop.vsense)", "i(vdd)"] + [f"v({clock})" for clock in CLOCKS]
     stop = START_UP + LONGEST_CYCLE + (CYCLES + 0.6) / F_REF
     deck = fill("loop_cycles.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
                 root=ROOT, parent=parent, subckt="ostiq_sensed",
@@ -462,11 +483,54 @@ def cycles_run(workdir, env, fit, netlist_text):
                 stop=f"{stop:.6g}", tmax=f"{1 / (50 * F_TARGET):.4g}",
                 measures=charge_measures(env["vdd"], CYCLES))
     text = spice.run("cycles", deck, workdir)
-    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "isense", "idd"]
+    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "isense", "idd", *CLOCKS]
     data = measure.read_wrdata(str(workdir / "cycles.txt"), names)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"cycles: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
     return data, text
+
+
+def full_run(workdir, env, fit, point, netlist_text):
+    """The whole chip on transistors from the settling run's preset vctrl and phase error."""
+    vvp = compile_logic("loop_cycles", workdir, {
+        "NINT": NINT, "FRAC": FRAC, "FORCE_AT": 0, "START_PS": START_UP * 1e12,
+        "PERIOD_PS": f"{1e12 / F_REF:.4f}", "LEAD_PS": f"{(OFFSET_RATIO / F_REF + PHASE_ERROR) * 1e12:.1f}",
+        "TRAIL_PS": TRAIL * 1e12,
+        "OUT_PS": f"{(COSIM_DELAY + BUFFER_DELAY) * 1e12:.1f}"}, "full_p.txt")
+    vstart = start_vctrl(point)
+    ic = [f"v(xtop.{node})={vstart:.4f}" for node in
+          ["vctrl", "cp"] + [f"xfilter.{name}" for name in filter_nodes(netlist_text)]]
+    ic += [f"v(xtop.ip)={fit['dc_i'] + TANK_KICK / 2:.4f}",
+           f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
+           f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
+    ic += divider_presets()
+    parent = workdir / "ostiq_sensed.spice"
+    parent.write_text(sensed_top("ostiq_sensed"))
+    saves = ["v(ref)", "v(div)", "v(xtop.vctrl)", "i(vdd)"]
+    stop = START_UP + LONGEST_CYCLE + FULL_STOP
+    deck = fill("loop_cycles.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
+                root=ROOT, parent=parent, subckt="ostiq_sensed",
+                inputs=logic_inputs(static_inputs(fit["band"], hold=0)), loads=clock_loads(),
+                vvp=vvp, cosim_delay=f"{COSIM_DELAY:g}", ic=" ".join(ic), saves=" ".join(saves),
+                stop=f"{stop:.6g}", tmax=f"{1 / (50 * F_TARGET):.4g}", measures="")
+    deck = deck.replace("wrdata cycles.txt", "wrdata full.txt")
+    spice.run("full", deck, workdir)
+    data = measure.read_wrdata(str(workdir / "full.txt"), ["ref", "div", "vctrl", "idd"])
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"full: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
+    return data
+
+
+def full_main(env, fit, point, netlist_text):
+    started = time.monotonic()
+    data = full_run(env["workdir"], env, fit, point, netlist_text)
+    settle = analyse_settle(data, point, env["vdd"])
+    write_settle_plot(env["workdir"] / "full_plot.csv", settle, None)
+    say(f"full run: {(time.monotonic() - started) / 3600:.2f} hours")
+    print(f"lock_faults = {checks.lock_faults([settle['phase_ok'], settle['freq_ok']])}")
+    print(f"settle_us = {settle['settle'] * 1e6:.3f}")
+    print(f"vctrl_lock_v = {settle['vctrl']:.4f}")
+    print(f"static_offset_ps = {settle['offset'] * 1e12:.1f}")
 
 
 def analyse_cycles(data, log_text, vdd, icp, workdir):
@@ -505,6 +569,7 @@ def analyse_cycles(data, log_text, vdd, icp, workdir):
     pump_ok = checks.pump_correct(slope, icp)
 
     power = measure.mean_power(t, np.full_like(t, vdd), -data["idd"], bounds[0], bounds[-1])
+    clocks = output_clocks(data, vdd, bounds[0], bounds[-1])
 
     with open(workdir / "cycles_record.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -521,7 +586,25 @@ def analyse_cycles(data, log_text, vdd, icp, workdir):
         f"lags {np.round(lags * 1e12).astype(int).tolist()} ps, "
         f"charges {np.round(charges * 1e15).astype(int).tolist()} fC, "
         f"pump slope {slope * 1e6:.0f} uA against Icp {icp * 1e6:.0f} uA")
-    return {"count_ok": count_ok, "pump_ok": pump_ok, "slope": slope, "power": power}
+    return {"count_ok": count_ok, "pump_ok": pump_ok, "slope": slope, "power": power, "clocks": clocks}
+
+
+def output_clocks(data, vdd, start, stop):
+    """Duty cycle, skew against the ideal quarter and 20 to 80 % edges of each output clock, at the
+    flip-flop clock pins over the ten cycles."""
+    t = data["time"]
+    figures = {}
+    for quarters, clock in enumerate(CLOCKS):
+        v = data[clock]
+        figures[f"{clock}_duty_pct"] = measure.duty_pct(t, v, vdd / 2, start, stop)
+        if quarters:
+            figures[f"{clock}_skew_ps"] = measure.quarter_skew_ps(t, data["clk0"], v, quarters, vdd / 2,
+                                                                 start, stop)
+        for edge in ("rise", "fall"):
+            figures[f"{clock}_{edge}_ps"] = measure.transition_ps(t, v, 0.2 * vdd, 0.8 * vdd, edge,
+                                                                  start, stop)
+    say("clocks: " + ", ".join(f"{name} {value:.1f}" for name, value in figures.items()))
+    return figures
 
 
 # model against the settling run
@@ -615,17 +698,19 @@ def main():
         say(f"band {fit['band']}: level runs put vctrl at {fit['vlock']:.4f} V, "
             f"Kvco {fit['kvco'] / 1e6:.1f} MHz/V")
 
-        # load run, settling run and the model's pump and filter, beside the longer ten-cycle run
-        def load_then_settle():
-            point = load_run(fit, workdir, env)
-            settle_data = settle_run(workdir, env, fit, point, netlist_text)
-            filter_values, _ = blocks.measure_filter(env)
-            return point, settle_data, filter_values, blocks.measure_pump(env, point["vlock"])
+        if FULL_STOP is not None:
+            full_main(env, fit, load_run(fit, workdir, env), netlist_text)
+            return
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settle_job = pool.submit(load_then_settle)
+        # ten-cycle run beside the load and settling runs, pump and filter beside the settling run
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             cycles_job = pool.submit(cycles_run, workdir, env, fit, netlist_text)
-            point, settle_data, filter_values, pump = settle_job.result()
+            filter_job = pool.submit(blocks.measure_filter, env)
+            point = load_run(fit, workdir, env)
+            pump_job = pool.submit(blocks.measure_pump, env, point["vlock"])
+            settle_data = settle_run(workdir, env, fit, point, netlist_text)
+            filter_values, _ = filter_job.result()
+            pump = pump_job.result()
             cycles_data, cycles_log = cycles_job.result()
         say(f"band {fit['band']}: vctrl {point['vlock']:.4f} V, Kvco {point['kvco'] / 1e6:.1f} MHz/V, "
             f"vtune load {point['cvar'] * 1e12:.3f} pF, divider delay {point['delay'] * 1e12:.1f} ps")
@@ -667,6 +752,8 @@ def main():
     print(f"band = {fit['band']}")
     if agreement is not None:
         print(f"step_agreement_pct = {agreement:.2f}")
+    for name, value in cycles["clocks"].items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

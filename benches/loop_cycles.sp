@@ -38,6 +38,7 @@ xbp0 p0 p0_a vbench 0 sg13g2_buf_2
 .ic ${ic}
 
 .control
+set num_threads=1
 * XSPICE cuts trtol to 1 when code models are present. Restore the default of 7, so the
 * transistors are integrated as in their block benches.
 set xtrtol=7

@@ -10,6 +10,7 @@ xvar vctrll 0 cap_cmim w=21.6u l=21.6u ; 0.7 pF for the varactors
 vinl cpl 0 dc 0.55 ac 1
 
 .control
+set num_threads=1
 echo "running ac, 1 kHz to 1 GHz"
 ac dec 50 1k 1g
 

@@ -32,6 +32,7 @@ ikq qn qp pulse(0 ${kick} ${kick_q} 20p 20p ${kick_width} 1)
 .ic ${ic}
 
 .control
+set num_threads=1
 save v(ip) v(in) v(qp) v(qn) v(div) v(vctrl) i(vtune)
 tran 5p ${stop} 0 ${tmax}
 wrdata ${name}.txt v(ip) v(in) v(qp) v(qn) v(div) v(vctrl) i(vtune)

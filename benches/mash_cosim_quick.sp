@@ -43,6 +43,7 @@ xwl1 p1_load 0 cparasitic c=2f
 xwl0 p0_load 0 cparasitic c=2f
 
 .control
+set num_threads=1
 tran 5p 410n
 
 * Decode the word on the buffered bits

@@ -333,3 +333,56 @@ def divides_by(ratios, ratio, count, tolerance=0.05):
     """True when there are count periods and each is ratio input periods within the tolerance."""
     ratios = np.asarray(ratios, dtype=float)
     return len(ratios) == count and bool(np.all(np.abs(ratios - ratio) <= tolerance))
+
+
+# Output clocks
+
+def duty_pct(t, v, level, start=None, stop=None):
+    """Mean share of each whole cycle in the window that v spends above level, in percent."""
+    rises = _edges_in(t, v, level, start, stop, "rise")
+    falls = _edges_in(t, v, level, start, stop, "fall")
+    if rises.size < 3:
+        raise ValueError(f"only {rises.size} rising crossings of {level:g} in the window, need 3")
+    shares = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise ValueError(f"{fall.size} falling crossings in the cycle from {first:g} s, need 1")
+        shares.append((fall[0] - first) / (second - first))
+    return 100 * float(np.mean(shares))
+
+
+def quarter_skew_ps(t, reference, other, quarters, level, start=None, stop=None):
+    """Mean delay of other's rising edges after the reference's, less quarters of the local period."""
+    t, other = _as_trace(t, other, "other")
+    marks = _edges_in(t, reference, level, start, stop, "rise")
+    if marks.size < 3:
+        raise ValueError(f"only {marks.size} reference edges in the window, need 3")
+    edges = crossings(t, other, level, "rise")
+    skews = []
+    for first, second in zip(marks[:-1], marks[1:]):
+        inside = edges[(edges >= first) & (edges < second)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} rising edges in the reference cycle from {first:g} s, need 1")
+        skews.append(inside[0] - first - quarters * (second - first) / 4)
+    return float(np.mean(skews)) * 1e12
+
+
+def transition_ps(t, v, low, high, edge, start=None, stop=None):
+    """Mean time from low to high (rise) or high to low (fall) over the edges in the window."""
+    if not low < high:
+        raise ValueError(f"low {low:g} must be below high {high:g}")
+    if edge == "rise":
+        begins, ends = crossings(t, v, low, "rise"), _edges_in(t, v, high, start, stop, "rise")
+    elif edge == "fall":
+        begins, ends = crossings(t, v, high, "fall"), _edges_in(t, v, low, start, stop, "fall")
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    times = []
+    for end in ends:
+        before = begins[begins < end]
+        if before.size:
+            times.append(end - before[-1])
+    if len(times) < 2:
+        raise ValueError(f"only {len(times)} whole {edge} edges in the window, need 2")
+    return float(np.mean(times)) * 1e12

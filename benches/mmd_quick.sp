@@ -71,6 +71,7 @@ xw_div div 0 cparasitic c=30f
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
 .control
+set num_threads=1
 * The third frequency is the top band's with vctrl at vdd at slow (4.36 GHz) plus 5 %.
 * Vectors live in the plot of the run that made them, so each run recomputes
 * what it needs and the totals are kept in shell variables.

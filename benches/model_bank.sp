@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 ${banks}
 
 .control
+set num_threads=1
 ac lin 1 ${freq} ${freq}
 ${reads}
 .endc

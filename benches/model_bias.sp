@@ -45,6 +45,7 @@ xwvmid vmid 0 cparasitic c=30f
 xwen en 0 cparasitic c=20f
 
 .control
+set num_threads=1
 tran 1n ${stop} 0 2n
 wrdata bias_start.txt v(en) i(vmv0) i(vmv1) v(vmid)
 .endc

@@ -68,6 +68,7 @@ xw_div div 0 cparasitic c=30f
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
 .control
+set num_threads=1
 tran 5p ${stop} 0 ${tmax}
 wrdata divider.txt v(tkp) v(tkn) v(out) v(div)
 .endc

@@ -14,6 +14,7 @@ vh half 0 {vdd/2}
 ${devices}
 
 .control
+set num_threads=1
 ${control}
 .endc
 .end

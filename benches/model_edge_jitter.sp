@@ -15,6 +15,7 @@ ${sources}
 .ic v(cp)=${vlock} v(vctrl)=${vlock} v(xlf.nz)=${vlock}
 
 .control
+set num_threads=1
 set rndseed=${seed}
 tran 1p ${stop} 0 ${tmax}
 wrdata edge_jitter.txt v(ref) v(div) v(cp_gp3) v(cp_gn3)

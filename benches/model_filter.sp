@@ -13,6 +13,7 @@ vcpb cpb 0 dc ${vbias}
 vvcb vcb 0 dc ${vbias} ac 1
 
 .control
+set num_threads=1
 ac dec 20 1k 1g
 let y11 = -i(vcpa)
 let y12 = -i(vcpb)

@@ -52,6 +52,7 @@ xw13 vmid 0 cparasitic c=30f
 .ic v(cp)=${vlock} v(vctrl)=${vlock} v(xlf.nz)=${vlock}
 
 .control
+set num_threads=1
 set period = 6.6667e-9
 
 * charge per cycle against the divider lag, after a first cycle at zero, the last cycle of each lag

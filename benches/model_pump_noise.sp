@@ -37,6 +37,7 @@ xw2 vmid 0 cparasitic c=30f
 xw3 out 0 cparasitic c=20f
 
 .control
+set num_threads=1
 set filetype=ascii
 
 * Each noise analysis runs before the state's op, which would leave it no convergent start.

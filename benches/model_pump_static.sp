@@ -34,6 +34,7 @@ xw2 vmid 0 cparasitic c=30f
 xw3 out 0 cparasitic c=20f
 
 .control
+set num_threads=1
 * idle, offset sink alone
 op
 let a = i(vsense)

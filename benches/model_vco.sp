@@ -95,6 +95,7 @@ iks in ip pwl(0 0)
 ${forcing}
 
 .control
+set num_threads=1
 save v(ip) v(in) v(qp) v(qn) i(vtune)
 ${control}
 .endc

@@ -43,6 +43,7 @@ xff3 q3 qb3 out qb3 vddl vddl 0 sg13g2_dfrbp_1
 xw_out out 0 cparasitic c=20f
 
 .control
+set num_threads=1
 set fail = 0
 
 * estimate the input capacitance at the buffer pins (operating point, differential drive)

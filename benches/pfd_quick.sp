@@ -49,6 +49,7 @@ xw9 icp 0 cparasitic c=30f
 xw10 vmid 0 cparasitic c=30f
 
 .control
+set num_threads=1
 set offs = ( -3.0 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3 -1.0 -0.2 0.0 0.2 1.0 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 3.0 )
 set labs = ( m3p0 m2p5 m2p4 m2p3 m2p2 m2p1 m2p0 m1p9 m1p8 m1p7 m1p6 m1p5 m1p4 m1p3 m1p0 m0p2 zero p0p2 p1p0 p1p3 p1p4 p1p5 p1p6 p1p7 p1p8 p1p9 p2p0 p2p1 p2p2 p2p3 p2p4 p2p5 p3p0 )
 let vh = $&vddc/2

@@ -10,9 +10,13 @@ xpreq tqp tqn ctl ctl pred ipre1 vdd 0 prescaler
 xmmdia preb pre vdd 0 sg13g2_inv_8
 xmmdib preb pre vdd 0 sg13g2_inv_1
 xmmdic preb pre vdd 0 sg13g2_inv_1
+xmmdid preb pre vdd 0 sg13g2_inv_1
+xmmdie preb pre vdd 0 sg13g2_inv_2
 xmmdqa predb pred vdd 0 sg13g2_inv_8
 xmmdqb predb pred vdd 0 sg13g2_inv_1
 xmmdqc predb pred vdd 0 sg13g2_inv_1
+xmmdqd predb pred vdd 0 sg13g2_inv_1
+xmmdqe predb pred vdd 0 sg13g2_inv_2
 xwpre pre 0 cparasitic c=15f
 xwpred pred 0 cparasitic c=15f
 xwpreb preb 0 cparasitic c=10f

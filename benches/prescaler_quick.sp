@@ -60,6 +60,7 @@ xw_div div 0 cparasitic c=20f
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
 .control
+set num_threads=1
 echo "prescaler_quick: transient to 28 ns, divide by 2 before 16 ns and by 3 after"
 let tstep = 1/4.5e9/50
 tran $&tstep 28n 0 $&tstep

@@ -64,6 +64,7 @@ xw_div div 0 cparasitic c=20f
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
 .control
+set num_threads=1
 tran ${tstep} ${tstop} 0 ${tstep}
 let half = vecmax(v(vdd))/2
 wrdata ${name}.txt v(out) i(vpre)

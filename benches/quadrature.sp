@@ -5,6 +5,7 @@
 .option method=trap
 
 .control
+set num_threads=1
 save v(ip) v(in) v(qp) v(qn)
 let cycles = 8
 let runs = 0

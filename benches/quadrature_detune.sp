@@ -17,6 +17,7 @@ xdeti ip in cparasitic c=1e-21
 xdetq qp qn cparasitic c=1e-21
 
 .control
+set num_threads=1
 * band 8, with the kicks for the rotation where qp lags ip
 alter vnb3 dc = 0
 alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]

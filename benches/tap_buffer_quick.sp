@@ -41,6 +41,7 @@ xmmd preb pre vdd 0 sg13g2_inv_1                        ; MMD input stand-in
 xwpre pre 0 cparasitic c=15f
 
 .control
+set num_threads=1
 echo "tap_buffer_quick: transient to 16 ns"
 save v(inp) v(inn) v(outp) v(outn) v(pre) i(vtap)
 tran 2p 16n 0 2p

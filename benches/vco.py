@@ -159,6 +159,7 @@ def deck(title, runs, header, netlist, vdd, kit, loads):
 .option method=trap
 
 .control
+set num_threads=1
 save v(ip) v(in) v(qp) v(qn) v(vtune) i(vtune) i(vcore) v(vddcore)
 
 {control}

@@ -5,6 +5,7 @@
 .option method=trap
 
 .control
+set num_threads=1
 set fail = 0
 
 * set band 8, the kicks for the rotation where qp lags ip, and the AC test current

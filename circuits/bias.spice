@@ -38,8 +38,10 @@ xnor_kick kick sense en_b vdd vss sg13g2_nor2_1
 xmkick pbias kick vss vss sg13_lv_nmos w=0.3u l=1u ; weak pull, avoids a current surge
 
 * mirror 50 uA units to the ports
-xo_cp scp pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; unit
-xc_cp icp pcas scp vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; cascode
+* The pump takes 37.5 uA, which puts the crossover near 2.1 MHz and the phase margin some
+* 5 degrees above 50 at slow, where a whole unit left it at 50.0.
+xo_cp scp pbias vdd vdd sg13_lv_pmos w=15u l=1u ng=3 ; three quarters of a unit, Icp near 300 uA
+xc_cp icp pcas scp vdd sg13_lv_pmos w=15u l=0.5u ng=3 ; cascode
 xo_v0 sv0 pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; two units
 xc_v0 ivco0 pcas sv0 vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; cascode
 xo_v1 sv1 pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; two units

@@ -76,6 +76,31 @@ xw_b b vss cparasitic c=1f
 xw_qb qb vss cparasitic c=2f
 .ends mmd_tspc3s
 
+* sample not(s ? q : d) on the rising clock edge, TSPC
+.subckt mmd_tspcmux qb clk d q s vdd vss
+xp0 sb s vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; light load on the select
+xn0 sb s vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xp0
+xp1 n1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ; three in series, a rises within a VCO period
+xp2 n2 d n1 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp1
+xp3 n2 sb n1 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp1
+xp4 a q n2 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp1
+xp5 a s n2 vdd sg13_lv_pmos w=1.5u l=0.13u ; as xp1
+xn1 a d n3 vss sg13_lv_nmos w=1u l=0.13u ; series pair, not clocked
+xn2 n3 sb vss vss sg13_lv_nmos w=0.5u l=0.13u ; select, light load
+xn3 a q n4 vss sg13_lv_nmos w=1u l=0.13u ; as xn1
+xn4 n4 s vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xn2
+xp6 b clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; precharge within a VCO period at slow
+xn5 b a n5 vss sg13_lv_nmos w=1u l=0.13u ; evaluate
+xn6 n5 clk vss vss sg13_lv_nmos w=0.75u l=0.13u ; as xn5, light clock load
+xp7 qb b vdd vdd sg13_lv_pmos w=1u l=0.13u ; one sg13g2_inv_2 input
+xn7 qb clk n6 vss sg13_lv_nmos w=1u l=0.13u ; as xp7
+xn8 n6 b vss vss sg13_lv_nmos w=1u l=0.13u ; as xp7
+xw_sb sb vss cparasitic c=1f
+xw_a a vss cparasitic c=1f
+xw_b b vss cparasitic c=1f
+xw_qb qb vss cparasitic c=1f
+.ends mmd_tspcmux
+
 * divide by 2, or by 3 once per cycle when modin and p are high
 * The next cell is clocked by q1b, so it moves when q1 falls. This gives the
 * previous cell two of its input cycles to see modout.
@@ -106,19 +131,28 @@ xc1 in mod1 l1 f1 mod vdd vss mmd_cell
 xc2 f1 mod2 l2 f2 mod1 vdd vss mmd_cell
 xc3 f2 l3 mod2 vdd vss mmd_last
 
-* latch the word on the end-of-cycle pulse
-* The latches close on the rising edge of the last cell's q1 and stay closed
-* while it is high, so the cells read a steady word eight VCO periods later.
-xtie one vdd vss sg13g2_tiehi ; keeps the latch resets off
-xl0 p0r p0 mod2 one vdd vss sg13g2_dllrq_1
-xl1 l1 p1 mod2 one vdd vss sg13g2_dllrq_1
-xl2 l2 p2 mod2 one vdd vss sg13g2_dllrq_1
-xl3 l3 p3 mod2 one vdd vss sg13g2_dllrq_1
+* retime the end-of-cycle pulse on the input clock
+* mod2 trails the edge of in that launches it, through f1 and f2, by about half
+* an input period at fast and more than one at slow, so no fixed edge of in can
+* sample it at every corner. The flop takes mod2 only on the edges of in that
+* raise f1, two input periods after its launch, and holds its state on the others.
+xr mod2b_in in mod2 mod2_in f1 vdd vss mmd_tspcmux
+xi mod2_in mod2b_in vdd vss sg13g2_inv_2 ; latch gates, div buffer and hold input
 
-* buffer the last cell's q1 as div
-* div rises eight VCO periods before the cells read the word, and is high for
-* those eight periods (duty 26 % at N = 31, 35 % at N = 23).
-xbd div mod2 vdd vss sg13g2_buf_4 ; PFD clock pin and route
+* latch the word on the retimed pulse
+* The latches close on mod2_in, which div follows through its buffer as it
+* followed mod2 before the retiming, so a word that the logic changes on div is
+* still taken whole. Every cell and the prescaler read it after they close.
+xtie one vdd vss sg13g2_tiehi ; keeps the latch resets off
+xl0 p0r p0 mod2_in one vdd vss sg13g2_dllrq_1
+xl1 l1 p1 mod2_in one vdd vss sg13g2_dllrq_1
+xl2 l2 p2 mod2_in one vdd vss sg13g2_dllrq_1
+xl3 l3 p3 mod2_in one vdd vss sg13g2_dllrq_1
+
+* buffer the retimed pulse as div
+* div is high for eight VCO periods, plus one when p0 is set and two when p1 is
+* set (duty 29 to 49 %). The PFD and the logic use its rising edge only.
+xbd div mod2_in vdd vss sg13g2_buf_4 ; PFD clock pin and route
 
 * add the wire loads
 xw_in in vss cparasitic c=3f
@@ -126,6 +160,8 @@ xw_f1 f1 vss cparasitic c=3f
 xw_f2 f2 vss cparasitic c=3f
 xw_mod1 mod1 vss cparasitic c=2f
 xw_mod2 mod2 vss cparasitic c=4f
+xw_mod2b_in mod2b_in vss cparasitic c=2f
+xw_mod2_in mod2_in vss cparasitic c=4f
 xw_l1 l1 vss cparasitic c=2f
 xw_l2 l2 vss cparasitic c=2f
 xw_l3 l3 vss cparasitic c=2f

@@ -28,10 +28,13 @@ xmmd pre p0 p1 p2 p3 mod p0r div vdd vss mmd
 xtied dlo vdd vss sg13g2_tielo ; mod and p0 of the dummy
 xpred tqp tqn dlo dlo pred ipre1 vdd vss prescaler
 
-* MMD input stand-in, about the 19 um of gate in the first cell's three TSPC clock inputs
+* MMD input stand-in, about the 24 um of gate in the first cell's three TSPC clock inputs
+* and the retiming flop
 xmmdla predb pred vdd vss sg13g2_inv_8
 xmmdlb predb pred vdd vss sg13g2_inv_1
 xmmdlc predb pred vdd vss sg13g2_inv_1
+xmmdld predb pred vdd vss sg13g2_inv_1
+xmmdle predb pred vdd vss sg13g2_inv_2
 
 * output buffers
 xob0 ip in clk0 ibuf0 vdd vss output_buffer

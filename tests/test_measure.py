@@ -378,3 +378,66 @@ def test_pushing_flat_supply():
     t = np.linspace(0, stop, 20001)
     with pytest.raises(ValueError, match="does not move"):
         measure.pushing_mhz_per_v(t, np.full_like(t, 1.2), carrier_edges(stop), SLOW, 0.5 / SLOW)
+
+
+# output clocks
+
+def clock(t, duty=0.5, rise=30e-12, fall=60e-12, delay=0.0, vdd=1.2):
+    """Trapezoid clock at F0 whose rising ramp starts at delay; duty counts from the ramps' middles."""
+    phase = np.mod(t - delay, PERIOD)
+    high_end = duty * PERIOD + rise / 2 - fall / 2
+    v = np.where(phase < rise, phase / rise, 1.0)
+    v = np.where(phase >= high_end, np.clip(1 - (phase - high_end) / fall, 0, 1), v)
+    return vdd * v
+
+
+def test_duty_known():
+    t = uneven_time(5e-9, 0.2e-12)
+    assert measure.duty_pct(t, clock(t, duty=0.4), 0.6, 1e-9) == pytest.approx(40, abs=0.2)
+    assert measure.duty_pct(t, clock(t, duty=0.6), 0.6, 1e-9) == pytest.approx(60, abs=0.2)
+
+
+def test_duty_missing_edges():
+    t = uneven_time(5e-9, 0.2e-12)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, np.full_like(t, 1.2), 0.6)
+
+
+def test_quarter_skew_known_and_signed():
+    t = uneven_time(5e-9, 0.2e-12)
+    reference = clock(t)
+    late = clock(t, delay=PERIOD / 4 + 7e-12)
+    early = clock(t, delay=PERIOD / 2 - 5e-12)
+    assert measure.quarter_skew_ps(t, reference, late, 1, 0.6, 1e-9) == pytest.approx(7, abs=0.3)
+    assert measure.quarter_skew_ps(t, reference, early, 2, 0.6, 1e-9) == pytest.approx(-5, abs=0.3)
+
+
+def test_quarter_skew_swapped_order():
+    # clk90 taken as the reference puts clk0 three quarters later, not one
+    t = uneven_time(5e-9, 0.2e-12)
+    first, second = clock(t), clock(t, delay=PERIOD / 4)
+    assert measure.quarter_skew_ps(t, second, first, 1, 0.6, 1e-9) == pytest.approx(PERIOD / 2 * 1e12, abs=0.5)
+
+
+def test_quarter_skew_missing_clock():
+    t = uneven_time(5e-9, 0.2e-12)
+    with pytest.raises(ValueError):
+        measure.quarter_skew_ps(t, clock(t), np.zeros_like(t), 1, 0.6, 1e-9)
+
+
+def test_transition_rise_and_fall():
+    t = uneven_time(5e-9, 0.2e-12)
+    v = clock(t, rise=30e-12, fall=60e-12)
+    assert measure.transition_ps(t, v, 0.24, 0.96, "rise", 1e-9) == pytest.approx(18, abs=0.5)
+    assert measure.transition_ps(t, v, 0.24, 0.96, "fall", 1e-9) == pytest.approx(36, abs=0.5)
+
+
+def test_transition_bad_input():
+    t = uneven_time(5e-9, 0.2e-12)
+    v = clock(t)
+    with pytest.raises(ValueError):
+        measure.transition_ps(t, v, 0.96, 0.24, "rise")
+    with pytest.raises(ValueError):
+        measure.transition_ps(t, v, 0.24, 0.96, "both")
+    with pytest.raises(ValueError):
+        measure.transition_ps(t, np.full_like(t, 0.5), 0.24, 0.96, "rise")
