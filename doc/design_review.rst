@@ -107,11 +107,26 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - serious
      - The dummy prescaler holds divide by 2 from its own tie cell, so ``mod`` and ``p0r`` carry the main prescaler alone. The modulus path is faster (transmission gate doubled, first MMD cell's modulus flip-flop and inverter stronger), and the clock amplifier runs at 1.6 mA. The chain counted right to 4.8 GHz at slow on the schematic, about 5 % above the 4.58 GHz needed (top band, vctrl at vdd, plus 5 %), short of the 25 % aimed for. With the extracted prescaler it counts right at 4.58 GHz and misses at 4.7 GHz, under 3 % of margin.
      - ``mmd_quick`` at 3.92, 4.08 and 4.58 GHz with the top's loads (row ``mmd_word_latch``), and the ``prescaler`` bench of the prescaler's own configuration (row ``prescaler_fmax``), both on the extracted prescaler. The margin stands in ``signoff/pending`` with its three recorded attempts.
-   * - R3-7 to R3-10
-     - Device voltages on open bank switches near 1.6 to 1.7 V peak at fast (estimate), lock only at 4.000 GHz, acquisition never from the window's edge, and ``div`` not retimed.
+   * - R3-7
+     - Open bank switches sit with their sides near vdd plus most of the tank swing against a grounded gate, an estimated 1.6 to 1.7 V peak at fast, above the kit's limit for sg13_lv devices.
+     - serious
+     - The case held: the open switches saw 1.575 to 1.621 V from side to gate at fast and up to 1.539 V at typical, against the 1.5 V of the lv MOS header in the kit's model library. Each switch side is now also pulled to vss through 60 kΩ, so an open switch sits at 0.75 vdd. Band 15 at 0.55 V fell by 29 MHz at fast and 31 MHz at typical.
+     - ``tank_voltages`` deck, bands 0 and 15, 38 devices, at every corner (own row ``tank_device_voltage``, at most 1.5 V). After the fix the largest is 1.28 V at fast (closed switches of band 0) and 1.22 V at typical (``signoff sim``, 2026-12-23).
+   * - R3-8
+     - The loop is closed at 4.000 GHz in CI only, so lock near the ends of the vctrl window is never seen.
      - lesser
-     - Not done yet, except that the model now shows the cost of the un-retimed ``div``: the divider's delay steps by about 13 ps over P and folds MASH noise into 1.24 ps of the 1.63 ps jitter at slow.
-     - The ``model`` bench's folding part; the other runs are not made yet and stand in ``signoff/pending``.
+     - The loop was closed at 3.92 and 4.08 GHz at slow and fast, each in the band whose window end lies nearest the target (chosen from the ``vco`` bench's band table at that corner). Every run locked with no failed criterion, and the pump stayed inside its window, with vctrl settling at 0.43 to 0.70 V and the static divider lag at 628 to 816 ps. The fourth run, fast at 4.08 GHz, is not recorded yet.
+     - ``loop`` bench outside CI with its operating point moved (``LOOP_NINT``, ``LOOP_FRAC`` and ``LOOP_BAND``), ``signoff sim``, 2026-12-23: slow 3.92 GHz band 7 (vctrl 0.549 V, settled in 0.25 µs), slow 4.08 GHz band 10 (0.704 V, 0.36 µs), fast 3.92 GHz band 8 (0.429 V, 0.46 µs). These runs had the bank's new open level but predate the retimed ``div`` and the lower pump current.
+   * - R3-9
+     - The settling run starts 40 mV and 1 ns from lock, so acquisition from the window's edge is never seen.
+     - lesser
+     - The loop was started from vctrl at 0.30 V, the window's lower edge, with half a reference period (3.33 ns) of phase error, at typical. It locked with no failed criterion: the lag settled within 50 ps of its final value after 0.70 µs, and vctrl came to 0.537 V. The model's transient for the same start was computed beside it.
+     - ``loop`` bench outside CI with ``LOOP_START_V=0.30``, ``LOOP_PHASE_ERROR_NS=3.333`` and a 6 µs settling run (``signoff sim``, typical, 2026-12-23), before the retimed ``div`` and the lower pump current.
+   * - R3-10
+     - ``div`` reaches the PFD through the chain's P-dependent delay, which folds MASH noise into the jitter.
+     - serious
+     - The case held: the delay from the VCO edge to ``div`` stepped by 10.5 ps over P at typical (334 to 344 ps) and 13 ps at slow, and the model folded 1.24 ps of MASH noise into the 1.63 ps of jitter at slow, well over 3 dB of the fractional spur (−46.4 dBc at slow). ``div`` is now retimed inside the MMD by a TSPC flip-flop clocked by the prescaler's output, which takes the last cell's end-of-cycle pulse only on the edges that raise the first cell's output and holds its state on the others, because that pulse trails its launching edge by 0.5 to 1.3 input periods over the corners. The word latches close on the retimed pulse.
+     - The ``model`` bench's divider deck: the delay over P spreads by 0.49 ps at typical and 0.97 ps at slow, the folding part of the jitter falls to 0.24 ps, the jitter at slow to 1.27 ps and the fractional spur to −63.7 dBc (before the pump current was lowered; 1.03 ps and −66.1 dBc after). ``mmd_quick`` counts right at 3.92, 4.08 and 4.58 GHz at every corner (``signoff sim``, 2026-12-23).
 
 Register staging
 ----------------

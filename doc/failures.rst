@@ -655,3 +655,23 @@ The prescaler's layout script drew a block with zero DRC errors and an LVS match
 36. **Divider deck lost word 15 at fast.** The ``model`` bench failed at fast in CI: its divider deck read no division cycle of word 15. Cause: the extracted prescaler put the chain's first full edge at 5.83 ns, just before the 6 ns start of the read, so the only cycle of word 15 left began at the first edge read, which is not filed. Fix: the first word holds one cycle more; the ``model`` bench alone at fast then gave every word, and its rows (``signoff sim``, 2026-12-22).
 37. **Coupling fault no longer caught.** In the same CI run the planted fault ``coupling_polarity`` (core Q coupled to core I straight) left ``quadrature_quick`` met at every corner: band 8 read 0.001 to 0.003° on the patched copy, where it read 180° before ``vco_quick`` held both prescalers. Not fixed and the cause not found: the deck's kicks start the +90° rotation, and with the prescalers in place the swapped coupling did not turn it within the read. The fault stays, listed as missed in ``signoff/pending``.
 
+
+Logic flow
+----------
+
+38. **Router held by one violation.** The first routed run of ``pll_ctrl`` spent about 2.7 of its 4.3 minutes on a single Metal3 spacing violation, cleared at the 19th iteration of detailed routing. Cause: the ``clk_div`` pin on the east edge sat beside a VDD via stack where the Metal1 rails run out to the power ring. Fix: the pins stay off the left and right edges. Routing then converges in 5 iterations and the flow takes 3.5 minutes, and setup slack falls from 0.78 to 0.43 ns because the ``addr`` to ``rdata`` path now crosses the die. Run: ``make flow``.
+39. **Clock tree loads without parasitics.** The timer lists the clock tree's dummy load cells as drivers without parasitics (19 to 51 of them over the runs), because they drive no net. Fix: the flow script accepts only drivers named ``clkload``, and any other unannotated driver stops it. Run: ``make flow``.
+
+CI time
+-------
+
+40. **Two threads a simulation.** ngspice evaluates the kit's PSP devices on two OpenMP threads unless told otherwise. Alone, ``vco_quick`` took 100 s on one thread, 73 s on two (142 CPU-seconds) and 61 s on four (231 CPU-seconds). With the corners and mismatch samples of a sign-off run sharing 8 cores, the second thread only adds work, and the last whole CI run took about 104 minutes. Fix: every deck sets ``num_threads=1``. Run: ``vco_quick`` at typical, by hand with ``rusage``.
+41. **Loop bench in series.** Alone at typical the ``loop`` bench took 29.6 minutes (2026-12-23): 4.8 for the level runs, 13.2 for the load run, 10.2 for the settling run and 1.4 for the pump and filter, with the 20.2-minute ten-cycle run beside the last three. The ten-cycle run is 82 ns of 8208 equations, 1143 MOSFETs of which the two extracted prescalers hold 412, because the extraction keeps every finger as a device. Fix: the band probes run four at a time, and the pump and filter decks run beside the settling run.
+
+Review of the finished loop
+---------------------------
+
+42. **Open bank switches above the kit's limit (R3-7).** With every bit open (band 15) the switch sides sat at vdd with the tank swing coupled onto them, against a gate at 0 V, so the switches saw 1.575 to 1.621 V from side to gate at fast and 1.495 to 1.539 V at typical, against the 1.5 V the kit gives for sg13_lv devices (the lv MOS header of its model library; the model's own safe-operating-area values are 1.6 V, and the process specification allows 1.65 V at 125 °C). Every other device on the tanks kept 0.22 V or more of margin. Fix: each switch side is also pulled to vss through 60 kΩ, so an open switch sits at 0.75 vdd. The open switches then see at most 1.23 V at fast, and the largest voltage on the tanks is 1.28 V, on the closed switches of band 0. Cost: band 15 at 0.55 V falls by 29 MHz at fast (4.189 to 4.161 GHz) and 31 MHz at typical, because the junctions of an open switch have less reverse bias. Run: ``benches/tank_voltages.sp`` at fast and typical, before and after (``signoff sim``, 2026-12-23).
+43. **Phase margin at its limit after the bank's fix.** Once the open bank level was lowered and ``div`` retimed, the ``model`` bench at slow put the three operating points in bands 7, 9 and 11 at vctrl near 0.51 to 0.55 V, where the local Kvco is 243 to 283 MHz/V, and the phase margin at 4.08 GHz came out at 50.00° against 50 (crossover 2.69 MHz, above the 2.0 MHz where this filter's phase peaks). Fix: the pump takes three quarters of a bias unit, so Icp falls from about 405 to 300 µA at typical. The model then gives 55.0° at slow with a crossover near 2.1 MHz, and the jitter at slow falls from 1.27 to 1.03 ps because less MASH noise passes. Run: ``model`` at slow before and after (``signoff sim``, 2026-12-23), and the model with the pump's figures scaled by 0.875 and 0.75 on the parameters of the first run.
+44. **Divider delay against P (R3-10).** The delay from the VCO edge to ``div`` stepped with P (334 to 344 ps at typical, 367 to 380 ps at slow), and the model folded MASH noise through it into 1.24 ps of the 1.63 ps of jitter at slow, which was over its limit. A single flip-flop on a fixed edge of the MMD's input clock cannot retime the end-of-cycle pulse, because it trails the edge that launches it by 0.5 input periods at fast and 1.3 at slow, so whichever edge is chosen, some corner lands on it. A first attempt (a flop on the first cell's output, then one on the input clock, 0.5 µm devices) counted 31 and 25 in place of 23 and 24 at 4.58 GHz at slow, since its data left the first cell 192 ps after the clock edge and missed setup in the 437 ps input period. Fix: one TSPC flip-flop on the input clock whose first stage takes the pulse only on the edges that raise the first cell's output and holds its state on the others, with the word latches moved onto the retimed pulse. With a 0.75 µm precharge device ``div`` came 22.8 ps late at 4.58 GHz at slow, because one internal node was not precharged within a VCO period, and 1.5 µm left 2.1 ps. The delay then spreads by under 1 ps over P at every corner. Run: ``mmd_quick`` at every corner and ``model`` at slow and typical (``signoff sim``, 2026-12-23).
+45. **Probes side by side shared one file.** With the band probes run four at a time, one loop run failed at once with ``unknown subckt ... ostiq_fit``. Cause: every probe rewrote the same top-level file in the run folder while another probe's ngspice was reading it. Fix: each probe and the load run write their own copy. Run: ``loop`` at typical (``signoff sim``, 2026-12-23).

@@ -1,0 +1,389 @@
+ostiq datasheet
+===============
+
+ostiq is a 4 GHz quadrature fractional-N PLL for IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, −40 to 125 °C). It takes a 150 MHz reference and gives four clocks at 0°, 90°, 180° and 270° between 3.92 and 4.08 GHz for the quarter-rate transmitter of a 16 Gb/s serial link. The loop is a type-II charge-pump PLL with a third-order passive filter and a bandwidth of about 2 MHz. The oscillator is a current-reuse quadrature LC VCO with a 4-bit capacitor bank, and a MASH 1-1-1 sets the division ratio N = 26.13 to 27.2 every reference cycle. A band search at start-up is the only calibration.
+
+The IP is delivered as hand-written SPICE subcircuits for the analog part (top cell ``ostiq`` in ``circuits/ostiq.spice``), a drawn prescaler (``layout/prescaler.py``), and synthesisable SystemVerilog for the controller (``pll_ctrl`` in ``rtl/``), which has been taken through the kit's OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+   ref 150 MHz --> PFD --up/dn--> charge pump --> loop filter --vctrl--> QVCO --I,Q--> 4 output buffers --> clk0/90/180/270
+                    ^  | late          ^ hold                            ^ band[3:0]  |I         |Q
+                    |  div             | vmid                            |      tap buffer  tap buffer
+                    |                  |                                 |           v          v
+                    +---- TSPC MMD <--clk-- CML /2/3 prescaler <---------+------- (I)     dummy prescaler (Q)
+                          ^ p[3:0] (latched inside the MMD)
+     pll_ctrl: registers, band search, lock detector, sequencer, MASH 1-1-1
+     bias generator: icp, ivco, ipre, itap, ibuf, vmid, en
+
+Pins
+----
+
+The integrator connects the pins below. The analog top and ``pll_ctrl`` are joined inside the IP by ``div`` (as ``clk_div``), ``late``, ``p[3:0]``, ``band[3:0]`` (as ``b0`` to ``b3``), ``hold`` and ``en``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Block
+     - Function
+   * - ref
+     - in
+     - analog top, and ``clk_ref`` of ``pll_ctrl``
+     - 150 MHz reference, CMOS levels
+   * - clk0, clk90, clk180, clk270
+     - out
+     - analog top
+     - four output clocks, each sized for the clock pins of four flip-flops and 20 fF of wire
+   * - rst_n
+     - in
+     - pll_ctrl
+     - asynchronous reset, low active, released through two flip-flops in each clock domain
+   * - addr[2:0], wdata[7:0], wr
+     - in
+     - pll_ctrl
+     - register bus on ``ref``, one cycle a write
+   * - rdata[7:0]
+     - out
+     - pll_ctrl
+     - read data
+   * - vdd, vss
+     - supply
+     - both
+     - 1.2 V ±5 %
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Access
+     - Function
+   * - 0, 1, 2
+     - FRAC_LO, FRAC_MID, FRAC_HI
+     - 7:0
+     - RW
+     - FRAC[23:0], staged until a commit
+   * - 3
+     - NINT
+     - 4:0
+     - RW
+     - staged; a write outside 26 to 27 is refused and sets STATUS.range_error
+   * - 4
+     - CTRL
+     - 0 enable, 1 band override, 2 dither, 3 commit
+     - RW, commit reads 0
+     - a commit applies FRAC, NINT and dither together and starts a band search
+   * - 5
+     - BAND_OVR
+     - 3:0
+     - RW
+     - band used while band override is set
+   * - 6
+     - STATUS
+     - 0 lock, 1 cal_fail, 2 range_error, 7:4 state
+     - RO, write 1 to bit 2 to clear
+     - states: 0 off, 1 starting, 2 searching, 3 settling, 4 waiting for lock, 5 locked, 6 failed
+   * - 7
+     - BAND
+     - 3:0
+     - RO
+     - band in use
+
+The output frequency is (NINT + FRAC/2^24) × 150 MHz. Writes are accepted from the third ``ref`` edge after ``rst_n`` rises.
+
+Operating modes
+---------------
+
+**Start-up.** Write FRAC and NINT, then set CTRL.enable and CTRL.commit. The sequencer raises ``en``, which starts the bias generator and the QVCO, and waits 64 reference cycles (STATUS state 1). Note that the 100 kΩ filters on the VCO's gate biases need about 3 µs to charge after vdd rises, so the supply should be up that long before enable.
+
+**Band search.** With ``hold`` asserted the pump is off and vctrl is tied to vmid (0.552 V at typical), within 10 mV after 128 reference cycles from either end of the window. The search then counts ``div`` over 256 reference cycles for each step of a binary search over the 16 bands, with 16 cycles of settling between steps, and keeps the nearer of the two bands on either side of the target (state 2). A band whose count is more than 3 from the target raises STATUS.cal_fail, as does a divider that gives no count within 64 cycles.
+
+**Locked.** The loop is closed (state 3, then 4). Lock is declared after 512 reference cycles with ``late`` low and the running ``div`` minus ``ref`` count within ±1, and STATUS.lock is set (state 5). Cold start to lock takes 12.3 µs at every corner in the model, band search included.
+
+**Loss of lock.** Four late cycles in 64, or a running count beyond ±2, clear STATUS.lock and start a new search. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count and tries twice before it sets cal_fail (state 6).
+
+**Hold.** ``hold`` is asserted by the sequencer during every search. The pump's output switches are then off and the filter is tied to vmid through about 35 Ω.
+
+**Band override.** With CTRL.band_override set, the band in BAND_OVR is used and no search runs. This is meant for bring-up and characterisation.
+
+A commit of a new word stages FRAC, NINT and dither into the ``div`` clock domain through a request and acknowledge handshake, so the MASH never sees a mix of old and new bytes, and every commit starts a search.
+
+Performance
+-----------
+
+Each row of the specification is given with its limit, its worst figure over the corners at which the specification sets it, the corner where that occurs, the source of the figure and the run that made it. Corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). "Schematic" is kit devices with estimated wire loads, "extracted" is the prescaler and its twin as extracted from the drawn layout (capacitance only), and "model" is the phase-domain model fed by block decks at the same corner. Rows in bold are not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+     - Run
+   * - Lowest band at 0.30 V (band_low)
+     - ≤ 3.92 GHz
+     - 3.683 GHz
+     - fast
+     - schematic
+     - CI run of 2026-12-22, ``vco``
+   * - Highest band at 0.80 V (band_high)
+     - ≥ 4.08 GHz
+     - 4.251 GHz
+     - fast
+     - schematic
+     - CI run of 2026-12-22, ``vco``
+   * - Smallest overlap of adjacent bands (band_overlap)
+     - ≥ 0 MHz
+     - 40.3 MHz
+     - slow
+     - schematic
+     - CI run of 2026-12-22, ``vco``
+   * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
+     - ≤ 3°
+     - 0.003°
+     - typical, fast
+     - schematic, extracted prescalers
+     - CI run of 2026-12-22, ``vco``
+   * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
+     - ≤ 3°
+     - 1.90°
+     - typical
+     - schematic, extracted prescalers
+     - CI run of 2026-12-22, ``quadrature``
+   * - Integrated jitter, 10 kHz to 100 MHz (jitter)
+     - ≤ 1.5 ps at slow
+     - 1.03 ps
+     - slow
+     - model, extracted prescaler
+     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+   * - Reference spur (reference_spur)
+     - ≤ −40 dBc at slow
+     - −58.0 dBc
+     - slow
+     - model, extracted prescaler
+     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+   * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
+     - ≥ 50°
+     - 55.0°
+     - slow
+     - model
+     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+   * - Lock from cold start, band search included (lock_time)
+     - ≤ 20 µs
+     - 13.4 µs
+     - slow
+     - model and RTL
+     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+   * - Fractional spur, word near an integer (fractional_spur, stretch)
+     - ≤ −50 dBc
+     - −66.1 dBc
+     - slow
+     - model, extracted prescaler
+     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+   * - Power in lock, buffers included (power)
+     - ≤ 90 mW at typical
+     - 33.5 mW
+     - typical
+     - schematic, extracted prescalers
+     - CI run of 2026-12-22, ``loop`` ten-cycle run
+   * - Model against transistors, phase step (step_agreement)
+     - ≤ 20 %
+     - 4.94 %
+     - typical
+     - schematic and model
+     - CI run of 2026-12-22, ``loop``
+   * - Failed lock criteria (lock_typical, lock_corners)
+     - 0
+     - 0
+     - every corner
+     - schematic, extracted prescaler
+     - CI run of 2026-12-22, ``loop``
+   * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
+     - 0, ≥ 8, 0
+     - 0, 15, 0
+     - no corner
+     - RTL around the model's plant
+     - CI run of 2026-12-22, ``logic``
+   * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
+     - ≥ 0 ns
+     - 0.432 ns setup (slow), 0.077 ns hold (slow)
+     - slow library
+     - routed logic
+     - ``make flow`` of 2026-12-23
+   * - Violations after detailed routing, derate (flow_violations, flow_derate)
+     - 0, ≥ 5 %
+     - 0, 5 %
+     - no corner
+     - routed logic
+     - ``make flow`` of 2026-12-23
+   * - Prescaler range (prescaler_fmax)
+     - ≥ 4.6 GHz
+     - 5.0 GHz
+     - slow
+     - extracted
+     - ``signoff run signoff/prescaler.toml`` of 2026-12-22
+
+The model rows above come from a run at slow of the design as it now stands (``div`` retimed, the pump at about 300 µA, the bank's open level at 0.75 vdd); the other rows come from the CI run of 2026-12-22, before those three changes. The fractional spur is a stretch row and gates nothing.
+
+Band coverage
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 0.30 V
+     - Band 15 at 0.80 V
+     - Smallest overlap
+     - Band holding 4.000 GHz, Kvco
+   * - typical
+     - 3.676 GHz
+     - 4.317 GHz
+     - 45.5 MHz
+     - 9, 196 MHz/V
+   * - slow
+     - 3.651 GHz
+     - 4.352 GHz
+     - 40.3 MHz
+     - 8, 168 MHz/V
+   * - fast
+     - 3.683 GHz
+     - 4.251 GHz
+     - 47.0 MHz
+     - 10, 172 MHz/V
+
+The band figures are from the ``vco`` bench (schematic) and the Kvco at 4.000 GHz from the ``loop`` bench's level runs, both from the CI run of 2026-12-22. The tuning curves at typical are below (``doc/tuning_curves.png``, drawn by ``doc/plots.py``).
+
+.. image:: tuning_curves.png
+
+Output clocks
+-------------
+
+The clocks are read at the flip-flop clock pins of the ten-cycle transistor run of the ``loop`` bench, in lock at 4.000 GHz, with four ``sg13g2_dfrbp_1`` and 20 fF of wire on each output. Skew is the delay of each rising edge after the rising edge of clk0, less its ideal share of a quarter period. Rise and fall are 20 to 80 % of vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Duty cycle
+     - Skew against its ideal quarter
+     - Rise, 20 to 80 %
+     - Fall, 80 to 20 %
+   * - clk0
+     - 50.12 %
+     - reference
+     - 23.1 ps
+     - 18.7 ps
+   * - clk90
+     - 50.11 %
+     - +0.02 ps
+     - 23.1 ps
+     - 18.7 ps
+   * - clk180
+     - 50.09 %
+     - +0.04 ps
+     - 23.1 ps
+     - 18.7 ps
+   * - clk270
+     - 50.11 %
+     - +0.02 ps
+     - 23.1 ps
+     - 18.7 ps
+
+These figures are from the schematic without mismatch at typical (``signoff sim`` of the ``loop`` bench, 2026-12-23, before the bank's open level was lowered), so the skew shows only what the symmetric design leaves. With mismatch the tanks alone give up to 1.90° of quadrature error (1.3 ps at 4 GHz) over 12 samples, and the output buffers' own mismatch is not simulated. CI prints the same figures at every corner.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - CML prescaler, drawn (``prescaler.area_um2``), two instances
+     - 4145 µm² each
+     - layout, ``signoff run signoff/prescaler.toml`` of 2026-12-22
+   * - ``pll_ctrl``, routed (2445 cells, 419 flip-flops, 43 % utilisation)
+     - 0.126 mm² die, 0.044 mm² of cells
+     - ``make flow`` of 2026-12-23
+   * - Loop filter (C1 90 pF, C2, C3, R1, R3)
+     - about 0.065 mm²
+     - estimate from the summed cap_cmim area (0.063 mm²), not drawn
+   * - QVCO cores, bank, varactors, tap and output buffers, PFD, pump, MMD and bias
+     - about 0.06 mm²
+     - estimate, twice the summed cap_cmim and gate area of the schematics, not drawn
+   * - Two coils (2.4 nH differential)
+     - not estimated
+     - pi models outside the drawn circuit
+
+Power
+-----
+
+The analog total is measured in lock. The split by block is an estimate from each block's bias currents at typical, and the logic's figure comes from the flow's power analysis. The analog total and the logic together come to about 41 mW at typical, against the specification's 90 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at typical
+     - Source
+   * - Whole analog top in lock, buffers included
+     - 33.5 mW
+     - schematic, extracted prescalers, ``loop`` ten-cycle run, CI run of 2026-12-22
+   * - QVCO, two cores
+     - 7.6 mW
+     - 3.17 mA a core from the ``vco`` bench, estimate
+   * - Prescaler and its twin
+     - about 10 mW
+     - tail currents (1.6 mA clock amplifier, 4 × 0.45 mA latches, 0.7 mA converter), estimate
+   * - Two tap buffers
+     - 3.8 mW
+     - 1.6 mA tails, estimate
+   * - Four output buffers
+     - about 6 mW
+     - 0.9 mA tails and the CMOS stages at 4 GHz, estimate
+   * - MMD, PFD, pump, bias and vmid
+     - about 4 mW
+     - estimate, the rest of the measured total
+   * - ``pll_ctrl``
+     - 7.5 mW
+     - ``make flow`` of 2026-12-23, typical library, both clocks at their constraint rates (150 and 200 MHz), activity 0.1 on data and inputs
+
+Lock transient
+--------------
+
+The settling run of the ``loop`` bench at typical starts 40 mV below lock with 1 ns of phase error. Its oscillator and divider are behavioural, fitted to the transistor runs at the same corner, and its PFD, pump, filter and bias are transistors. The model started from the same state is drawn beside it (``doc/lock_transient.png``, ``doc/plots.py``).
+
+.. image:: lock_transient.png
+
+Phase noise
+-----------
+
+The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from the model fed by the block decks of the ``model`` bench (``doc/phase_noise.png``, ``doc/plots.py phase-noise``). It is an estimate from simulated device noise and sensitivities.
+
+.. image:: phase_noise.png
+
+Crossings
+---------
+
+The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. Two own rows miss: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), and the MMD loses the weight-8 part of P at ff, 1.14 V, 125 °C. The README gives the table.
+
+Limitations
+-----------
+
+- The supply pushing at 10 MHz is 50.7 MHz/V at typical and 132.0 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
+- A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
+- The divider chain counts right at 4.58 GHz at slow but has under 3 % of margin above that with the extracted prescaler.
+- Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.

@@ -17,6 +17,8 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
+
 The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/ostiq.toml`) of 2026-12-22 on the commit that drew the prescaler and keeps it in the `vco` bench's quadrature runs, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". In that run the `model` bench failed at the fast corner (its divider deck read no cycle of word 15), so the model's fast figures come from a `signoff sim` run of the `model` bench alone at fast after that deck was mended. Rows in bold are not met and stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
@@ -43,7 +45,8 @@ The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
 | Prescaler range (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 5.8 | 5.0 | 6.6 | extracted prescaler, `prescaler` |
-| Flow slack, violations and derate | see the specification | not run | | | the flow is not built yet |
+| Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` (`make flow` of 2026-12-23) |
+| Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` (same run) |
 
 Other figures of the same run:
 
@@ -87,7 +90,20 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 make test
 ```
 
-`.ci/run` checks the tools, installs the Python packages and runs `make test`. To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI.
+`.ci/run` checks the tools, installs the Python packages and runs `make test`. The two configurations run side by side, and each line of their output is marked with the configuration's name.
+
+Take the logic through the kit's OpenROAD flow alone (about 4 minutes on two cores; `FLOW_HOME` must point at the OpenROAD flow scripts):
+
+```
+make flow
+```
+
+Run the whole chip on transistors from the settling run's start at the typical corner (`FULL_US` microseconds, 2 by default). This takes hours, and it is not part of CI:
+
+```
+make loop-full
+```
+ To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI.
 
 ## Blocks
 
@@ -113,13 +129,13 @@ make test
 
 Each core of the QVCO is a PMOS cross-coupled pair (256/0.13 µm) stacked on two NMOS pairs that share one tail, so one current serves both the PMOS and the NMOS negative resistance. The main NMOS pair (10 µm) is cross-coupled within the core. The extra NMOS pair (96 µm) is the coupling pair, and its gates take the other core: core I takes Q straight and core Q takes I crossed. An rppd in series with each coupling gate works against the pair's gate capacitance for a lag of about 40°, so the +90° rotation (qp lags ip) wins from either start. Small cap_cmim neutralise the coupling pair's Cgd, so the coupling gate sees about 0.7 of the other tank's swing. Both NMOS pairs are AC-coupled with their gates at 0.7·vdd, which leaves the tail about 0.25 V of headroom at 1.14 V. The lag resistors are 2 × 1.47 µm (225 Ω), because their mismatch dominates the quadrature error and the first 1 × 0.6 µm resistor had about 2.8 % of sigma against 1.2 % now.
 
-The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank and biased at 0.77·vdd, so their steepest region sits near the middle of the 0.30 to 0.80 V window and the settled Kvco near 4 GHz is 181 to 187 MHz/V. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code.
+The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank and biased at 0.77·vdd, so their steepest region sits near the middle of the 0.30 to 0.80 V window and the settled Kvco near 4 GHz is 181 to 187 MHz/V. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code. The sides of an open switch are held at 0.75·vdd rather than vdd, because at vdd the tank swing put up to 1.62 V between side and gate at fast, above the kit's 1.5 V for sg13_lv devices. No device on the tanks now sees more than 1.28 V (`tank_voltages`, fast).
 
 Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varactors, the bank switches and the input pairs of the tap and output buffers) is simulated with the kit's RF model (`rfmode=1`), which adds the channel's non-quasi-static loss and the gate and junction resistances. At the slow corner it raises the tank loss of band 0 from 3.21 to 4.32 mS, most of it in the PMOS pair. The gate biases of the AC-coupled nodes settle within a few nanoseconds (1.5 kΩ on the varactor gates, 2 kΩ on the coupling gates and 5 kΩ on the NMOS pair), so the benches can read settled figures. The bias voltages themselves (0.77·vdd and 0.7·vdd) pass through 100 kΩ and 60 × 60 µm cap_cmim filters with a corner near 250 kHz, which take the varactor bias out of the supply pushing above the loop bandwidth. Note that these filters need about 3 µs to charge after vdd rises.
 
 ### Divider
 
-The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The first cell is the CML prescaler, with an AC-coupled clock amplifier, four CML latches and its own CML-to-CMOS stage. A tap buffer on each tank drives the prescaler from core I and an identical dummy prescaler from core Q, so both tanks see the same cells. The dummy holds divide by 2 from its own tie cell, so the main chain's modulus loop carries one prescaler. The other three cells are TSPC. The last cell's q1 is high for the last eight VCO periods of each cycle and is buffered to `div`, whose rising edge closes four kit latches on p0 to p3. The MASH can therefore change P at any time in the cycle, and the word present at a `div` edge sets the length of the next cycle.
+The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0. The first cell is the CML prescaler, with an AC-coupled clock amplifier, four CML latches and its own CML-to-CMOS stage. A tap buffer on each tank drives the prescaler from core I and an identical dummy prescaler from core Q, so both tanks see the same cells. The dummy holds divide by 2 from its own tie cell, so the main chain's modulus loop carries one prescaler. The other three cells are TSPC. The last cell's q1 rises eight VCO periods before the end of each cycle. A TSPC flip-flop clocked by the prescaler's output retimes it, taking it only on the edges that raise the first cell's output, so the `div` edge follows a prescaler edge by a fixed delay whatever P is (the spread over P is under 1 ps at every corner, against 10 to 13 ps before). The retimed pulse is buffered to `div` and closes four kit latches on p0 to p3. The MASH can therefore change P at any time in the cycle, and the word present at a `div` edge sets the length of the next cycle.
 
 ### Prescaler layout
 
@@ -142,7 +158,7 @@ That run ended in `SIGNOFF PASS`. The extraction is capacitance only (`parasitic
 
 The PFD uses two sg13g2_dfrbp_1 with a NAND and a kit delay cell in the reset path. `late` is the OR of two kit flip-flops, one sampling UP about 2 ns after the reference edge and one sampling DN about 2 ns after the divider edge, so a leading and a lagging divider both show. The sample time comes from a self-resetting rppd and cap_cmim one-shot, because a chain of kit delay cells spread by +45/−29 % over the corners.
 
-The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` (405 µA at typical) and a constant 40 µA sink, so in lock the PFD sits on the UP side across the MASH's phase swing. `hold` turns the output switches off and ties the filter to `vmid` through about 35 Ω, and the stiff `vmid` takes the charge of C1 through R1, so vctrl is within 10 mV of vmid 128 reference cycles after hold is asserted from either end of the window. The loop filter is rppd and cap_cmim:
+The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` and a constant sink of a tenth of that, so in lock the PFD sits on the UP side across the MASH's phase swing. The bias block gives the pump three quarters of a unit (37.5 µA at typical, so Icp is about 300 µA), which puts the crossover near 2.1 MHz. With a whole unit (405 µA) the crossover was 2.7 MHz and the phase margin at slow fell to 50.0° once the bank's open level was lowered. `hold` turns the output switches off and ties the filter to `vmid` through about 35 Ω, and the stiff `vmid` takes the charge of C1 through R1, so vctrl is within 10 mV of vmid 128 reference cycles after hold is asserted from either end of the window. The loop filter is rppd and cap_cmim:
 
 | Element | Value | Size |
 |---|---|---|
@@ -154,7 +170,7 @@ The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` (405 
 
 ### Bias and outputs
 
-The bias block forces a quarter of vdd across a 6.1 kΩ rppd and hands out cascoded PMOS mirror currents of 50 µA units (100 µA on `ivco0` and `ivco1`). Every current is k·vdd/R, so Icp·R1 moves only with vdd while the absolute currents move with the rppd corner (−16 % at slow, +20 % at fast). `en` low cuts every branch, and a start-up circuit restarts it. `vmid` (11/24 of vdd, 0.552 V at typical) comes from a 2 kΩ rppd divider with about 0.5 kΩ of output impedance, which draws 0.6 mA.
+The bias block forces a quarter of vdd across a 6.1 kΩ rppd and hands out cascoded PMOS mirror currents of 50 µA units (100 µA on `ivco0` and `ivco1`, 37.5 µA on `icp`). Every current is k·vdd/R, so Icp·R1 moves only with vdd while the absolute currents move with the rppd corner (−16 % at slow, +20 % at fast). `en` low cuts every branch, and a start-up circuit restarts it. `vmid` (11/24 of vdd, 0.552 V at typical) comes from a 2 kΩ rppd divider with about 0.5 kΩ of output impedance, which draws 0.6 mA.
 
 Each output buffer AC-couples the tank into one CML stage (900 µA tail, 1 kΩ loads), converts to CMOS through self-biased inverters in two paths and drives the clock pins of four kit flip-flops and 20 fF of wire. The two paths drive shorted halves of the output driver, which holds the duty cycle within 50 ± 1 % at the corners.
 
@@ -199,9 +215,11 @@ CI runs `signoff run signoff/prescaler.toml` and then `signoff run signoff/ostiq
 | `vco` | command (`benches/vco.py`) | QVCO with the bias block, tap buffers and four output buffers on their clock wires (`benches/qvco_harness.inc`, shared with the `quadrature` deck). The four runs that give the quadrature rows also hold both extracted prescalers at divide by 2 with the MMD's first clock inputs as their load (`benches/prescaler_loads.inc`); the other runs keep only the prescalers' bias diodes (`benches/prescaler_stand_in.inc`). 16 bands at vtune 0.30, 0.55 and 0.80 V, each read 9 ns after the kick and 3 ns after each step, with a check that the last nanosecond before each read moved by less than 1 MHz. Bands 0 and 15 started in both rotations, the vtune load from settled 20 mV steps and from a 20 MHz sine, and the pushing from 30 mV of 10 MHz ripple on both supplies | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma, pushing_mhz_per_v |
 | `quadrature` | deck, 12 mismatch samples at typical | the `vco` bench's harness with both extracted prescalers; bands 0 and 15 at vtune 0.55 V, each started in both rotations, differential zero crossings after 30 ns, error against +90° | error_deg |
 | `vco_quick` | deck | band 8 at 0.55 V from one kick with both prescalers behind the tap buffers, tank loss, loop gain and quadrature | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
-| `loop` | command (`benches/loop.py`) | level runs of the band nearest 4.000 GHz at 0.30, 0.55 and 0.80 V, a 70 ns load run at the fitted vctrl (vtune load by a 20 MHz sine, settled frequency), then in parallel the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band |
+| `loop` | command (`benches/loop.py`) | level runs of bands 7 to 10 at 0.55 V side by side, then of the band nearest 4.000 GHz at 0.30 and 0.80 V, a 70 ns load run at the fitted vctrl (vtune load by a 20 MHz sine, settled frequency), then in parallel the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7, the output clocks read at the flip-flop clock pins). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band, and the duty cycle, skew and 20 to 80 % edges of each output clock |
 | `model` | command (`benches/model.py`) | block decks at the corner (bias start-up, band scale and bank steps, operating points at 3.92, 4.00 and 4.08 GHz, impulse sensitivity and device noise of the QVCO, pump states, lag sweep and lock cycle, pump noise by device, edge jitter, divider delay against P, filter fit), then the model and the cold start of `pll_ctrl` around the plant | jitter_ps, ref_spur_dbc, phase_margin_deg, lock_time_us, frac_spur_dbc and their parts |
 | `logic` | command (`benches/logic.py`), no corners | `pll_ctrl` in Icarus with cocotb around the plant of `model/plant.py`, 15 cases, every output checked for X and Z on every edge of both clocks | failures, cases, unknown_outputs |
+| `tank_voltages` | deck | the `vco` bench's harness in band 0 (every switch closed) and band 15 (every switch open) at vtune 0.55 V, the largest |Vgs|, |Vgd| and |Vds| of the 38 devices on the tanks over eight settled cycles | device_voltage_v (own row `tank_device_voltage`) and each device's figures |
+| `flow` | command (`flow/run.py`), no corners | `pll_ctrl` through the stock OpenROAD flow scripts for ihp-sg13g2 (`flow/pll_ctrl.sdc`: `clk_ref` at 6.667 ns, `clk_div` at 5.0 ns, asynchronous to each other), then OpenSTA on the routed netlist and its SPEF with the slow and then the fast library, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, derate_pct, area_um2, cell_count, power_mw |
 | `hold_quick` | deck, at −40 and 125 °C at every corner | bias, pump in hold and loop filter with the vtune load, started from 0.30 and 0.80 V | hold_error_mv (own row `hold_vmid_settle`) |
 | `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump | late_errors (own row `pfd_late_both_ways`) and pulse widths |
 | `mmd_quick` | deck | transistor prescaler and MMD with the top's loads at 3.92, 4.08 and 4.58 GHz (the top band with vctrl at vdd at slow, plus 5 %) with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
@@ -255,7 +273,6 @@ The PFD's late threshold and the MMD at the fast and hot crossing miss their own
 - The `vco` and `quadrature` benches leave the flip-flops on the clock outputs out of the harness. The `vco` bench holds both extracted prescalers only in its four quadrature runs. With them in all 19 runs it took 1071 s at slow with two workers in a development run, and over 50 minutes a corner at typical and fast in a CI run that was stopped for it, against 11 to 21 CPU-minutes a corner without them. Leaving them out moved band 8 by 0.65 MHz in an earlier run (typical, schematic).
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
-- The divider's delay steps by about 13 ps over P (367 to 380 ps at slow with the extracted prescaler, CI run of 2026-12-22), and this folds MASH noise into the jitter (1.24 ps of the 1.63 ps at slow). `div` is not retimed.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
 - The divider chain (prescaler and MMD with the top's loads) counts right at 4.58 GHz at the slow corner, the top band with vctrl at vdd plus 5 %, but with the extracted prescaler it counts one period too many in 4 of 7 cycles at 4.7 GHz (copies of `mmd_quick`, 2026-12-22), so its margin is under 3 % against the 25 % aimed for. On the schematic it counted right to 4.8 GHz. The prescaler alone divides to 5.0 GHz there, extracted, so the modulus loop through the MMD sets the limit.
 - Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
