@@ -141,16 +141,40 @@ def run(name, deck, workdir):
     text = log.read_text(errors="replace") if log.exists() else ""
     lines = text.splitlines()
 
-    # Icarus cannot step back when ngspice rejects a time step, so it reports a reversal and
-    # waits for ngspice to catch up. The input it saw is then early by at most that one step.
     reversals = sum(1 for line in lines if "time reversal" in line)
-    bad = [line for line in lines if "time reversal" not in line and
-           re.search(r"\berror\b|aborted|too small|singular|cannot", line, re.IGNORECASE)]
+    bad = log_failures(lines)
     if done.returncode or bad:
         reason = bad[0] if bad else done.stderr.strip()[-300:]
         raise RuntimeError(f"{name}: ngspice failed ({reason}), see {log}")
     say(f"{name}: ngspice done" + (f", {reversals} co-simulation time reversals" if reversals else ""))
     return text
+
+
+def log_failures(lines):
+    """Lines of an ngspice log that void its run."""
+    bad = []
+    for index, line in enumerate(lines):
+        # Icarus cannot step back when ngspice rejects a time step, so it reports a reversal and
+        # waits for ngspice to catch up. The input it saw is then early by at most that one step.
+        if "time reversal" in line:
+            continue
+        if not re.search(r"\berror\b|aborted|too small|singular|cannot", line, re.IGNORECASE):
+            continue
+
+        # A singular matrix in an operating point that stepping then solves leaves the run whole.
+        if re.match(r"\s*Warning: singular matrix", line) and _solved_by_stepping(lines[index + 1:]):
+            continue
+        bad.append(line)
+    return bad
+
+
+def _solved_by_stepping(rest):
+    for line in rest:
+        if re.search(r"stepping completed", line, re.IGNORECASE):
+            return True
+        if re.search(r"stepping failed|Initial Transient Solution|\berror\b", line, re.IGNORECASE):
+            return False
+    return False
 
 
 def measured(text, names):
