@@ -133,108 +133,108 @@ Each row of the specification is given with its limit, its worst figure over the
      - Run
    * - Lowest band at 0.30 V (band_low)
      - ≤ 3.92 GHz
-     - 3.683 GHz
+     - 3.682 GHz
      - fast
      - schematic
-     - CI run of 2026-12-22, ``vco``
+     - CI run of 2026-12-23, ``vco``
    * - Highest band at 0.80 V (band_high)
      - ≥ 4.08 GHz
-     - 4.251 GHz
+     - 4.221 GHz
      - fast
      - schematic
-     - CI run of 2026-12-22, ``vco``
+     - CI run of 2026-12-23, ``vco``
    * - Smallest overlap of adjacent bands (band_overlap)
      - ≥ 0 MHz
-     - 40.3 MHz
+     - 33.1 MHz
      - slow
      - schematic
-     - CI run of 2026-12-22, ``vco``
+     - ``signoff sim`` of the ``vco`` bench at slow, 2026-12-23
    * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
      - ≤ 3°
-     - 0.003°
-     - typical, fast
+     - 0.004°
+     - typical, slow
      - schematic, extracted prescalers
-     - CI run of 2026-12-22, ``vco``
+     - CI run of 2026-12-23 and the slow rerun, ``vco``
    * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
      - ≤ 3°
      - 1.90°
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-22, ``quadrature``
+     - CI run of 2026-12-23, ``quadrature``
    * - Integrated jitter, 10 kHz to 100 MHz (jitter)
      - ≤ 1.5 ps at slow
      - 1.03 ps
      - slow
      - model, extracted prescaler
-     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+     - CI run of 2026-12-23, ``model``
    * - Reference spur (reference_spur)
      - ≤ −40 dBc at slow
      - −58.0 dBc
      - slow
      - model, extracted prescaler
-     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+     - CI run of 2026-12-23, ``model``
    * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
      - ≥ 50°
      - 55.0°
      - slow
      - model
-     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+     - CI run of 2026-12-23, ``model``
    * - Lock from cold start, band search included (lock_time)
      - ≤ 20 µs
      - 13.4 µs
      - slow
      - model and RTL
-     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+     - CI run of 2026-12-23, ``model``
    * - Fractional spur, word near an integer (fractional_spur, stretch)
      - ≤ −50 dBc
-     - −66.1 dBc
-     - slow
+     - −62.3 dBc
+     - fast
      - model, extracted prescaler
-     - ``signoff sim`` of the ``model`` bench at slow, 2026-12-23
+     - CI run of 2026-12-23, ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
-     - 33.5 mW
+     - 33.4 mW
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-22, ``loop`` ten-cycle run
+     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-23
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
-     - 4.94 %
-     - typical
+     - 4.90 %
+     - fast
      - schematic and model
-     - CI run of 2026-12-22, ``loop``
+     - CI run of 2026-12-23 and the typical rerun, ``loop``
    * - Failed lock criteria (lock_typical, lock_corners)
      - 0
      - 0
      - every corner
      - schematic, extracted prescaler
-     - CI run of 2026-12-22, ``loop``
+     - CI run of 2026-12-23 and the typical rerun, ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
      - 0, 15, 0
      - no corner
      - RTL around the model's plant
-     - CI run of 2026-12-22, ``logic``
+     - CI run of 2026-12-23, ``logic``
    * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
-     - 0.432 ns setup (slow), 0.077 ns hold (slow)
+     - 0.432 ns setup, 0.077 ns hold
      - slow library
      - routed logic
-     - ``make flow`` of 2026-12-23
+     - CI run of 2026-12-23, ``flow``
    * - Violations after detailed routing, derate (flow_violations, flow_derate)
      - 0, ≥ 5 %
      - 0, 5 %
      - no corner
      - routed logic
-     - ``make flow`` of 2026-12-23
+     - CI run of 2026-12-23, ``flow``
    * - Prescaler range (prescaler_fmax)
      - ≥ 4.6 GHz
      - 5.0 GHz
      - slow
      - extracted
-     - ``signoff run signoff/prescaler.toml`` of 2026-12-22
+     - CI run of 2026-12-23, ``signoff run signoff/prescaler.toml``
 
-The model rows above come from a run at slow of the design as it now stands (``div`` retimed, the pump at about 300 µA, the bank's open level at 0.75 vdd); the other rows come from the CI run of 2026-12-22, before those three changes. The fractional spur is a stretch row and gates nothing.
+In the CI run of 2026-12-23 two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping, the ``vco`` bench at slow and the ``loop`` bench at typical. The check was mended, and those figures come from ``signoff sim`` runs of the same benches on the mended commit. The fractional spur is a stretch row and gates nothing.
 
 Band coverage
 -------------
@@ -249,21 +249,21 @@ Band coverage
      - Band holding 4.000 GHz, Kvco
    * - typical
      - 3.676 GHz
-     - 4.317 GHz
-     - 45.5 MHz
-     - 9, 196 MHz/V
+     - 4.285 GHz
+     - 39.7 MHz
+     - 9, 189 MHz/V
    * - slow
      - 3.651 GHz
-     - 4.352 GHz
-     - 40.3 MHz
-     - 8, 168 MHz/V
+     - 4.319 GHz
+     - 33.1 MHz
+     - 9, 196 MHz/V
    * - fast
-     - 3.683 GHz
-     - 4.251 GHz
-     - 47.0 MHz
-     - 10, 172 MHz/V
+     - 3.682 GHz
+     - 4.221 GHz
+     - 42.0 MHz
+     - 10, 187 MHz/V
 
-The band figures are from the ``vco`` bench (schematic) and the Kvco at 4.000 GHz from the ``loop`` bench's level runs, both from the CI run of 2026-12-22. The tuning curves at typical are below (``doc/tuning_curves.png``, drawn by ``doc/plots.py``).
+The band figures are from the ``vco`` bench (schematic) and the Kvco at 4.000 GHz from the ``loop`` bench's level and load runs, from the CI run of 2026-12-23 and the reruns named above. The tuning curves were drawn from the same CI run. The tuning curves at typical are below (``doc/tuning_curves.png``, drawn by ``doc/plots.py``).
 
 .. image:: tuning_curves.png
 
@@ -275,33 +275,32 @@ The clocks are read at the flip-flop clock pins of the ten-cycle transistor run 
 .. list-table::
    :header-rows: 1
 
-   * - Clock
-     - Duty cycle
-     - Skew against its ideal quarter
+   * - Corner
+     - Duty cycle, four clocks
+     - Skew of clk90, clk180, clk270
      - Rise, 20 to 80 %
      - Fall, 80 to 20 %
-   * - clk0
-     - 50.12 %
-     - reference
+     - Run
+   * - typical
+     - 50.10 to 50.11 %
+     - 0.01, 0.01, 0.00 ps
      - 23.1 ps
      - 18.7 ps
-   * - clk90
-     - 50.11 %
-     - +0.02 ps
-     - 23.1 ps
-     - 18.7 ps
-   * - clk180
-     - 50.09 %
-     - +0.04 ps
-     - 23.1 ps
-     - 18.7 ps
-   * - clk270
-     - 50.11 %
-     - +0.02 ps
-     - 23.1 ps
-     - 18.7 ps
+     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-23
+   * - slow
+     - 49.97 to 50.00 %
+     - 0.02, 0.04, 0.02 ps
+     - 33.8 ps
+     - 28.5 ps
+     - CI run of 2026-12-23, ``loop``
+   * - fast
+     - 50.16 %
+     - 0.00 ps
+     - 17.0 ps
+     - 13.4 ps
+     - CI run of 2026-12-23, ``loop``
 
-These figures are from the schematic without mismatch at typical (``signoff sim`` of the ``loop`` bench, 2026-12-23, before the bank's open level was lowered), so the skew shows only what the symmetric design leaves. With mismatch the tanks alone give up to 1.90° of quadrature error (1.3 ps at 4 GHz) over 12 samples, and the output buffers' own mismatch is not simulated. CI prints the same figures at every corner.
+The four outputs agree to 0.01 ps in their edges, because the schematic has no mismatch, so the skew shows only what the symmetric design leaves. With mismatch the tanks alone give up to 1.90° of quadrature error (1.3 ps at 4 GHz) over 12 samples at typical, and the output buffers' own mismatch is not simulated.
 
 Area
 ----
@@ -314,7 +313,7 @@ Area
      - Source
    * - CML prescaler, drawn (``prescaler.area_um2``), two instances
      - 4145 µm² each
-     - layout, ``signoff run signoff/prescaler.toml`` of 2026-12-22
+     - layout, ``signoff run signoff/prescaler.toml`` in the CI run of 2026-12-23
    * - ``pll_ctrl``, routed (2445 cells, 419 flip-flops, 43 % utilisation)
      - 0.126 mm² die, 0.044 mm² of cells
      - ``make flow`` of 2026-12-23
@@ -340,8 +339,8 @@ The analog total is measured in lock. The split by block is an estimate from eac
      - Power at typical
      - Source
    * - Whole analog top in lock, buffers included
-     - 33.5 mW
-     - schematic, extracted prescalers, ``loop`` ten-cycle run, CI run of 2026-12-22
+     - 33.4 mW
+     - schematic, extracted prescalers, ``loop`` ten-cycle run, ``signoff sim`` at typical of 2026-12-23
    * - QVCO, two cores
      - 7.6 mW
      - 3.17 mA a core from the ``vco`` bench, estimate
@@ -364,26 +363,26 @@ The analog total is measured in lock. The split by block is an estimate from eac
 Lock transient
 --------------
 
-The settling run of the ``loop`` bench at typical starts 40 mV below lock with 1 ns of phase error. Its oscillator and divider are behavioural, fitted to the transistor runs at the same corner, and its PFD, pump, filter and bias are transistors. The model started from the same state is drawn beside it (``doc/lock_transient.png``, ``doc/plots.py``).
+The settling run of the ``loop`` bench at typical starts 40 mV below lock with 1 ns of phase error. Its oscillator and divider are behavioural, fitted to the transistor runs at the same corner, and its PFD, pump, filter and bias are transistors. The model started from the same state is drawn beside it (``doc/lock_transient.png``, ``doc/plots.py``). The plot was drawn from the ``signoff sim`` run of the ``loop`` bench at typical of 2026-12-23.
 
 .. image:: lock_transient.png
 
 Phase noise
 -----------
 
-The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from the model fed by the block decks of the ``model`` bench (``doc/phase_noise.png``, ``doc/plots.py phase-noise``). It is an estimate from simulated device noise and sensitivities.
+The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from the model fed by the block decks of the ``model`` bench (``doc/phase_noise.png``, ``doc/plots.py phase-noise``). It is an estimate from simulated device noise and sensitivities. The plot was drawn from the CI run of 2026-12-23 (1.03 ps at slow). In band the pump's noise sets the level, and the MASH's own noise takes over near the loop bandwidth.
 
 .. image:: phase_noise.png
 
 Crossings
 ---------
 
-The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. Two own rows miss: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), and the MMD loses the weight-8 part of P at ff, 1.14 V, 125 °C. The README gives the table.
+The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22, before ``div`` was retimed and the bank and pump changed). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. Two own rows miss: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), and the MMD loses the weight-8 part of P at ff, 1.14 V, 125 °C. The README gives the table.
 
 Limitations
 -----------
 
-- The supply pushing at 10 MHz is 50.7 MHz/V at typical and 132.0 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
+- The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
 - The divider chain counts right at 4.58 GHz at slow but has under 3 % of margin above that with the extracted prescaler.
 - Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.

@@ -115,12 +115,12 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R3-8
      - The loop is closed at 4.000 GHz in CI only, so lock near the ends of the vctrl window is never seen.
      - lesser
-     - The loop was closed at 3.92 and 4.08 GHz at slow and fast, each in the band whose window end lies nearest the target (chosen from the ``vco`` bench's band table at that corner). Every run locked with no failed criterion, and the pump stayed inside its window, with vctrl settling at 0.43 to 0.70 V and the static divider lag at 628 to 816 ps. The fourth run, fast at 4.08 GHz, is not recorded yet.
-     - ``loop`` bench outside CI with its operating point moved (``LOOP_NINT``, ``LOOP_FRAC`` and ``LOOP_BAND``), ``signoff sim``, 2026-12-23: slow 3.92 GHz band 7 (vctrl 0.549 V, settled in 0.25 µs), slow 4.08 GHz band 10 (0.704 V, 0.36 µs), fast 3.92 GHz band 8 (0.429 V, 0.46 µs). These runs had the bank's new open level but predate the retimed ``div`` and the lower pump current.
+     - The loop was closed at 3.92 and 4.08 GHz at slow and fast, each in the band whose window end lies nearest the target (chosen from the ``vco`` bench's band table at that corner). Every run locked with no failed criterion, and the pump stayed inside its window: at fast and 4.08 GHz vctrl settled at 0.799 V, the window's top, with UP and DN matched within 1.1 % (364.6 against 364.0 µA) and a static divider lag of 839 ps, inside the 0 to 2 ns that the lock criterion allows. The lag grows with vctrl, from 628 ps at 0.43 V. At slow the runs settled at 0.55 and 0.70 V, not near the window's ends, because the band table they were chosen from was simulated before the bank's open level was lowered, which moved the bands down by 6 to 17 MHz. A run at slow and 3.92 GHz in band 8 (about 0.32 V) would be the real check of the low end, and it is not made.
+     - ``loop`` bench outside CI with its operating point moved (``LOOP_NINT``, ``LOOP_FRAC`` and ``LOOP_BAND``), ``signoff sim``, 2026-12-23: slow 3.92 GHz band 7 (vctrl 0.549 V, settled in 0.25 µs), slow 4.08 GHz band 10 (0.704 V, 0.36 µs), fast 3.92 GHz band 8 (0.429 V, 0.46 µs), fast 4.08 GHz band 11 (0.799 V, 0.26 µs). All had the bank's new open level. Only the last had the retimed ``div`` and the lower pump current, and the others had the old pump current (339 µA at slow, 483 µA at fast).
    * - R3-9
      - The settling run starts 40 mV and 1 ns from lock, so acquisition from the window's edge is never seen.
      - lesser
-     - The loop was started from vctrl at 0.30 V, the window's lower edge, with half a reference period (3.33 ns) of phase error, at typical. It locked with no failed criterion: the lag settled within 50 ps of its final value after 0.70 µs, and vctrl came to 0.537 V. The model's transient for the same start was computed beside it.
+     - The loop was started from vctrl at 0.30 V, the window's lower edge, with half a reference period (3.33 ns) of phase error, at typical. It locked with no failed criterion and no cycle slip: the lag fell steadily from about 4 ns, vctrl overshot to 0.90 V at 67 ns and came back to 0.537 V, and the lag settled within 50 ps of its final value after 0.70 µs. The linear model started from the same state (``model.pll.step_response``, no MASH steps and no pump limits) settles in 0.56 µs, and after 0.5 µs the two lags differ by at most 336 ps, about one VCO period of MASH steps. The bench's own step-agreement figure is not measured for this start, because its MASH steps need whole division cycles, which the VCO does not give while it starts 45 MHz low.
      - ``loop`` bench outside CI with ``LOOP_START_V=0.30``, ``LOOP_PHASE_ERROR_NS=3.333`` and a 6 µs settling run (``signoff sim``, typical, 2026-12-23), before the retimed ``div`` and the lower pump current.
    * - R3-10
      - ``div`` reaches the PFD through the chain's P-dependent delay, which folds MASH noise into the jitter.

@@ -675,3 +675,5 @@ Review of the finished loop
 43. **Phase margin at its limit after the bank's fix.** Once the open bank level was lowered and ``div`` retimed, the ``model`` bench at slow put the three operating points in bands 7, 9 and 11 at vctrl near 0.51 to 0.55 V, where the local Kvco is 243 to 283 MHz/V, and the phase margin at 4.08 GHz came out at 50.00° against 50 (crossover 2.69 MHz, above the 2.0 MHz where this filter's phase peaks). Fix: the pump takes three quarters of a bias unit, so Icp falls from about 405 to 300 µA at typical. The model then gives 55.0° at slow with a crossover near 2.1 MHz, and the jitter at slow falls from 1.27 to 1.03 ps because less MASH noise passes. Run: ``model`` at slow before and after (``signoff sim``, 2026-12-23), and the model with the pump's figures scaled by 0.875 and 0.75 on the parameters of the first run.
 44. **Divider delay against P (R3-10).** The delay from the VCO edge to ``div`` stepped with P (334 to 344 ps at typical, 367 to 380 ps at slow), and the model folded MASH noise through it into 1.24 ps of the 1.63 ps of jitter at slow, which was over its limit. A single flip-flop on a fixed edge of the MMD's input clock cannot retime the end-of-cycle pulse, because it trails the edge that launches it by 0.5 input periods at fast and 1.3 at slow, so whichever edge is chosen, some corner lands on it. A first attempt (a flop on the first cell's output, then one on the input clock, 0.5 µm devices) counted 31 and 25 in place of 23 and 24 at 4.58 GHz at slow, since its data left the first cell 192 ps after the clock edge and missed setup in the 437 ps input period. Fix: one TSPC flip-flop on the input clock whose first stage takes the pulse only on the edges that raise the first cell's output and holds its state on the others, with the word latches moved onto the retimed pulse. With a 0.75 µm precharge device ``div`` came 22.8 ps late at 4.58 GHz at slow, because one internal node was not precharged within a VCO period, and 1.5 µm left 2.1 ps. The delay then spreads by under 1 ps over P at every corner. Run: ``mmd_quick`` at every corner and ``model`` at slow and typical (``signoff sim``, 2026-12-23).
 45. **Probes side by side shared one file.** With the band probes run four at a time, one loop run failed at once with ``unknown subckt ... ostiq_fit``. Cause: every probe rewrote the same top-level file in the run folder while another probe's ngspice was reading it. Fix: each probe and the load run write their own copy. Run: ``loop`` at typical (``signoff sim``, 2026-12-23).
+46. **A recovered singular matrix voided the vco bench at slow.** In the CI run of 2026-12-23 the ``vco`` bench failed at slow, because one of its decks logged ``Warning: singular matrix`` at a tap buffer resistor's inner node in each operating point, which the bench took for a failed run. ngspice had solved each operating point by dynamic gmin stepping and finished all five transients. Fix: a singular matrix is excused only where gmin or source stepping then completes, before the transient starts; any other singular matrix, error or failed stepping still voids the run, with tests on three logs. Run: ``vco`` at slow in that CI run, then alone (``signoff sim``).
+47. **Coupling fault caught again.** In the CI run of 2026-12-23 the planted ``coupling_polarity`` fault turned ``quadrature_quick`` to 45 to 225° at the three corners, so it is caught again, and its pending row was removed. The design had changed since the miss (retimed ``div``, bank open level, pump current), and none of those changes touches the coupling. The cause of the earlier miss (37) is still not found.

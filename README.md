@@ -19,52 +19,50 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/ostiq.toml`) of 2026-12-22 on the commit that drew the prescaler and keeps it in the `vco` bench's quadrature runs, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". In that run the `model` bench failed at the fast corner (its divider deck read no cycle of word 15), so the model's fast figures come from a `signoff sim` run of the `model` bench alone at fast after that deck was mended. Rows in bold are not met and stand in `signoff/pending`.
+The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.676 | 3.651 | 3.683 | schematic, `vco` |
-| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.317 | 4.352 | 4.251 | schematic, `vco` |
-| Smallest band overlap (band_overlap) | ≥ 0 MHz | 45.5 | 40.3 | 47.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.003 | 0.002 | 0.003 | schematic, extracted prescalers, `vco` |
+| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.676 | 3.651 (rerun) | 3.682 | schematic, `vco` |
+| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 (rerun) | 4.221 | schematic, `vco` |
+| Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 (rerun) | 42.0 | schematic, `vco` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.004 | 0.004 (rerun) | 0.002 | schematic, extracted prescalers, `vco` |
 | Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.90 | | | schematic, extracted prescalers, `quadrature` |
-| **Integrated jitter, 10 kHz to 100 MHz (jitter)** | ≤ 1.5 ps at slow | 1.57 | **1.63** | 1.83 | model, extracted prescaler, `model` |
-| Reference spur (reference_spur) | ≤ −40 dBc at slow | −52.8 | −56.5 | −49.4 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 52.65 | 51.44 | 54.22 | model, `model` |
-| Lock time from cold start (lock_time) | ≤ 20 µs | 12.3 | 12.3 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −49.1 | −46.4 | −53.2 | model, extracted prescaler, `model` |
-| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 33.5 | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.94 | 4.64 | 4.62 | schematic and model, `loop` |
+| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.03 | 1.38 | model, extracted prescaler, `model` |
+| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.6 | −58.0 | −52.1 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.0 | 58.2 | model, `model` |
+| Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −63.0 | −66.1 | −62.3 | model, extracted prescaler, `model` |
+| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 (rerun) | 0 | 0 | schematic, extracted prescaler, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 33.4 (rerun) | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.52 (rerun) | 3.57 | 4.90 | schematic and model, `loop` |
 | Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 15, 0 | | | RTL and plant, `logic` |
-| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0036 | 0.0027 | 0.0021 | schematic, extracted prescalers, `vco_quick` |
-| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **50.7** | 6.6 | **132.0** | schematic, `vco` |
-| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
-| Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
+| Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
+| Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
+| Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
+| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0006 | 0.0003 | 0.0032 | schematic, extracted prescalers, `vco_quick` |
+| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.7** | 6.1 (rerun) | **134.6** | schematic, `vco` |
+| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 (rerun) | 3.89 | schematic, `vco` |
+| Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 (rerun) | 1.38 | schematic, `vco` |
 | vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
 | Prescaler range (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 5.8 | 5.0 | 6.6 | extracted prescaler, `prescaler` |
-| Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` (`make flow` of 2026-12-23) |
-| Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` (same run) |
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|
-| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 187.1 (band 9) | 181.2 (band 8) | 183.5 (band 10) | schematic, `vco` |
-| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.82, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
-| vtune load at 0.55 V, 20 MHz sine (pF) | 0.491 | 0.439 | 0.565 | schematic, `vco` |
-| Crossover, worst point (MHz) | 2.77 | 2.46 | 3.01 | model, `model` |
-| Jitter parts: MASH, folding, pump, PFD, VCO, reference (ps) | 1.21, 0.87, 0.36, 0.19, 0.16, 0.17 | 0.87, 1.24, 0.45, 0.27, 0.19, 0.16 | 1.73, 0.45, 0.30, 0.09, 0.14, 0.18 | model, `model` |
-| Divider delay over P = 7 to 15 (ps) | 334 to 344 | 367 to 380 | 380 to 387 | extracted prescaler, `model` divider deck |
-| Icp, UP (µA) and hold tie to vmid (Ω) | 405.0, 525 | 339.9, 620 | 485.4, 446 | schematic, `model` decks |
-| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 196.3, 0.62 | 8, 168.2, 0.39 | 10, 172.4, 0.67 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.44, 660 | 0.70, 766 | 0.26, 647 | schematic, extracted prescaler, `loop` settling run |
-| Pump slope against Icp of the same run (µA) | 357 / 404 | 299 / 339 | 437 / 483 | schematic, `loop` ten-cycle run |
-| Power in lock (mW) | 33.5 | 25.8 | 42.9 | schematic, extracted prescalers, `loop` ten-cycle run |
+| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9, rerun) | 181.4 (band 10) | schematic, `vco` |
+| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 (rerun) | 0.88, 0.56, 0.31 | schematic, `vco` |
+| Spread of the divider delay over P = 7 to 15 (ps) | 0.49 | 0.97 | 0.55 | extracted prescaler, `model` divider deck |
+| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 189.0, 0.55 (rerun) | 9, 196.3, 0.54 | 10, 186.8, 0.60 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.50, 678 (rerun) | 0.82, 684 | 0.38, 664 | schematic, extracted prescaler, `loop` settling run |
+| Icp in the ten-cycle run and its pump slope (µA) | 304 / 271 (rerun) | 255 / 224 | 364 / 323 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 33.4 (rerun) | 25.6 | 42.7 | schematic, extracted prescalers, `loop` ten-cycle run |
+| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.10 to 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps (rerun) | 49.97 to 50.00 %, 0.02 to 0.04 ps, 33.8 and 28.5 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run at the flip-flop clock pins |
 
-The tuning curves at typical (`doc/tuning_curves.png`), the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from this CI run. `make loop` draws the first two from its own typical runs.
+The tuning curves at typical (`doc/tuning_curves.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from the CI run of 2026-12-23, and the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) from the typical rerun of the `loop` bench. `make loop` draws the first and the last from its own typical runs.
 
 ## Getting started
 
@@ -147,7 +145,7 @@ The picture was drawn by `make doc/prescaler_layout.png` (`layout/prescaler.py -
 
 | Figure | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|
-| Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` of 2026-12-22 |
+| Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` in the CI runs of 2026-12-22 and 2026-12-23 |
 | DRC errors (kit KLayout deck), LVS | 0, 67 devices and 8 ports match | | | layout, same run |
 | Highest input frequency dividing by 2 and 3 (row `prescaler_fmax`, at least 4.6 GHz) | 5.8 GHz | 5.0 GHz | 6.6 GHz | extracted layout, `prescaler` bench, same run |
 | The same on the schematic without wire loads | 6.3 GHz | 5.3 GHz | 7.1 GHz | schematic, `prescaler` bench, run of 2026-12-22 before drawing |
@@ -233,14 +231,14 @@ The planted faults and the checks that catch them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/coupling_polarity.patch` | core Q coupled to core I straight instead of crossed | row `quadrature_quick` (180° at every corner with the prescalers' bias diodes alone). **Missed** since `vco_quick` holds both prescalers: the patched copy still read 0.001 to 0.003° in the CI run of 2026-12-22; listed in `signoff/pending` |
-| `tests/faults/r1_short.patch` | R1 drawn at a third of its length | row `phase_margin` (38.0° at typical in a run on a patched copy); in the CI run of 2026-12-22 it could not be judged, because the row failed at fast without the fault too (the divider deck, since mended) |
-| `tests/faults/band_neighbour.patch` | the band search keeps the highest band below the target without the neighbour check | row `logic_failures` (2 failed cases in a run on a patched copy) |
+| `tests/faults/coupling_polarity.patch` | core Q coupled to core I straight instead of crossed | row `quadrature_quick` (45 to 225° on the patched copy at the three corners, CI run of 2026-12-23). It was missed in the CI run of 2026-12-22, where the patched copy still read 0.001 to 0.003°, and the cause of that miss is not found |
+| `tests/faults/r1_short.patch` | R1 drawn at a third of its length | row `phase_margin` (30.9 to 40.7° on the patched copy at the three corners, CI run of 2026-12-23) |
+| `tests/faults/band_neighbour.patch` | the band search keeps the highest band below the target without the neighbour check | row `logic_failures` (2 failed cases on the patched copy, CI run of 2026-12-23) |
 | `tests/faults/prescaler_hold_gate.patch` (in `signoff/prescaler.toml`, built by `make -B layout`) | a hold device of master 1 drawn with its gate on its own drain, as a copied line left unedited would give | check `lvs` |
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`, 2026-12-22) took about 104 minutes (from 22:10 to 23:55 UTC; `.ci/run` printed no wall time because the run failed), over the 60 minutes aimed at. The prescaler's configuration took 7 minutes (its `prescaler` bench 416 s), the PLL's spec check 77 minutes (4628 s) and its three planted faults 20 minutes (1179 s). signoff starts the `vco` corners and the twelve `quadrature` samples first, and each sample took 10 to 15 minutes with both extracted prescalers on a full machine, so the `loop` corners, the long pole at 45 to 52 minutes each, started 25 minutes into the spec check. That run also failed: the `model` bench at fast read no cycle of word 15 in its divider deck. The deck was mended and the `model` bench alone at fast then passed (`signoff sim`), but the whole CI was not run again on the mended commit. Earlier figures: the `vco` bench took 11 to 21 CPU-minutes a corner with the prescalers' bias diodes alone, the `model` bench 8 to 14 and a `quadrature` sample about 2.4 with the stand-in (development runs).
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 04:40 UTC) took 102 minutes (6130 s), far over the 60 minutes aimed at. The prescaler's configuration took 28 minutes beside the other (its `prescaler` bench alone 1605 s, against 416 s when it ran first and alone the day before), the PLL's spec check 83 minutes (4984 s) and its planted faults 19 minutes (1121 s). Every deck now runs ngspice on one thread, since its default of two OpenMP threads cost 42 % more CPU for 27 % less wall time, the `loop` bench probes four bands at once and runs its pump and filter decks beside the settling run, and the two configurations run together, but the run was no shorter than the 104 minutes of 2026-12-22. signoff starts the three `vco` corners (four decks each) and the twelve `quadrature` samples first, so with the prescaler's nine decks there were some 26 simulations on 8 cores for the first 25 minutes, and the `loop` corners, which take 22 to 30 minutes each alone, started about 39 minutes in and ran for 30 to 45 minutes under load. Alone at typical the `loop` bench took 29.6 minutes before these changes, the `vco` bench 6 minutes on two threads, the `model` bench 8.8 minutes, a `quadrature` sample 5.8 minutes and the `flow` bench 3.5 minutes. That run failed: a singular-matrix warning that ngspice had solved by gmin stepping voided the `vco` bench at slow and the `loop` bench at typical. The log check was mended and both benches were rerun alone at those corners (`signoff sim`), but the whole CI was not run again on the mended commit.
 
 ### Phase-domain model
 
@@ -269,7 +267,7 @@ The PFD's late threshold and the MMD at the fast and hot crossing miss their own
 ### Known limitations
 
 - The QVCO's small-signal loop gain is 2.95 at typical and 2.27 at slow (`vco_quick`), against the plan's 3, since the RF model adds tank loss and the core current cannot rise at the fast corner (3.89 mA against the 4 mA limit). It starts within 3 ns at every corner and crossing run.
-- The supply pushing at 10 MHz is 50.7 MHz/V at typical and 132.0 MHz/V at fast (CI run of 2026-12-22), against the 20 MHz/V that the own row `vco_pushing` asks for.
+- The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast (CI run of 2026-12-23), against the 20 MHz/V that the own row `vco_pushing` asks for.
 - The `vco` and `quadrature` benches leave the flip-flops on the clock outputs out of the harness. The `vco` bench holds both extracted prescalers only in its four quadrature runs. With them in all 19 runs it took 1071 s at slow with two workers in a development run, and over 50 minutes a corner at typical and fast in a CI run that was stopped for it, against 11 to 21 CPU-minutes a corner without them. Leaving them out moved band 8 by 0.65 MHz in an earlier run (typical, schematic).
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
