@@ -456,21 +456,25 @@ def cycle_charges(log_text, count):
     return edges, charges
 
 
+def start_presets(fit, vctrl, netlist_text):
+    """vctrl on every filter node, a kicked I tank and the divider's latches."""
+    ic = [f"v(xtop.{node})={vctrl:.4f}" for node in
+          ["vctrl", "cp"] + [f"xfilter.{name}" for name in filter_nodes(netlist_text)]]
+    # The coil shorts the tank at DC, so the preset difference sets a coil current of about
+    # 6 mA (TANK_KICK over the coil loss), which starts I with the energy of a 0.2 V swing.
+    ic += [f"v(xtop.ip)={fit['dc_i'] + TANK_KICK / 2:.4f}",
+           f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
+           f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
+    return ic + divider_presets()
+
+
 def cycles_run(workdir, env, fit, netlist_text):
     vvp = compile_logic("loop_cycles", workdir, {
         "NINT": NINT, "FRAC": FRAC, "FORCE_AT": FORCE_AT, "START_PS": START_UP * 1e12,
         "PERIOD_PS": f"{1e12 / F_REF:.4f}", "LEAD_PS": f"{OFFSET_RATIO / F_REF * 1e12:.1f}",
         "TRAIL_PS": TRAIL * 1e12,
         "OUT_PS": f"{(COSIM_DELAY + BUFFER_DELAY) * 1e12:.1f}"}, "cycles_p.txt")
-    nodes = filter_nodes(netlist_text)
-    ic = [f"v(xtop.{node})={fit['vlock']:.4f}" for node in
-          ["vctrl", "cp"] + [f"xfilter.{name}" for name in nodes]]
-    # The coil shorts the tank at DC, so the preset difference sets a coil current of about
-    # 6 mA (TANK_KICK over the coil loss), which starts I with the energy of a 0.2 V swing.
-    ic += [f"v(xtop.ip)={fit['dc_i'] + TANK_KICK / 2:.4f}",
-           f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
-           f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
-    ic += divider_presets()
+    ic = start_presets(fit, fit["vlock"], netlist_text)
     parent = workdir / "ostiq_sensed.spice"
     parent.write_text(sensed_top("ostiq_sensed"))
     saves = ["v(ref)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xtop.ip)", "v(xtop.in)",
@@ -497,13 +501,7 @@ def full_run(workdir, env, fit, point, netlist_text):
         "PERIOD_PS": f"{1e12 / F_REF:.4f}", "LEAD_PS": f"{(OFFSET_RATIO / F_REF + PHASE_ERROR) * 1e12:.1f}",
         "TRAIL_PS": TRAIL * 1e12,
         "OUT_PS": f"{(COSIM_DELAY + BUFFER_DELAY) * 1e12:.1f}"}, "full_p.txt")
-    vstart = start_vctrl(point)
-    ic = [f"v(xtop.{node})={vstart:.4f}" for node in
-          ["vctrl", "cp"] + [f"xfilter.{name}" for name in filter_nodes(netlist_text)]]
-    ic += [f"v(xtop.ip)={fit['dc_i'] + TANK_KICK / 2:.4f}",
-           f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
-           f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
-    ic += divider_presets()
+    ic = start_presets(fit, start_vctrl(point), netlist_text)
     parent = workdir / "ostiq_sensed.spice"
     parent.write_text(sensed_top("ostiq_sensed"))
     saves = ["v(ref)", "v(div)", "v(xtop.vctrl)", "i(vdd)"]
