@@ -206,7 +206,7 @@ The states read in STATUS are 0 off, 1 starting, 2 searching, 3 settling, 4 wait
 
 ## Verification
 
-CI runs `signoff run signoff/prescaler.toml` and then `signoff run signoff/ostiq.toml`. The second runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. The block figures come from the schematic with estimated wire loads, and the model rows come from the phase-domain model fed by those block figures. The prescaler is the exception: every bench that holds it (`vco`, `quadrature`, `vco_quick`, `loop`, `model`, `mmd_quick`, `prescaler_quick`, `tap_buffer_quick` and `prescaler`) simulates the netlist extracted from its layout, with its capacitance, for the main prescaler and its twin on core Q alike. The first configuration, of kind analog, also checks the drawn prescaler with the kit's DRC and LVS decks.
+CI runs `signoff run signoff/prescaler.toml` and `signoff run signoff/ostiq.toml` side by side. The second runs each bench below at the typical, slow and fast corners of the specification (tt 1.2 V 27 °C, ss 1.14 V 125 °C, ff 1.26 V −40 °C, coil Q 11, 10 and 12) and holds every figure to its row. The block figures come from the schematic with estimated wire loads, and the model rows come from the phase-domain model fed by those block figures. The prescaler is the exception: every bench that holds it (`vco`, `quadrature`, `vco_quick`, `loop`, `model`, `mmd_quick`, `prescaler_quick`, `tap_buffer_quick` and `prescaler`) simulates the netlist extracted from its layout, with its capacitance, for the main prescaler and its twin on core Q alike. The first configuration, of kind analog, also checks the drawn prescaler with the kit's DRC and LVS decks.
 
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
