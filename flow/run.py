@@ -73,13 +73,17 @@ set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 """
 
-TIMING = """\
+# Load the routed netlist with its parasitics
+LOAD = """\
 read_liberty {liberty}
 read_verilog {netlist}
 link_design pll_ctrl
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
+"""
+
+TIMING = LOAD + """\
 set_timing_derate -early {early}
 set_timing_derate -late {late}
 
@@ -104,13 +108,7 @@ report_worst_slack -min -digits 4
 puts "== end slack {corner}"
 """
 
-POWER = """\
-read_liberty {liberty}
-read_verilog {netlist}
-link_design pll_ctrl
-read_sdc {sdc}
-set_propagated_clock [all_clocks]
-read_spef {spef}
+POWER = LOAD + """\
 set_power_activity -global -activity {activity}
 set_power_activity -input -activity {activity}
 
