@@ -35,7 +35,7 @@ FORCED_BAND = int(os.environ["LOOP_BAND"]) if "LOOP_BAND" in os.environ else Non
 F_TARGET = (NINT + FRAC / 2**24) * F_REF
 FIT_WORD = NINT - 16
 BANDS = 16
-# bands 8, 9 and 10 hold 4.000 GHz at slow, typical and fast in the runs so far
+# the bands that have held 4.000 GHz at the three corners, and their neighbours
 FIRST_BANDS = (7, 8, 9, 10)
 VTUNE = (0.30, 0.55, 0.80)
 OFFSET_RATIO = 0.1
