@@ -5,7 +5,8 @@
 .include ${root}/circuits/coil.spice
 .include ${root}/circuits/qvco.spice
 .include ${parent}
-.option method=trap
+* KLU in place of Sparse takes about a fifth off the run, with the same operating point
+.option method=trap klu
 
 * supplies, bench cells on their own rail
 vdd vdd 0 {vdd}

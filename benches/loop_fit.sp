@@ -5,7 +5,12 @@
 .include ${root}/circuits/coil.spice
 .include ${root}/circuits/qvco.spice
 .include ${parent}
-.option method=trap
+.option method=trap klu
+
+* go straight to source stepping
+* Gmin stepping fails on this netlist at typical and took half of a level run before source
+* stepping found the operating point; the two reach the same point within 0.3 mV at every corner.
+.option gminsteps=0
 
 * supplies, bench cells on their own rail
 vdd vdd 0 {vdd}

@@ -56,39 +56,50 @@ def flat_figures(figures, prefix=""):
     return found
 
 
+def pump_with_noise(env, vlock):
+    """Pump figures, then the pump noise weighted by the lock cycle's state shares."""
+    pump = blocks.measure_pump(env, vlock)
+    pump["pump_noise"] = model_noise.measure_pump_noise(env, vlock, pump["weights"])
+    return pump
+
+
 def block_parameters(env):
-    """Every block figure of the corner, two ngspice processes at a time."""
+    """Every block figure of the corner, four ngspice processes at a time."""
     bias = blocks.measure_bias(env)
     vmid = bias["vmid_v"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        # queue the decks that need nothing else, the band scale first
-        scale_job = pool.submit(blocks.measure_vco_scale, env)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        # band table from the scale runs and the bank's steps, the divider in the gap between them
+        plans = blocks.scale_plans()
+        jobs = {name: pool.submit(blocks.run_vco, env, name, plan, blocks.PRESCALERS)
+                for name, plan in plans.items()}
         divider_job = pool.submit(blocks.measure_divider, env)
-        filter_job = pool.submit(blocks.measure_filter, env)
-        pump_job = pool.submit(blocks.measure_pump, env, vmid)
-
-        # band table from the scale and the bank's steps
-        scale = scale_job.result()
+        scale = blocks.read_scale({name: job.result() for name, job in jobs.items()}, plans)
         caps = pool.submit(blocks.measure_bank, env, scale["vcm"]).result()
         table, inductance = blocks.table_from_scale(scale["scale"], caps)
 
-        # impulse sensitivity at 4.00 GHz beside the operating points
-        band, level = blocks.pick_point(table, blocks.TARGETS_HZ[1], vmid)
-        isf_job = pool.submit(blocks.measure_isf, env, band, level, blocks.TARGETS_HZ[1])
-        points_job = pool.submit(blocks.measure_operating_points, env, table, vmid)
-
-        # edge jitter and the pump's noise by device, with the lock cycle's state shares
+        # Queue the longest decks first, so that no long one is left running alone at the end.
         edges_job = pool.submit(model_noise.measure_edge_noise, env)
-        pump = pump_job.result()
-        pump_noise_job = pool.submit(model_noise.measure_pump_noise, env, vmid, pump["weights"])
-        divider = divider_job.result()
-        filter_values, misfit = filter_job.result()
-        isf = isf_job.result()
-        points = points_job.result()
-        edges = edges_job.result()
-        pump["pump_noise"] = pump_noise_job.result()
+        pump_job = pool.submit(pump_with_noise, env, vmid)
 
-    vco_noise, _, _ = blocks.measure_vco_noise(env, isf, NOISE_OFFSETS)
+        # impulse sensitivity at 4.00 GHz, then the operating points
+        band, level = blocks.pick_point(table, blocks.TARGETS_HZ[1], vmid)
+        isf_plans = blocks.isf_plans(band, level, blocks.TARGETS_HZ[1])
+        point_plans = blocks.point_plans(table, vmid)
+        jobs = {name: pool.submit(blocks.run_vco, env, name, plan)
+                for name, plan in {**isf_plans, **point_plans}.items()}
+        filter_job = pool.submit(blocks.measure_filter, env)
+
+        # tank noise at the bias points of the plain run
+        isf = blocks.analyse_isf(jobs["isf"].result(), jobs["plain"].result(), isf_plans["isf"])
+        noise_job = pool.submit(blocks.measure_vco_noise, env, isf, NOISE_OFFSETS)
+
+        points = blocks.read_operating_points({name: jobs[name].result() for name in point_plans},
+                                              point_plans, table)
+        edges = edges_job.result()
+        divider = divider_job.result()
+        pump = pump_job.result()
+        filter_values, misfit = filter_job.result()
+        vco_noise, _, _ = noise_job.result()
 
     params = {
         "corner": env["corner"], "f_ref_hz": blocks.F_REF, "vdd_v": env["vdd"], "temp_c": env["temp"],

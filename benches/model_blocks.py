@@ -40,7 +40,7 @@ def simulate(env, name, values, run=None):
     """Run one model deck in the bench folder under its own run name and return its log."""
     run = run or name
     kit, _ = spice.kit_cells(spice.read_netlist(env["netlist"]),
-                             [(ROOT / "benches" / f"model_{name}.sp").read_text()],
+                             [(ROOT / "benches" / f"model_{name}.sp").read_text(), *map(str, values.values())],
                              env["workdir"], f"kit_{run}.spice")
     deck = render(name, {"header": env["header"], "netlist": env["netlist"], "kit": kit,
                          "root": ROOT, **values})
@@ -114,6 +114,8 @@ def measure_filter(env):
 FIRST_EDGE = 4e-9
 EDGE = 40e-12
 DIV_WIDTH = 2e-9
+# At typical a 40 ps step moved the sweep's charges by up to 6.5 fC and the lock lag by 5 ps, and a
+# 10 ps step by 2.5 fC and 8 ps, so the sweep keeps 20 ps.
 PUMP_TMAX = 20e-12
 
 
@@ -244,6 +246,8 @@ VCO_VECTORS = ["ip", "in", "qp", "qn", "vtune"]
 
 # impulse sensitivity run
 ISF_KICKS = 20
+# Read one period earlier, the phase steps came out 13 % larger in rms at typical, since the
+# amplitude is still recovering, so the kicks stay four periods apart.
 ISF_SPACING = 4
 # The kicks walk 1/17 of a cycle each, so 20 of them cover the cycle even when the band runs 0.2 % off
 # the frequency that the plan assumed.
@@ -295,6 +299,31 @@ def isf_plan(band, level, freq):
             "centres": centres, "steady": (first - 1.5e-9, first - 0.25e-9)}
 
 
+# The scale runs and the tank noise analysis hold both extracted prescalers. The point and impulse
+# sensitivity runs take the vco bench's stand-in, which runs 2.8 times faster. Without the prescalers
+# the tanks run about 1 MHz lower at typical. In the band table that shift crossed a step of the
+# cold-start lock time (12.2 to 13.2 us), but in the point runs it moved Kvco by at most 0.5 %, the
+# phase margin by 0.05 deg and the VCO jitter by 1 %, and it shows as 1 MHz of table error.
+PRESCALERS = """* held at divide by 2, the one on Q a dummy
+vctl ctlb 0 {vdd}
+xp0r p0r ctlb vdd 0 sg13g2_inv_1
+xmod mod ctlb vdd 0 sg13g2_inv_1
+xwp0r p0r 0 cparasitic c=25f
+xwmod mod 0 cparasitic c=25f
+xprei tip tin p0r mod pre ipre0 vdd 0 prescaler
+xpreq tqp tqn p0r mod pred ipre1 vdd 0 prescaler
+xmmdia preb pre vdd 0 sg13g2_inv_8 ; MMD input
+xmmdib preb pre vdd 0 sg13g2_inv_2
+xmmdqa predb pred vdd 0 sg13g2_inv_8
+xmmdqb predb pred vdd 0 sg13g2_inv_2
+xwpre pre 0 cparasitic c=15f
+xwpred pred 0 cparasitic c=15f
+xwpreb preb 0 cparasitic c=10f
+xwpredb predb 0 cparasitic c=10f
+"""
+STAND_IN = f".include {ROOT}/benches/prescaler_stand_in.inc"
+
+
 def vco_commands(name, plan, vdd):
     lines = [f"echo \"model vco: {name}, band {plan['band']}\""]
 
@@ -312,19 +341,15 @@ def vco_commands(name, plan, vdd):
     return "\n".join(lines)
 
 
-def run_vco(env, title, plans):
-    """Run the plans as transients of one ngspice process and read their waveforms."""
-    for name in plans:
-        (env["workdir"] / f"{name}.txt").unlink(missing_ok=True)
-    control = "\n\n".join(vco_commands(name, plan, env["vdd"]) for name, plan in plans.items())
-    simulate(env, "vco", {"control": control, "forcing": ""}, run=title)
-    waves = {}
-    for name, plan in plans.items():
-        data = measure.read_wrdata(str(env["workdir"] / f"{name}.txt"), VCO_VECTORS)
-        if data["time"][-1] < plan["stop"] * (1 - 1e-6):
-            raise RuntimeError(f"{name}: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
-        waves[name] = data
-    return waves
+def run_vco(env, name, plan, prescalers=STAND_IN):
+    """Run one plan as its own ngspice process and read its waveforms."""
+    (env["workdir"] / f"{name}.txt").unlink(missing_ok=True)
+    simulate(env, "vco", {"control": vco_commands(name, plan, env["vdd"]), "forcing": "",
+                          "prescalers": prescalers}, run=f"vco_{name}")
+    data = measure.read_wrdata(str(env["workdir"] / f"{name}.txt"), VCO_VECTORS)
+    if data["time"][-1] < plan["stop"] * (1 - 1e-6):
+        raise RuntimeError(f"{name}: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
+    return data
 
 
 def window_frequencies(t, vdiff, windows):
@@ -399,15 +424,18 @@ def tank_edges(data):
     return measure.crossings(data["time"], data["ip"] - data["in"], 0.0, "rise")
 
 
-def measure_vco_scale(env):
+def scale_plans():
     """Bands 0 and 15 at the three table levels, each read after the varactor gates have settled.
 
     The band table comes from these six oscillating points and the bank's capacitance at every code
     (measure_bank), instead of 48 oscillating points, which would take ten CPU minutes a corner. At
     typical it came within 3.3 MHz (1.8 MHz rms) of the vco bench's 48 points on the same circuits."""
-    plans = {"scale_low": vco_plan(0, TABLE_VTUNE, 3.7e9),
-             "scale_high": vco_plan(BANDS - 1, TABLE_VTUNE[::-1], 4.35e9)}
-    waves = run_vco(env, "vco_scale", plans)
+    return {"scale_low": vco_plan(0, TABLE_VTUNE, 3.7e9),
+            "scale_high": vco_plan(BANDS - 1, TABLE_VTUNE[::-1], 4.35e9)}
+
+
+def read_scale(waves, plans):
+    """Frequency at each band and level of the scale runs, the worst settling drift and the tank level."""
     scale, drift, levels = {}, 0.0, []
     for name, plan in plans.items():
         data = waves[name]
@@ -421,27 +449,30 @@ def measure_vco_scale(env):
     return {"scale": scale, "drift_hz": drift, "vcm": float(np.mean(levels))}
 
 
-def measure_operating_points(env, table, hold_v):
-    """Kvco, frequency and the vtune load at the bands and voltages that reach each target.
-
-    vtune steps up and back down by OP_STEP. The mean of the two outer windows takes out the
-    slow drift that is left after the varactor gates have settled, to first order."""
-    plans, picks = {}, []
+def point_plans(table, hold_v):
+    """Runs at the bands and voltages that reach each target, vtune stepping up and back down by OP_STEP."""
+    plans = {}
     for index, target in enumerate(TARGETS_HZ):
         band, level = pick_point(table, target, hold_v)
-        picks.append((band, level))
         low, high = level - OP_STEP / 2, level + OP_STEP / 2
-        plans[f"point{index}"] = vco_plan(band, (low, high, low), target)
-    waves = run_vco(env, "vco_points", plans)
+        plans[f"point{index}"] = dict(vco_plan(band, (low, high, low), target), level=level)
+    return plans
 
+
+def read_operating_points(waves, plans, table):
+    """Kvco, frequency and the vtune load at each target.
+
+    The mean of the two outer windows takes out the slow drift that is left after the varactor gates
+    have settled, to first order."""
     points = []
     for index, target in enumerate(TARGETS_HZ):
-        band, level = picks[index]
+        plan = plans[f"point{index}"]
+        band, level = plan["band"], plan["level"]
         data = waves[f"point{index}"]
         t = data["time"]
         current = -data["vtune"]
         edges = tank_edges(data)
-        windows = window_frequencies(t, data["ip"] - data["in"], plans[f"point{index}"]["windows"])
+        windows = window_frequencies(t, data["ip"] - data["in"], plan["windows"])
         outer = 0.5 * (windows[0]["freq"] + windows[2]["freq"])
         kvco = (windows[1]["freq"] - outer) / OP_STEP
         if kvco <= 0:
@@ -547,15 +578,14 @@ def vco_phase_noise(phases, sensitivity, bias_phases, freq, densities, carrier, 
     return 10 * np.log10(level)
 
 
-def measure_isf(env, band, level, freq):
-    """Impulse sensitivity, start-up time and the tank voltages at the bias points of one cycle."""
+def isf_plans(band, level, freq):
+    """The kicked run and the plain run that times it."""
     plan = isf_plan(band, level, freq)
-    plain = dict(plan, isf=[(0.0, 0.0)])
-    waves = run_vco(env, "vco_isf", {"isf": plan, "plain": plain})
-    return analyse_isf(waves["isf"], waves["plain"], plan)
+    return {"isf": plan, "plain": dict(plan, isf=[(0.0, 0.0)])}
 
 
 def analyse_isf(data, plain, plan):
+    """Impulse sensitivity, start-up time and the tank voltages at the bias points of one cycle."""
     t = plain["time"]
     vdiff = plain["ip"] - plain["in"]
     edges = tank_edges(plain)
@@ -600,7 +630,8 @@ def measure_vco_noise(env, isf, offsets):
             lines.append(f"alter vf{node} dc = {isf['tanks'][node][point]:.5f}")
         lines += ["noise v(sensed) vfip dec 10 1k 10g", "setplot previous",
                   f"wrdata noise_tank{point}.txt onoise_spectrum", "destroy all"]
-    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING}, run="vco_noise")
+    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING, "prescalers": PRESCALERS},
+             run="vco_noise")
     spectra = [spectrum(env["workdir"] / f"noise_tank{point}.txt") for point in range(BIAS_POINTS)]
     freq = spectra[0][0]
     densities = np.array([density ** 2 for _, density in spectra])

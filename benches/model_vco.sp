@@ -54,22 +54,8 @@ xwtin tin 0 cparasitic c=15f
 xwtqp tqp 0 cparasitic c=15f
 xwtqn tqn 0 cparasitic c=15f
 
-* prescalers held at divide by 2, the one on Q a dummy
-vctl ctlb 0 {vdd}
-xp0r p0r ctlb vdd 0 sg13g2_inv_1
-xmod mod ctlb vdd 0 sg13g2_inv_1
-xwp0r p0r 0 cparasitic c=25f
-xwmod mod 0 cparasitic c=25f
-xprei tip tin p0r mod pre ipre0 vdd 0 prescaler
-xpreq tqp tqn p0r mod pred ipre1 vdd 0 prescaler
-xmmdia preb pre vdd 0 sg13g2_inv_8 ; MMD input
-xmmdib preb pre vdd 0 sg13g2_inv_2
-xmmdqa predb pred vdd 0 sg13g2_inv_8
-xmmdqb predb pred vdd 0 sg13g2_inv_2
-xwpre pre 0 cparasitic c=15f
-xwpred pred 0 cparasitic c=15f
-xwpreb preb 0 cparasitic c=10f
-xwpredb predb 0 cparasitic c=10f
+* prescalers or their stand-in
+${prescalers}
 
 * output buffers
 * The four flip-flop clock pins behind each buffer are a lumped load here. Leaving the flip-flops

@@ -20,8 +20,9 @@ xl9 ib2 ib2 0 0 sg13_lv_nmos w=5u l=1u
 xl10 ib3 ib3 0 0 sg13_lv_nmos w=5u l=1u
 
 * Drive ref and div through kit buffers
+* The control block places one divider pulse in every reference cycle.
 vref refs 0 pulse(0 {vdd} 4n 40p 40p 3.3n 6.6667n)
-vdiv divs 0 pulse(0 {vdd} 4n 40p 40p 2n 6.6667n)
+vdiv divs 0 pwl(0 0 1 0)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
@@ -50,15 +51,14 @@ xw10 vmid 0 cparasitic c=30f
 
 .control
 set num_threads=1
-set offs = ( -3.0 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3 -1.0 -0.2 0.0 0.2 1.0 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 3.0 )
-set labs = ( m3p0 m2p5 m2p4 m2p3 m2p2 m2p1 m2p0 m1p9 m1p8 m1p7 m1p6 m1p5 m1p4 m1p3 m1p0 m0p2 zero p0p2 p1p0 p1p3 p1p4 p1p5 p1p6 p1p7 p1p8 p1p9 p2p0 p2p1 p2p2 p2p3 p2p4 p2p5 p3p0 )
+set offs = ( 0.0 -3.0 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3 -1.0 -0.2 0.2 1.0 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 3.0 )
+set labs = ( zero m3p0 m2p5 m2p4 m2p3 m2p2 m2p1 m2p0 m1p9 m1p8 m1p7 m1p6 m1p5 m1p4 m1p3 m1p0 m0p2 p0p2 p1p0 p1p3 p1p4 p1p5 p1p6 p1p7 p1p8 p1p9 p2p0 p2p1 p2p2 p2p3 p2p4 p2p5 p3p0 )
 let vh = $&vddc/2
 set vhalf = "$&vh"
 set period = 6.6667e-9
 
 * Keep running values in variables
 * Vectors do not outlive the next analysis.
-set k = 1
 set errors = 0
 set lag0 = 0
 set lag1 = 9
@@ -68,17 +68,54 @@ set reset_ps = 0
 set pfd_uw = 0
 set pump_uw = 0
 
+* Run zero offset alone for two cycles
+* The reset pulse and the powers are read in its second cycle. Read in the sweep,
+* after a cycle with its own offset, the PFD power came out 3 % lower at fast.
+let vd = $&vddc
+alter @vdiv[pwl] = [ 0 0 4e-9 0 4.04e-9 $&vd 6.04e-9 $&vd 6.08e-9 0 10.6667e-9 0 10.7067e-9 $&vd 12.7067e-9 $&vd 12.7467e-9 0 ]
+echo "running zero offset"
+tran 2p 14.1n 0 10p
+set zeroplot = $curplot
+
+* Build the divider wave, one other offset per reference cycle
+* Cycle 0 repeats the first offset, so every read cycle follows a full one. The
+* offsets rise through the list, so each read ends before the next cycle's edges.
+set pts = ( 0 0 )
+set k = 0
+set first = $offs[2]
+foreach off $first $offs
+  if $off <> 0
+    let rise0 = 4e-9 + $k*$period + $off*1e-9
+    let rise1 = rise0 + 40e-12
+    let fall0 = rise0 + 2.04e-9
+    let fall1 = rise0 + 2.08e-9
+    set pts = ( $pts $&rise0 0 $&rise1 $&vddc $&fall0 $&vddc $&fall1 0 )
+    let kn = $k + 1
+    set k = "$&kn"
+  end
+end
+alter @vdiv[pwl] = [ $pts ]
+
+* Run the other offsets in one transient
+let tstop = 4e-9 + 32*$period + 6e-9
+echo "running 32 offsets in one transient to $&tstop s"
+tran 2p $&tstop 0 10p
+set sweepplot = $curplot
+
+set n = 1
 foreach off $offs
-  set lab = $labs[$k]
-  echo "running offset $off ns ($lab)"
+  set lab = $labs[$n]
+  let kn = $n - 1
+  set k = "$&kn"
 
-  * Shift the divider edges, two cycles a run
-  let tdiv = 4e-9 + $off*1e-9
-  alter @vdiv[pulse] = [ 0 $&vddc $&tdiv 40p 40p 2n $period ]
-  tran 2p 18n 0 10p
-
-  * Measure widths and flag in the second cycle
-  let t2 = 4e-9 + $period
+  * Measure widths and flag in the read cycle
+  if $off = 0
+    setplot $zeroplot
+    let t2 = 4e-9 + $period
+  else
+    setplot $sweepplot
+    let t2 = 4e-9 + $k*$period
+  end
   let tup = t2 - 1e-9
   let tdn = t2 + $off*1e-9 - 0.5e-9
   let tlate = t2 + 2.8e-9
@@ -91,6 +128,7 @@ foreach off $offs
   let upps = tup_$lab*1e12
   let dnps = tdn_$lab*1e12
   let lateflag = vlate_$lab gt $vhalf
+  echo "offset $off ns"
   echo "up_ps_$lab = $&upps"
   echo "dn_ps_$lab = $&dnps"
   echo "late_$lab = $&lateflag"
@@ -153,8 +191,8 @@ foreach off $offs
     end
   end
 
-  let kn = $k + 1
-  set k = "$&kn"
+  let nn = $n + 1
+  set n = "$&nn"
 end
 
 * Report

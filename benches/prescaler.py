@@ -32,7 +32,7 @@ DIV2_START = 24
 P0_RISE = 44
 DIV3_START = 56
 STOP = 84
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 25   # output edges within 1.1 ps of a run at 50, every verdict the same
 FIXTURES = ["tap_buffer", "mmd", "bias"]
 
 

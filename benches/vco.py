@@ -55,6 +55,12 @@ WINDOW = 1.0e-9
 EDGE = 50e-12
 RAMP = 0.5e-9
 MAX_STEP = 1 / (50 * 4.6e9)
+# The tank steps are set by trap's truncation tolerance, not by MAX_STEP. A looser tolerance lowers
+# every frequency (band 1 read 0.9 MHz low at 14, typical), so only the reversed starts take one,
+# since no frequency of theirs is printed and their lag and current barely move. The sine run keeps
+# the default, because at 25 the pushing at slow read 8.9 MHz/V against 6.05.
+TRTOL = 7
+LOOSE_TRTOL = 25
 DRIFT_HZ = 1e6
 AMPLITUDE_DRIFT = 0.02
 
@@ -79,7 +85,7 @@ def kicks(band, rotation):
 
 # schedule of one transient
 
-def plan(band, rotation="forward", kick=LARGE_KICK, levels=ORDER):
+def plan(band, rotation="forward", kick=LARGE_KICK, levels=ORDER, trtol=TRTOL):
     """Hold each level, stepping vtune between them, and read each after its biases have settled.
 
     In the capacitance band each level is read on both sides of a 20 mV ramp."""
@@ -103,7 +109,7 @@ def plan(band, rotation="forward", kick=LARGE_KICK, levels=ORDER):
             if index:
                 ramps.append({"vtune": level, "first": len(windows) - 2, "second": len(windows) - 1})
     return {"band": band, "rotation": rotation, "kick": kick, "kicks": kicks(band, rotation),
-            "vtune": vtune, "windows": windows, "ramps": ramps, "sines": False,
+            "vtune": vtune, "windows": windows, "ramps": ramps, "sines": False, "trtol": trtol,
             "stop": windows[-1]["stop"]}
 
 
@@ -116,7 +122,7 @@ def plan_sines(band=SINE_BAND, level=0.55):
     return {"band": band, "rotation": "forward", "kick": LARGE_KICK, "kicks": kicks(band, "forward"),
             "vtune": list(zip(times, vtune)), "ripple": list(zip(times, RIPPLE_VOLTS * np.sin(2 * np.pi * RIPPLE_HZ * times))),
             "windows": [{"vtune": level, "start": start, "stop": stop}], "ramps": [], "sines": True,
-            "stop": stop + WINDOW}
+            "trtol": TRTOL, "stop": stop + WINDOW}
 
 
 def vector(values):
@@ -140,6 +146,7 @@ def commands(name, schedule, vdd):
         pulse = [0, schedule["kick"], schedule["kicks"][tank], KICK_EDGE, KICK_EDGE, KICK_WIDTH, 1]
         lines.append(f"alter @ik{tank}[pulse] = {vector(pulse)}")
 
+    lines.append(f"option trtol={schedule['trtol']:g}")
     lines.append(f"tran 5p {schedule['stop']:.6g} 0 {MAX_STEP:.4g}")
     lines.append(f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(vtune) i(vtune) i(vcore) v(vddcore)")
     lines.append("destroy all")
@@ -156,7 +163,9 @@ def deck(title, runs, header, netlist, vdd, kit, loads):
 .include {ROOT}/circuits/qvco.spice
 .include {HARNESS}
 .include {loads}
-.option method=trap
+* KLU in place of Sparse takes about a quarter off every run and moves the tank frequency by under
+* 0.1 MHz. It often warns of a singular matrix at the operating point, which gmin stepping then solves.
+.option method=trap klu
 
 .control
 set num_threads=1
@@ -311,7 +320,7 @@ def schedules():
     for band in range(BANDS):
         runs[f"band{band:02d}"] = plan(band, kick=TINY_KICK if band in ends else LARGE_KICK)
     for band in ends:
-        runs[f"reverse{band:02d}"] = plan(band, "reverse", levels=ORDER[:1])
+        runs[f"reverse{band:02d}"] = plan(band, "reverse", levels=ORDER[:1], trtol=LOOSE_TRTOL)
     runs["sines"] = plan_sines()
     return runs
 

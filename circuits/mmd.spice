@@ -13,6 +13,13 @@ xn4 n3 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; as xn3
 xp5 qb b vdd vdd sg13_lv_pmos w=2u l=0.13u ; output pull-up
 xn5 qb clk n4 vss sg13_lv_nmos w=1.5u l=0.13u ; output pull-down
 xn6 n4 b vss vss sg13_lv_nmos w=1.5u l=0.13u ; as xn5
+
+* keep b high while a floats low
+* The keeper holds b through a long clock-high phase. An input that falls just
+* after the edge lets n1 share its charge with a, and the dip of the clock at
+* the previous cell's own edge lifts a to about 0.4 V, where xn3 drained b at ff
+* and 125 C.
+xp6 b qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; 24 uA at b = 1 V over 14 uA of xn3 at ff 125 C, a fifth of the evaluate pair
 xw_a a vss cparasitic c=1f
 xw_b b vss cparasitic c=1f
 xw_qb qb vss cparasitic c=2f

@@ -115,7 +115,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R3-8
      - The loop is closed at 4.000 GHz in CI only, so lock near the ends of the vctrl window is never seen.
      - lesser
-     - The loop was closed at 3.92 and 4.08 GHz at slow and fast, each in the band whose window end lies nearest the target (chosen from the ``vco`` bench's band table at that corner). Every run locked with no failed criterion, and the pump stayed inside its window: at fast and 4.08 GHz vctrl settled at 0.799 V, the window's top, with UP and DN matched within 1.1 % (364.6 against 364.0 µA) and a static divider lag of 839 ps, inside the 0 to 2 ns that the lock criterion allows. The lag grows with vctrl, from 628 ps at 0.43 V. At slow the runs settled at 0.55 and 0.70 V, not near the window's ends, because the band table they were chosen from was simulated before the bank's open level was lowered, which moved the bands down by 6 to 17 MHz. A run at slow and 3.92 GHz in band 8 (about 0.32 V) would be the real check of the low end, and it is not made.
+     - The loop was closed at 3.92 and 4.08 GHz at slow and fast, each in the band whose window end lies nearest the target (chosen from the ``vco`` bench's band table at that corner). Every run locked with no failed criterion, and the pump stayed inside its window: at fast and 4.08 GHz vctrl settled at 0.799 V, the window's top, with UP and DN matched within 1.1 % (364.6 against 364.0 µA) and a static divider lag of 839 ps, inside the 0 to 2 ns that the lock criterion allows. The lag grows with vctrl, from 628 ps at 0.43 V. At slow the first runs settled at 0.55 and 0.70 V, because the band table they were chosen from was simulated before the bank's open level was lowered, which moved the bands down by 6 to 17 MHz. At slow 0.70 V is as near the top end as 4.08 GHz can be placed, since band 10 tops out at 4.094 GHz and band 9 at 4.050 GHz. The low end was then run at slow and 3.92 GHz in band 8, which the level runs put at 0.282 V, below the window. It locked with no failed criterion at vctrl 0.271 V, with a static lag of 513 ps, UP and DN within 3.6 % (256.3 against 247.2 µA), a step agreement of 9.1 % and a pump slope of 0.76 of Icp, against 0.88 at mid-window, because the sink nears its headroom there (``loop`` at slow with LOOP_NINT=26, LOOP_FRAC=2236962 and LOOP_BAND=8, ``signoff sim``, 2026-12-23, schematic).
      - ``loop`` bench outside CI with its operating point moved (``LOOP_NINT``, ``LOOP_FRAC`` and ``LOOP_BAND``), ``signoff sim``, 2026-12-23: slow 3.92 GHz band 7 (vctrl 0.549 V, settled in 0.25 µs), slow 4.08 GHz band 10 (0.704 V, 0.36 µs), fast 3.92 GHz band 8 (0.429 V, 0.46 µs), fast 4.08 GHz band 11 (0.799 V, 0.26 µs). All had the bank's new open level. Only the last had the retimed ``div`` and the lower pump current, and the others had the old pump current (339 µA at slow, 483 µA at fast).
    * - R3-9
      - The settling run starts 40 mV and 1 ns from lock, so acquisition from the window's edge is never seen.
