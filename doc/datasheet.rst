@@ -377,7 +377,7 @@ The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from th
 Crossings
 ---------
 
-The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22, before ``div`` was retimed and the bank and pump changed). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. Two own rows miss: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), and the MMD loses the weight-8 part of P at ff, 1.14 V, 125 °C. The README gives the table.
+The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22, before ``div`` was retimed and the bank and pump changed). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. One own row misses: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), so at ss, 125 °C with bcs passives the lock detector can flag a locked loop as late. The MMD lost the weight-8 part of P at ff, 1.14 V, 125 °C until its last cell was given a keeper, and on 2026-12-23 it counted right at all four crossings (``mmd_quick``, schematic). The README gives the table.
 
 Limitations
 -----------

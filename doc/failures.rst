@@ -677,3 +677,29 @@ Review of the finished loop
 45. **Probes side by side shared one file.** With the band probes run four at a time, one loop run failed at once with ``unknown subckt ... ostiq_fit``. Cause: every probe rewrote the same top-level file in the run folder while another probe's ngspice was reading it. Fix: each probe and the load run write their own copy. Run: ``loop`` at typical (``signoff sim``, 2026-12-23).
 46. **A recovered singular matrix voided the vco bench at slow.** In the CI run of 2026-12-23 the ``vco`` bench failed at slow, because one of its decks logged ``Warning: singular matrix`` at a tap buffer resistor's inner node in each operating point, which the bench took for a failed run. ngspice had solved each operating point by dynamic gmin stepping and finished all five transients. Fix: a singular matrix is excused only where gmin or source stepping then completes, before the transient starts; any other singular matrix, error or failed stepping still voids the run, with tests on three logs. Run: ``vco`` at slow in that CI run, then alone (``signoff sim``).
 47. **Coupling fault caught again.** In the CI run of 2026-12-23 the planted ``coupling_polarity`` fault turned ``quadrature_quick`` to 45 to 225° at the three corners, so it is caught again, and its pending row was removed. The design had changed since the miss (retimed ``div``, bank open level, pump current), and none of those changes touches the coupling. The cause of the earlier miss (37) is still not found.
+
+Sign-off run time, second pass
+------------------------------
+
+48. **QVCO benches over their CPU share.** The ``vco`` bench took 22.4 CPU-minutes at typical and a ``quadrature`` sample 7.4, the largest share of the CI run. Both used ngspice's default Sparse solver, and the deck read its lag from 30 ns, although reading the same runs at 1 ns steps put it within 0.004° of that value from 10 ns on (typical, samples 1, 2 and 8). The tank steps follow trap's truncation tolerance, not the maximum step. A looser tolerance lowered every frequency (band 1 by 0.9 MHz at 14 and 1.4 MHz at 25) but moved the lag by under 0.005°, and at 25 the sine run read 8.9 MHz/V of pushing at slow against 6.05. Fix: both use KLU, which moved the frequencies by under 0.1 MHz. The deck reads from 10 to 12.5 ns with a tolerance of 25, and the bench gives 25 to its reversed starts only and keeps 7 for its band and sine runs. The bench then took 14.3 CPU-minutes at typical and a sample 1.7, with every figure within 0.06 MHz, 0.005° and 1.8 % of the CI run. Run: ``quadrature`` with ``--samples 2`` and ``vco`` at typical, slow and fast (``signoff sim``, 2026-12-23, on a loaded machine).
+49. **Model bench CPU time.** The ``model`` bench took 19.3 CPU-minutes and 11 minutes at typical. About 70 % of that was QVCO transients, and two thirds of their time went to the two extracted prescalers behind the tap buffers. Fix: each QVCO transient runs as its own process, four at a time with the longest decks queued first, and the operating point and impulse sensitivity runs use the ``vco`` bench's prescaler stand-in. The scale runs and the tank noise analysis keep the prescalers, because without them the band table falls about 1 MHz and the cold-start lock time at typical steps from 12.2 to 13.2 µs. The bench then took 12.1 CPU-minutes at typical, and every row moved by at most 0.05° and 0.5 %. The planted ``r1_short`` still fails the phase margin at slow (40.6°). Run: ``model`` at every corner, and on a patched copy at slow (``signoff sim``, two processes).
+50. **Late threshold read in one sweep.** ``pfd_quick`` ran 33 transients, one for each offset. Reading all of them in one transient moved the slow thresholds from 2.05/1.95 ns to 2.15/1.85 ns with the offsets rising, and to 1.85/2.05 ns with them falling, while typical and fast did not change. Cause: at slow the flag depends on the previous cycle over about 0.3 ns of offset, because the one-shot is still busy. Fix: zero offset keeps a two-cycle run of its own for the reset pulse and the powers, and the other 32 offsets share one transient in rising order. ``late_errors`` stays 0 at every corner, the pulse widths move by under 0.6 ps and the CPU falls from about 515 to 160 s. Note that the slow lag threshold now lies 0.05 ns inside the own row's 2.2 ns. Run: ``pfd_quick`` at every corner (``signoff sim``).
+51. **Divider miscount in a cheaper deck.** A version of ``mmd_quick`` with one paused transient a frequency and 25 steps a VCO period counted 35 for word 15 and 24 for word 7 at 4.58 GHz at slow. The chain has under 3 % of margin there (34), so its count depends on the integration. Fix: none, the deck is unchanged. Run: ``mmd_quick`` at slow and fast.
+52. **Prescaler steps.** The prescaler's own bench ran each 100 MHz step at 50 time steps an input cycle. At 25 the output edges moved by 1.1 ps at most, and every step gave the same verdict at every corner (fmax 5.8, 5.0 and 6.6 GHz). The step then costs 23 CPU-seconds against 38. Run: ``prescaler`` at every corner (``signoff sim``).
+53. **Operating point of the loop's level runs.** At typical, gmin stepping failed on the loop bench's QVCO and divider netlist before source stepping found the point, which took 54 of the 114 seconds of a 3.8 ns level run. Fix: the level and load runs go straight to source stepping, which reaches the same point within 0.3 mV at every corner and takes 7 to 13 seconds. The ten-cycle run keeps gmin stepping, because source stepping left the PFD's late latch and the pump's DN gate in the other state there. That deck and the level decks use KLU, which gave the same operating point and took about a fifth off a 2 ns trial. Alone at typical the bench then took 25.3 minutes and 51.3 CPU-minutes, with lock_faults 0, 33.36 mW and a step agreement of 3.57 %. Run: short decks by hand at every corner, then ``loop`` at typical (``signoff sim``).
+
+MMD at the crossings
+--------------------
+
+54. **Last MMD cell lost its division by 3 at ff, 1.14 V and 125 °C.** At the crossing ``fast_hot_low`` every cycle with P of 8 or more counted 8 short (12 errors), while the same deck at 27 °C counted right. In ``mmd_last``, q1 falls just after each f2 edge, and n1 shares its charge with the floating-low node a. The dip that f2 takes at an f1 edge where it should stay high lifts a to about 0.4 V, where xn3 leaks enough at 125 °C to drain the precharged node b to 0.39 V, so ``q2b`` steps on the dip and the division by 3 is lost. Fix: a keeper in ``mmd_tspc2``, a 0.3/0.13 µm PMOS from vdd to b gated by qb, which gives 24 µA at b = 1 V against 14 µA of leakage and holds b at 1.00 V or above. The dip itself is still there and its source in ``xc2`` is inferred, not shown. Run: ``mmd_quick`` met at typical, slow and fast and at all four crossings, with delays within 0.03 ps of before, and ``model`` at slow, where the divider delay spread over P stays at 0.93 ps and the jitter reads 1.041 ps.
+
+Supply pushing, second and third attempts
+-----------------------------------------
+
+These follow the first attempt (6, QVCO). Neither change was taken into the design.
+
+55. **Pushing split by path (R3-4).** With each supply on its own source, 10 MHz of ripple gave 29.8 MHz/V through the tank supply and 28.4 MHz/V through the bias block's core currents at typical, and 91.5 and 54.2 MHz/V at fast. Summed as phasors with the small paths (bank inverters, band-bit level, buffers, each under 7 MHz/V), they reproduce the bench within 1 %. Above their corner the vb and vn filters form capacitive dividers with the coupling capacitors, which put 0.065 of the common-mode ripple on vb and 0.29 on vn. At fast the direct common-mode term (−68 MHz/V static) comes from the NMOS troughs going into triode, and it fell to −27 MHz/V with 7 % less core current. Runs: the ``vco`` bench's sine deck split by supply, static and with ripple, at typical and fast (a worktree copy, 2026-12-23).
+56. **Tail gate filter (second attempt).** A 100 kΩ rppd and a 1.35 pF cap_cmim between the mirror diode and the tail device took out the bias path's quadrature part (typical −47.0+23.8j MHz/V became −45.9+3.5j). The pushing still read 46.1 MHz/V at typical and 118.1 at fast, because the common-mode ripple on the tail node now couples through the tail's Cgd onto its high-impedance gate, which raised the tank path from 29.8 to 44.1 MHz/V at typical. The oscillating core also drew about 3 % more current, 4.02 mA at fast against the 4 mA limit. Runs: ``vco`` at typical and fast, stopped by the bench's 30-minute limit on one core and read from the 16 and 12 runs that finished.
+57. **Stiffer tail, vb and vn (third attempt).** The tail filter capacitor was raised to 5.4 pF and the tail ratio cut from 33.5 to 32.5, and the vb and vn filters were given 15 pF with 31 kΩ, which keeps their time constant. The pushing read 14.2 MHz/V at typical with every other typical ``vco`` figure met, but 50.9 MHz/V at fast, where the direct common-mode term of the voltage-limited core remains. The typical figure is partly a fortunate sum, since the bias and injection terms now over-cancel the direct term. The cost is about 33,000 µm² of cap_cmim and no power. Slow, ``tank_voltages``, the mismatch run and the loop were not run, so the change was not adopted. Runs: ``vco`` at typical and fast (worktree copy, ``signoff sim``).
+
+What is left at fast is the core supply moving the tank common mode while the core is voltage-limited. A regulated core supply would need about 15 dB of rejection at 10 MHz on 7 to 8 mA and 0.1 to 0.15 V of dropout at slow, where the loop gain is already 2.27, plus either an error amplifier faster than 10 MHz (about 0.3 to 1 mW) or tens of pF of decoupling. Amplitude control that keeps the fast corner out of deep voltage limiting would need about 15 % less current there (estimated from one static run) and its own loop. Either would be combined with the third attempt's filters.

@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`.
+The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). A later CI run (2026-12-23 from 11:54 UTC, commit 9faca05, with the faster bench settings and the keeper in the MMD's last cell) ran every bench and reproduced the table with the same verdicts: its figures differ by at most 0.01 ps of jitter (1.04 ps at slow), 0.06 MHz of band edge, 0.01° of quadrature (1.89° worst of 12) and 0.2 points of step agreement (3.35, 3.55 and 4.86 % at typical, slow and fast), and pushing read 134.7 MHz/V at fast. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -238,7 +238,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 04:40 UTC) took 102 minutes (6130 s), far over the 60 minutes aimed at. The prescaler's configuration took 28 minutes beside the other (its `prescaler` bench alone 1605 s, against 416 s when it ran first and alone the day before), the PLL's spec check 83 minutes (4984 s) and its planted faults 19 minutes (1121 s). Every deck now runs ngspice on one thread, since its default of two OpenMP threads cost 42 % more CPU for 27 % less wall time, the `loop` bench probes four bands at once and runs its pump and filter decks beside the settling run, and the two configurations run together, but the run was no shorter than the 104 minutes of 2026-12-22. signoff starts the three `vco` corners (four decks each) and the twelve `quadrature` samples first, so with the prescaler's nine decks there were some 26 simulations on 8 cores for the first 25 minutes, and the `loop` corners, which take 22 to 30 minutes each alone, started about 39 minutes in and ran for 30 to 45 minutes under load. Alone at typical the `loop` bench took 29.6 minutes before these changes, the `vco` bench 6 minutes on two threads, the `model` bench 8.8 minutes, a `quadrature` sample 5.8 minutes and the `flow` bench 3.5 minutes. That run failed: a singular-matrix warning that ngspice had solved by gmin stepping voided the `vco` bench at slow and the `loop` bench at typical. The log check was mended and both benches were rerun alone at those corners (`signoff sim`), but the whole CI was not run again on the mended commit.
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 9faca05 with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 11:54 UTC) took 59.7 minutes (3581 s for `make test`), just inside the 60 minutes aimed at, so there is little margin. The prescaler's configuration gave SIGNOFF PASS in 17 minutes beside the other (its `prescaler` bench 1042 s). The PLL's spec check took 52 minutes (3140 s) and its planted faults 7 minutes (420 s), and it ended SIGNOFF OPEN with `vco_pushing` as the only failing row, which is on `signoff/pending`. The run before (2026-12-23, from 04:40 UTC) had taken 102 minutes. What cut it: KLU in the QVCO, quadrature and loop decks, the quadrature deck read from 10 ns in place of 30 ns, the PFD deck's offsets in one transient, half the time steps in the prescaler's sweep, the `model` bench's QVCO runs as separate processes four at a time, and source stepping in place of failing gmin stepping for the loop bench's level runs (Design failures, notes 48 to 53). In that run the three `loop` corners started 13 to 16 minutes in and took 26 to 31 minutes each, and they set the end of the spec check. Alone at typical the `loop` bench takes 25.3 minutes (51.3 CPU-minutes), the `vco` bench 5.9 minutes, a `quadrature` sample 2.9 minutes and the `model` bench about 7 minutes.
 
 ### Phase-domain model
 
@@ -259,10 +259,10 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 | PFD (`pfd_quick`) | late at 2.75 ns, **missed** | late at 1.15 ns, **missed** | late at 0.6 ns, **missed** | late at 2.75 ns, **missed** |
 | Output buffer | duty 49.2 % | duty 50.5 % | duty 49.9 % | duty 50.3 % |
 | Tap buffer and prescaler | divides by 2 and 3 at 4.5 GHz | same | same | same |
-| MMD (`mmd_quick`) | 0 errors | **6 errors in 14 cycles** | 0 errors | 0 errors |
+| MMD (`mmd_quick`, 2026-12-23, with the keeper in its last cell) | 0 errors | 0 errors | 0 errors | 0 errors |
 | QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.010° | loop gain 2.67, 0.002° | loop gain 3.12, 0.002° |
 
-The PFD's late threshold and the MMD at the fast and hot crossing miss their own rows there, and both stand in `signoff/pending`. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
+The PFD's late threshold misses its own row at every crossing and stands in `signoff/pending`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
 
 ### Known limitations
 
