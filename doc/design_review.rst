@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, and a reading of the first closed loop added R3-1 to R3-10. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, a reading of the first closed loop added R3-1 to R3-10, and a reading of the finished loop added R4-1 to R4-9. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,51 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - serious
      - The case held: the delay from the VCO edge to ``div`` stepped by 10.5 ps over P at typical (334 to 344 ps) and 13 ps at slow, and the model folded 1.24 ps of MASH noise into the 1.63 ps of jitter at slow, well over 3 dB of the fractional spur (−46.4 dBc at slow). ``div`` is now retimed inside the MMD by a TSPC flip-flop clocked by the prescaler's output, which takes the last cell's end-of-cycle pulse only on the edges that raise the first cell's output and holds its state on the others, because that pulse trails its launching edge by 0.5 to 1.3 input periods over the corners. The word latches close on the retimed pulse.
      - The ``model`` bench's divider deck: the delay over P spreads by 0.49 ps at typical and 0.97 ps at slow, the folding part of the jitter falls to 0.24 ps, the jitter at slow to 1.27 ps and the fractional spur to −63.7 dBc (before the pump current was lowered; 1.03 ps and −66.1 dBc after). ``mmd_quick`` counts right at 3.92, 4.08 and 4.58 GHz at every corner (``signoff sim``, 2026-12-23).
+   * - R4-1
+     - At the crossings ss, 125 °C with bcs passives and ff, 1.14 V, 125 °C the late flag switches at 0.6 and 1.15 ns. In lock UP stays high for the offset share (about 0.69 ns) plus the reset pulse, and the MASH moves the divider edge by up to about ±2.3 VCO periods, so late is set in about 86 % and 5.5 % of locked cycles there (MASH twin with dither, 4.000 GHz, estimate). The lock detector restarts its count on any late cycle, so lock is never declared and the sequencer ends in cal_fail with the loop locked.
+     - serious
+     - Time the late sample in VCO periods, for example on the fourth prescaler edge while UP or DN is high. Not built yet.
+     - ``pfd_quick`` over the in-lock range and at the four crossings, and a logic-bench case with late set in a seeded 5 % of locked cycles. Neither exists yet, and the case stands in ``signoff/pending`` (``crossing-pfd-late``).
+   * - R4-2
+     - The ``prescaler`` bench holds ``mod`` high from a DC source, so ``prescaler_fmax`` (5.0 GHz at slow) times a free-running divide by 3 and never the modulus loop through the MMD's first cell, which limits the chain. With the extracted prescaler the chain counts right at 4.58 GHz at slow and miscounts at 4.7 GHz, and at ss, 125 °C with bcs passives the top band sits about 2 % above slow (estimate). A divider that drops periods reads the oscillator slow, and the loop sticks at the rail.
+     - serious
+     - Close the modulus loop in the row's bench and judge 16 + P, with the chain at least 4.6 GHz at every corner and above the railed oscillator at every crossing. Not built yet.
+     - The ``prescaler`` bench with the fixture MMD, and ``mmd_quick`` copies at the crossings. Neither exists yet, and the case stands in ``signoff/pending`` (``review-R4-2`` and ``prescaler-speed-margin``).
+   * - R4-3
+     - The edge-jitter deck of the ``model`` bench still clocks the last MMD cell from a clean source and takes ``div`` from ``mod2``, while ``div`` now comes from the prescaler's output through the retiming flop and its buffers.
+     - lesser
+     - Rebuild the deck from the present MMD with the tap buffer and the prescaler. Not built yet.
+     - The ``model`` bench's divider part of the jitter. It stands in ``signoff/pending`` (``review-R4-3``).
+   * - R4-4
+     - The 100 kΩ filters on vb and vn need about 3 µs after ``en``, while the first count window of the band search opens 1.28 µs after it.
+     - lesser
+     - Let the sequencer wait for the filters, charge them fast at start-up, or count their settling in ``lock_time_us``. Not built yet.
+     - The logic bench's cold start and the ``model`` bench's lock time. It stands in ``signoff/pending`` (``loop-bias-filter-settling``).
+   * - R4-5
+     - The model's phase margin leaves out the PFD's sampling delay (about ωc·Tref/2, 2.2° near 1.8 MHz), and the ten-cycle run's pump slope reads 0.88 of Icp with no cause found.
+     - lesser
+     - Add the sampling delay, and find the cause of the slope or carry the measured slope into the model. Not built yet.
+     - The model's margin at every corner. It stands in ``signoff/pending`` (``review-R4-5`` and ``pump-slope``).
+   * - R4-6
+     - ``CTRL.dither`` resets to 0, while the jitter and the fractional spur assume dither on. With dither off the model gives about −54 to −56 dBc of fractional spur, against −62 to −67 dBc with it.
+     - lesser
+     - Make the reset value what the datasheet's figures assume, or give both. Not settled yet.
+     - The datasheet's conditions and the ``model`` bench. It stands in ``signoff/pending`` (``review-R4-6``).
+   * - R4-7
+     - The coupling fault missed in the CI run of 2026-12-22 (0.001 to 0.003° on the patched copy) with no cause found, and the decks that hold the QVCO include ``circuits/qvco.spice`` by a path relative to the run.
+     - lesser
+     - Find the cause and make the catch independent of where the run starts, with ``qvco`` kept unlisted as a cell. Not done yet.
+     - The fault run of ``signoff/ostiq.toml``. It stands in ``signoff/pending`` (``review-R4-7``).
+   * - R4-8
+     - The output clocks' skew (0.00 to 0.04 ps) and duty cycle come from a run without mismatch, while the quadrature run gives 1.90° (about 1.3 ps).
+     - lesser
+     - Give the skew and duty cycle at the output pins over the mismatch samples. Not measured yet.
+     - The quadrature samples read at the output pins. It stands in ``signoff/pending`` (``review-R4-8``).
+   * - R4-9
+     - The size comments in ``circuits/charge_pump.spice`` still give 400 µA, a 40 µA offset and a 50 µA unit from before the pump took three quarters of a bias unit.
+     - lesser
+     - Give the present currents beside the devices, and in every block that the repairs touch. Not done yet.
+     - Reading the circuit files. It stands in ``signoff/pending`` (``review-R4-9``).
 
 Register staging
 ----------------
