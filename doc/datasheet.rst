@@ -379,6 +379,11 @@ Crossings
 
 The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22, before ``div`` was retimed and the bank and pump changed). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. One own row misses: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), so at ss, 125 °C with bcs passives the lock detector can flag a locked loop as late. The MMD lost the weight-8 part of P at ff, 1.14 V, 125 °C until its last cell was given a keeper, and on 2026-12-23 it counted right at all four crossings (``mmd_quick``, schematic). The README gives the table.
 
+Sign-off
+--------
+
+The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every row of the specification was met in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
+
 Limitations
 -----------
 
