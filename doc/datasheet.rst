@@ -382,7 +382,7 @@ The blocks' shortest decks were also run at four crossings of the specification'
 Sign-off
 --------
 
-The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every row of the specification was met in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
+The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every other row passed in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
 
 Limitations
 -----------
