@@ -128,7 +128,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - The case held: the delay from the VCO edge to ``div`` stepped by 10.5 ps over P at typical (334 to 344 ps) and 13 ps at slow, and the model folded 1.24 ps of MASH noise into the 1.63 ps of jitter at slow, well over 3 dB of the fractional spur (−46.4 dBc at slow). ``div`` is now retimed inside the MMD by a TSPC flip-flop clocked by the prescaler's output, which takes the last cell's end-of-cycle pulse only on the edges that raise the first cell's output and holds its state on the others, because that pulse trails its launching edge by 0.5 to 1.3 input periods over the corners. The word latches close on the retimed pulse.
      - The ``model`` bench's divider deck: the delay over P spreads by 0.49 ps at typical and 0.97 ps at slow, the folding part of the jitter falls to 0.24 ps, the jitter at slow to 1.27 ps and the fractional spur to −63.7 dBc (before the pump current was lowered; 1.03 ps and −66.1 dBc after). ``mmd_quick`` counts right at 3.92, 4.08 and 4.58 GHz at every corner (``signoff sim``, 2026-12-23).
    * - R4-1
-     - At the crossings ss, 125 °C with bcs passives and ff, 1.14 V, 125 °C the late flag switches at 0.6 and 1.15 ns. In lock UP stays high for the offset share (about 0.69 ns) plus the reset pulse, and the MASH moves the divider edge by up to about ±2.3 VCO periods, so late is set in about 86 % and 5.5 % of locked cycles there (MASH twin with dither, 4.000 GHz, estimate). The lock detector restarts its count on any late cycle, so lock is never declared and the sequencer ends in cal_fail with the loop locked.
+     - At the crossings ss, 125 °C with bcs passives and ff, 1.14 V, 125 °C the late flag switches at 0.6 and 1.15 ns (``make crossings``, schematic, 2026-12-22). In lock UP stays high for the offset share (about 0.69 ns) plus the reset pulse, and the MASH moves the divider edge by up to about ±2.3 VCO periods, so late is set in about 86 % and 5.5 % of locked cycles there (MASH twin with dither, 4.000 GHz, estimate). The lock detector restarts its count on any late cycle, so lock is never declared and the sequencer ends in cal_fail with the loop locked.
      - serious
      - Time the late sample in VCO periods, for example on the fourth prescaler edge while UP or DN is high. Not built yet.
      - ``pfd_quick`` over the in-lock range and at the four crossings, and a logic-bench case with late set in a seeded 5 % of locked cycles. Neither exists yet, and the case stands in ``signoff/pending`` (``crossing-pfd-late``).
