@@ -391,5 +391,5 @@ Limitations
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
 - The divider chain counts right at 4.58 GHz at slow but has under 3 % of margin above that with the extracted prescaler.
 - ``CTRL.dither`` resets to 0, while the jitter and fractional spur figures above are taken with dither on. Set it with the first commit. With dither off the model gives about −54 to −56 dBc of fractional spur near an integer, against −62 to −67 dBc with it (figures of the design review of the finished loop, not rerun here).
-- At two crossings (ss, 125 °C with bcs passives, and ff, 1.14 V, 125 °C) the late flag comes early enough that the MASH swing would set it in most locked cycles, so lock would not be declared there (estimate from the MASH twin).
+- At two crossings (ss, 125 °C with bcs passives, and ff, 1.14 V, 125 °C) the late flag comes early enough that the MASH swing would set it in about 86 % and 5.5 % of locked cycles, and any late cycle restarts the lock count, so lock would not be declared there (estimate from the MASH twin).
 - Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.
