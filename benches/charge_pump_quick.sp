@@ -34,7 +34,15 @@ vref refs 0 pulse(0 {vdd} 4n 40p 40p 3.3n 6.6667n)
 vdiv divs 0 pulse(0 {vdd} 4n 40p 40p 2n 6.6667n)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
-xpfd ref div up upb dn dnb late vdd 0 pfd
+
+* Drive the PFD's late sampler with a prescaler clock, 4.000 GHz at the VCO
+* A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
+* kit buffers square it.
+vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n)
+xbpck1 pcka pcks vdd 0 sg13g2_buf_1
+xbpck pclk pcka vdd 0 sg13g2_buf_2
+xwpck pclk 0 cparasitic c=30f
+xpfd ref div pclk up upb dn dnb late vdd 0 pfd
 xcp up upb dn dnb out 0 vmid ibias2 vdd 0 charge_pump
 vout out 0 0.55
 * Hold ties cp to vmid for the operating point and lets go after the first cycle.
@@ -104,13 +112,17 @@ foreach vo 0.30 0.55 0.80
   echo "offset_ua_$tag = $ioff"
   echo "mismatch_pct_$tag = $&mm"
   echo "icp_ratio_$tag = $&ratio"
-  if iup < 300
-    echo "pump error: up current $&iup uA at $vo V"
+
+  * Check both currents against eight reference units
+  * The unit follows the bias block's rppd over the corners, so the pump is held to its ratio.
+  let rdn = idn/$ib
+  if abs(ratio - 8) > 0.8
+    echo "pump error: up current $&iup uA, $&ratio units, at $vo V"
     let e = $failures + 1
     set failures = "$&e"
   end
-  if idn < 300
-    echo "pump error: dn current $&idn uA at $vo V"
+  if abs(rdn - 8) > 0.8
+    echo "pump error: dn current $&idn uA, $&rdn units, at $vo V"
     let e = $failures + 1
     set failures = "$&e"
   end

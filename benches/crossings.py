@@ -22,8 +22,8 @@ CROSSINGS = ("slow_cold", "fast_hot_low", "slow_passives_fast", "fast_passives_s
 BENCHES = {
     "bias_quick": {"figures": ["icp_ua", "ivco0_ua", "vmid_v", "startup_ns", "power_uw"],
                    "criteria": []},
-    "pfd_quick": {"figures": ["late_errors", "reset_pulse_ps", "late_lag_threshold_ns",
-                              "late_lead_threshold_ns"],
+    "pfd_quick": {"figures": ["late_errors", "reset_pulse_ps", "late_lag_min_ns", "late_lag_max_ns",
+                              "late_lead_min_ns", "late_lead_max_ns"],
                   "criteria": [("late_errors", "max", 0)]},
     "charge_pump_quick": {"figures": ["icp_up_ua_v0p55", "icp_dn_ua_v0p55", "offset_ua_v0p55",
                                       "mismatch_pct_worst", "lock_offset_ns", "pump_failures"],

@@ -95,7 +95,7 @@ FIT_BLOCKS = ("xbias", "xqvco", "xtapi", "xtapq", "xpre", "xmmd", "xpred", "xtie
               "xmmdlc", "xob0", "xob1", "xob2", "xob3")
 FIT_PORTS = "ip in qp qn vctrl icp clk0 clk90 clk180 clk270 div p0 p1 p2 p3 b0 b1 b2 b3 en vdd vss"
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
-LOOP_PORTS = "ref div late hold en vctrl vdd vss"
+LOOP_PORTS = "ref div pred late hold en vctrl vdd vss"
 PUMP = "xpump"
 
 
@@ -180,6 +180,14 @@ def static_inputs(band=None, word=None, hold=0, en=1):
     levels["en"] = [(0.0, en)]
     if hold is not None:
         levels["hold"] = [(0.0, hold)]
+    return levels
+
+
+def settle_inputs():
+    """Static inputs of the settling run; the late sampler's prescaler clock is held low, because
+    the dividers there are behavioural and no prescaler exists."""
+    levels = static_inputs(hold=0)
+    levels["pred"] = [(0.0, 0)]
     return levels
 
 
@@ -379,7 +387,7 @@ def settle_run(workdir, env, fit, point, netlist_text):
     parent = workdir / "ostiq_loop.spice"
     parent.write_text(open_top(LOOP_BLOCKS, LOOP_PORTS, "ostiq_loop"))
     deck = fill("loop_settle.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
-                parent=parent, subckt="ostiq_loop", inputs=logic_inputs(static_inputs(hold=0)),
+                parent=parent, subckt="ostiq_loop", inputs=logic_inputs(settle_inputs()),
                 cvar=f"{point['cvar']:.5g}", cntl=" ".join(f"{v:.3f}" for v in TABLE_VOLTS),
                 freq=" ".join(f"{f / (2 * TICK_STEP):.8e}" for f in table), vvp=vvp,
                 cosim_delay=f"{COSIM_DELAY:g}", ref_delay=f"{first_div - lead:.6g}",

@@ -10,9 +10,11 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * bias, PFD, pump and filter as transistors
-xtop ref div late hold en vctrl vdd 0 ${subckt}
+xtop ref div pred late hold en vctrl vdd 0 ${subckt}
 
 * logic inputs
+* pred, the late sampler's clock, is held low, since no prescaler runs here. The pfd_quick
+* deck judges late.
 ${inputs}
 xlate latel late vbench 0 sg13g2_inv_1
 

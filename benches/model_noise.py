@@ -34,7 +34,7 @@ MIN_EDGES = 20
 NOISE_VTH = 0.4
 OVERDRIVE_FLOOR = 1e-4
 PFD_PATH = ("xfup", "xfdn", "xrst", "xrdly", "xdup", "xdupb", "xddn", "xddnb")
-PFD_LOADS = {"xtie": None, "xosr": {"clk"}, "xosd": {"clk"}, "xlu1": {"a"}, "xld1": {"a"}}
+PFD_LOADS = {"xtie": None, "xosr": {"clk"}, "xosd": {"clk"}, "xlup": {"d"}, "xldn": {"d"}}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -362,7 +362,7 @@ def edge_circuit(netlist_text, vdd, period=EDGE_PERIOD):
     flat.expand("mmd_c2c", ["mload2", "low", "mod2", "vdd", "vdd", "vdd", "0"], "mmd_tspc3", {})
 
     # PFD path and its loads, pump with its switch drivers
-    flat.expand("pfd", ["ref", "div", "up", "upb", "dn", "dnb", "late", "vdd", "0"], "pfd", {},
+    flat.expand("pfd", ["ref", "div", "pclk", "up", "upb", "dn", "dnb", "late", "vdd", "0"], "pfd", {},
                 noisy=lambda name: name in PFD_PATH, keep={**{name: None for name in PFD_PATH}, **PFD_LOADS})
     flat.expand("cp", ["up", "upb", "dn", "dnb", "cp", "hold", "vmid", "icp", "vdd", "0"], "charge_pump", {},
                 noisy=lambda name: name.startswith(("xg", "xhinv")))

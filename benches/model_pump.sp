@@ -28,7 +28,15 @@ vsweep divs dl pwl(${sweep})
 vdiv dl 0 pulse(0 0 4n 40p 40p 2n 6.6667n)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
-xpfd ref div up upb dn dnb late vdd 0 pfd
+
+* Drive the PFD's late sampler with a prescaler clock, 4.000 GHz at the VCO
+* A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
+* kit buffers square it.
+vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n)
+xbpck1 pcka pcks vdd 0 sg13g2_buf_1
+xbpck pclk pcka vdd 0 sg13g2_buf_2
+xwpck pclk 0 cparasitic c=30f
+xpfd ref div pclk up upb dn dnb late vdd 0 pfd
 xcp up upb dn dnb out 0 vmid icp vdd 0 charge_pump
 vsense out cp 0
 xlf cp vctrl 0 loop_filter

@@ -26,11 +26,18 @@ vdiv divs 0 pwl(0 0 1 0)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
+* Drive the prescaler clock through kit buffers
+* A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
+* buffers square it, and the control block sets its frequency for each run.
+vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n)
+xbpck1 pcka pcks vdd 0 sg13g2_buf_1
+xbpck pclk pcka vdd 0 sg13g2_buf_2
+
 * Supply the PFD and the pump separately
 * The pump output is held at mid-window.
 vpfd vddpfd 0 {vdd}
 vpump vddpump 0 {vdd}
-xdut ref div up upb dn dnb late vddpfd 0 pfd
+xdut ref div pclk up upb dn dnb late vddpfd 0 pfd
 xcp up upb dn dnb out 0 vmid ibias vddpump 0 charge_pump
 vout out 0 0.55
 
@@ -48,151 +55,218 @@ xw7 late 0 cparasitic c=30f
 xw8 out 0 cparasitic c=20f
 xw9 icp 0 cparasitic c=30f
 xw10 vmid 0 cparasitic c=30f
+xw11 pclk 0 cparasitic c=30f
 
 .control
 set num_threads=1
-set offs = ( 0.0 -3.0 -2.5 -2.4 -2.3 -2.2 -2.1 -2.0 -1.9 -1.8 -1.7 -1.6 -1.5 -1.4 -1.3 -1.0 -0.2 0.2 1.0 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 3.0 )
-set labs = ( zero m3p0 m2p5 m2p4 m2p3 m2p2 m2p1 m2p0 m1p9 m1p8 m1p7 m1p6 m1p5 m1p4 m1p3 m1p0 m0p2 p0p2 p1p0 p1p3 p1p4 p1p5 p1p6 p1p7 p1p8 p1p9 p2p0 p2p1 p2p2 p2p3 p2p4 p2p5 p3p0 )
+option klu
+
+* Offsets in ns, each held for a number of reference cycles
+* A divider lags for positive offsets. The in-lock range is a lag of 0.1 to 1.4 ns (the
+* offset share, the MASH swing and the pump's static lag at the window's top), and the row's
+* bounds are 1.5 and 2.2 ns. The fast prescaler clock gives the earliest sample, so it runs
+* the offsets that must leave late low, and the slow clock runs those that must set it. The
+* bounds run 8 cycles, so that the clock takes 8 phases spread over its period.
+set offs1 = ( -1.5 0.1 0.7 1.0 1.3 1.4 1.5 )
+set reps1 = ( 8 1 1 1 1 1 8 )
+set offs2 = ( -2.2 2.2 )
+set reps2 = ( 8 8 )
 let vh = $&vddc/2
 set vhalf = "$&vh"
 set period = 6.6667e-9
 
+* Prescaler periods of the two runs
+* A reference period holds 13 5/8 and 12 7/8 of them, so 8 cycles see 8 phases spread
+* evenly over the period. They stand for 4.088 and 3.862 GHz at the VCO, outside 4.08 and
+* 3.92, so each run is a little harder than the band's end.
+set pcks = ( 4.89299e-10 5.17802e-10 )
+set pnames = ( fast slow )
+
 * Keep running values in variables
 * Vectors do not outlive the next analysis.
 set errors = 0
-set lag0 = 0
-set lag1 = 9
-set lead0 = 0
-set lead1 = 9
 set reset_ps = 0
 set pfd_uw = 0
 set pump_uw = 0
+set lagmin = 9
+set lagmax = 0
+set leadmin = 9
+set leadmax = 0
 
-* Run zero offset alone for two cycles
-* The reset pulse and the powers are read in its second cycle. Read in the sweep,
-* after a cycle with its own offset, the PFD power came out 3 % lower at fast.
+* Run zero offset alone for two cycles at 4.000 GHz
+* The reset pulse and the powers are read in its second cycle.
 let vd = $&vddc
 alter @vdiv[pwl] = [ 0 0 4e-9 0 4.04e-9 $&vd 6.04e-9 $&vd 6.08e-9 0 10.6667e-9 0 10.7067e-9 $&vd 12.7067e-9 $&vd 12.7467e-9 0 ]
+let vh2 = $&vddc/2
+alter @vpck[sin] = [ $&vh2 $&vh2 2e9 0.1e-9 ]
 echo "running zero offset"
 tran 2p 14.1n 0 10p
-set zeroplot = $curplot
-
-* Build the divider wave, one other offset per reference cycle
-* Cycle 0 repeats the first offset, so every read cycle follows a full one. The
-* offsets rise through the list, so each read ends before the next cycle's edges.
-set pts = ( 0 0 )
-set k = 0
-set first = $offs[2]
-foreach off $first $offs
-  if $off <> 0
-    let rise0 = 4e-9 + $k*$period + $off*1e-9
-    let rise1 = rise0 + 40e-12
-    let fall0 = rise0 + 2.04e-9
-    let fall1 = rise0 + 2.08e-9
-    set pts = ( $pts $&rise0 0 $&rise1 $&vddc $&fall0 $&vddc $&fall1 0 )
-    let kn = $k + 1
-    set k = "$&kn"
-  end
+let t2 = 4e-9 + $period
+let tup = t2 - 1e-9
+meas tran tup0 trig v(up) val=$vhalf rise=1 td=$&tup targ v(up) val=$vhalf fall=1 td=$&tup
+meas tran tdn0 trig v(dn) val=$vhalf rise=1 td=$&tup targ v(dn) val=$vhalf fall=1 td=$&tup
+let rp = tup0*1e12
+if tdn0 < tup0
+  let rp = tdn0*1e12
 end
-alter @vdiv[pwl] = [ $pts ]
+set reset_ps = "$&rp"
+let t1 = t2 - 0.5*$period
+let t3 = t2 + 0.5*$period
+meas tran ipfd avg i(vpfd) from=$&t1 to=$&t3
+meas tran ipump avg i(vpump) from=$&t1 to=$&t3
+let pw = -ipfd*$&vddc*1e6
+set pfd_uw = "$&pw"
+let pw = -ipump*$&vddc*1e6
+set pump_uw = "$&pw"
 
-* Run the other offsets in one transient
-let tstop = 4e-9 + 32*$period + 6e-9
-echo "running 32 offsets in one transient to $&tstop s"
-tran 2p $&tstop 0 10p
-set sweepplot = $curplot
-
-set n = 1
-foreach off $offs
-  set lab = $labs[$n]
-  let kn = $n - 1
-  set k = "$&kn"
-
-  * Measure widths and flag in the read cycle
-  if $off = 0
-    setplot $zeroplot
-    let t2 = 4e-9 + $period
+foreach run 1 2
+  if $run = 1
+    set offs = ( $offs1 )
+    set reps = ( $reps1 )
   else
-    setplot $sweepplot
-    let t2 = 4e-9 + $k*$period
+    set offs = ( $offs2 )
+    set reps = ( $reps2 )
   end
-  let tup = t2 - 1e-9
-  let tdn = t2 + $off*1e-9 - 0.5e-9
-  let tlate = t2 + 2.8e-9
-  if $off > 0
-    let tlate = t2 + $off*1e-9 + 2.8e-9
-  end
-  meas tran tup_$lab trig v(up) val=$vhalf rise=1 td=$&tup targ v(up) val=$vhalf fall=1 td=$&tup
-  meas tran tdn_$lab trig v(dn) val=$vhalf rise=1 td=$&tdn targ v(dn) val=$vhalf fall=1 td=$&tdn
-  meas tran vlate_$lab find v(late) at=$&tlate
-  let upps = tup_$lab*1e12
-  let dnps = tdn_$lab*1e12
-  let lateflag = vlate_$lab gt $vhalf
-  echo "offset $off ns"
-  echo "up_ps_$lab = $&upps"
-  echo "dn_ps_$lab = $&dnps"
-  echo "late_$lab = $&lateflag"
+  set pck = $pcks[$run]
+  set pname = $pnames[$run]
 
-  * Take reset pulse and power at zero offset
-  if $off = 0
-    let rp = upps
-    if dnps < upps
-      let rp = dnps
+  * Build the divider wave, one offset a cycle
+  * Cycle 0 repeats the first offset, so every read cycle follows a full one. The offsets
+  * rise through the list, so each read ends before the next cycle's edges.
+  set pts = ( 0 0 )
+  set k = 0
+  set n = 1
+  foreach off $offs
+    set r = $reps[$n]
+    if $n = 1
+      let rn = $r + 1
+      set r = "$&rn"
     end
-    set reset_ps = "$&rp"
-    let t1 = t2 - 0.5*$period
-    let t3 = t2 + 0.5*$period
-    meas tran ipfd avg i(vpfd) from=$&t1 to=$&t3
-    meas tran ipump avg i(vpump) from=$&t1 to=$&t3
-    let pw = -ipfd*$&vddc*1e6
-    set pfd_uw = "$&pw"
-    let pw = -ipump*$&vddc*1e6
-    set pump_uw = "$&pw"
+    let j = 0
+    while j < $r
+      let rise0 = 4e-9 + $k*$period + $off*1e-9
+      let rise1 = rise0 + 40e-12
+      let fall0 = rise0 + 2.04e-9
+      let fall1 = rise0 + 2.08e-9
+      set pts = ( $pts $&rise0 0 $&rise1 $&vddc $&fall0 $&vddc $&fall1 0 )
+      let kn = $k + 1
+      set k = "$&kn"
+      let j = j + 1
+    end
+    let nn = $n + 1
+    set n = "$&nn"
   end
+  alter @vdiv[pwl] = [ $pts ]
+  let tstop = 4e-9 + $k*$period + 6.5e-9
 
-  * Track the thresholds by sign
-  let mag = abs($off)
-  if $off > 0
-    if lateflag > 0.5
-      if mag < $lag1
-        set lag1 = "$&mag"
-      end
-    else
-      if mag > $lag0
-        set lag0 = "$&mag"
-      end
-    end
-  end
-  if $off < 0
-    if lateflag > 0.5
-      if mag < $lead1
-        set lead1 = "$&mag"
-      end
-    else
-      if mag > $lead0
-        set lead0 = "$&mag"
-      end
-    end
-  end
+  * Run the sweep with the prescaler clock of this run
+  let fpck = 1/$pck
+  alter @vpck[sin] = [ $&vh2 $&vh2 $&fpck 0.1e-9 ]
+  echo "running $k cycles with the $pname prescaler clock, period $pck s"
+  tran 2p $&tstop 0 20p
 
-  * Check the flag against 1.5 and 2.2 ns
-  if mag > 2.15
-    if lateflag < 0.5
-      echo "late error: offset $off ns reads 0"
-      let e = $errors + 1
-      set errors = "$&e"
-    end
-  end
-  if mag < 1.55
-    if lateflag > 0.5
-      echo "late error: offset $off ns reads 1"
-      let e = $errors + 1
-      set errors = "$&e"
-    end
-  end
+  * Read late after the later of the two edges of every cycle
+  * Each cycle's threshold is its offset plus the time from the end of UP (DN for a leading
+  * divider) to the sample clock, so the thresholds come with the flags.
+  set k = 1
+  set n = 1
+  foreach off $offs
+    set r = $reps[$n]
+    set flagged = 0
+    let j = 0
+    while j < $r
+      let t2 = 4e-9 + $k*$period
+      let tedge = t2 + $off*1e-9
+      let tlate = t2 + 3.2e-9
+      if $off > 0
+        let tlate = tedge + 3.2e-9
+        meas tran tfall when v(up)=$vhalf fall=1 td=$&t2
+        meas tran tsample when v(xdut.refd)=$vhalf rise=1 td=$&t2
+      else
+        meas tran tfall when v(dn)=$vhalf fall=1 td=$&tedge
+        meas tran tsample when v(xdut.divd)=$vhalf rise=1 td=$&tedge
+      end
+      let thr = abs($off) + (tsample - tfall)*1e9
+      meas tran vl find v(late) at=$&tlate
+      let lateflag = vl gt $vhalf
+      let fl = $flagged + lateflag
+      set flagged = "$&fl"
 
-  let nn = $n + 1
-  set n = "$&nn"
+      * Check that the flag agrees with the threshold
+      * The sampler needs UP a setup time before its clock, so a flag may come with a
+      * threshold up to 0.25 ns above the offset, never below it by more than 0.05 ns.
+      if lateflag > 0.5
+        if thr > abs($off) + 0.25
+          echo "late error: offset $off ns flags with its threshold at $&thr ns"
+          let e = $errors + 1
+          set errors = "$&e"
+        end
+      else
+        if thr < abs($off) - 0.05
+          echo "late error: offset $off ns stays low with its threshold at $&thr ns"
+          let e = $errors + 1
+          set errors = "$&e"
+        end
+      end
+
+      * Keep the lowest threshold of the fast clock and the highest of the slow one
+      if $off > 0
+        if $run = 1
+          if thr < $lagmin
+            set lagmin = "$&thr"
+          end
+        else
+          if thr > $lagmax
+            set lagmax = "$&thr"
+          end
+        end
+      else
+        if $run = 1
+          if thr < $leadmin
+            set leadmin = "$&thr"
+          end
+        else
+          if thr > $leadmax
+            set leadmax = "$&thr"
+          end
+        end
+      end
+
+      * Measure the widths in the first cycle of each offset
+      if j = 0
+        let tup = t2 - 1e-9
+        let tdn = t2 + $off*1e-9 - 0.5e-9
+        meas tran tupw trig v(up) val=$vhalf rise=1 td=$&tup targ v(up) val=$vhalf fall=1 td=$&tup
+        meas tran tdnw trig v(dn) val=$vhalf rise=1 td=$&tdn targ v(dn) val=$vhalf fall=1 td=$&tdn
+        let upps = tupw*1e12
+        let dnps = tdnw*1e12
+        echo "offset $off ns, $pname clock: up $&upps ps, dn $&dnps ps"
+      end
+      let kn = $k + 1
+      set k = "$&kn"
+      let j = j + 1
+    end
+    echo "offset $off ns, $pname clock: late in $flagged of $r cycles"
+
+    * Check the flag against 1.5 and 2.2 ns
+    let mag = abs($off)
+    if mag > 2.15
+      if $flagged < $r
+        echo "late error: offset $off ns reads 0 in some cycle"
+        let e = $errors + 1
+        set errors = "$&e"
+      end
+    end
+    if mag < 1.55
+      if $flagged > 0
+        echo "late error: offset $off ns reads 1 in some cycle"
+        let e = $errors + 1
+        set errors = "$&e"
+      end
+    end
+    let nn = $n + 1
+    set n = "$&nn"
+  end
 end
 
 * Report
@@ -201,20 +275,10 @@ echo "ibias_ua = $&ib"
 echo "reset_pulse_ps = $reset_ps"
 echo "pfd_power_uw = $pfd_uw"
 echo "pump_power_uw = $pump_uw"
-if $lag0 > $lag1
-  echo "late error: flag not monotonic for a lagging divider"
-  let e = $errors + 1
-  set errors = "$&e"
-end
-if $lead0 > $lead1
-  echo "late error: flag not monotonic for a leading divider"
-  let e = $errors + 1
-  set errors = "$&e"
-end
-let thr = ($lag0 + $lag1)/2
-echo "late_lag_threshold_ns = $&thr"
-let thr = ($lead0 + $lead1)/2
-echo "late_lead_threshold_ns = $&thr"
+echo "late_lag_min_ns = $lagmin"
+echo "late_lag_max_ns = $lagmax"
+echo "late_lead_min_ns = $leadmin"
+echo "late_lead_max_ns = $leadmax"
 echo "late_errors = $errors"
 .endc
 .end

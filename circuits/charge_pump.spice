@@ -4,22 +4,22 @@
 * Take the reference
 * The diode is cascoded like every output branch, so the 8:1 ratio holds with the bottom
 * devices near 0.15 V. The port sits at one gate-source voltage (about 0.42 V).
-xmn0 xr ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ; unit, 50 uA
+xmn0 xr ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ; unit, 38 uA at typical (3/4 of a bias unit)
 xmn0c ibias vcn xr vss sg13_lv_nmos w=10u l=0.3u ng=2 ; unit cascode
 
-* Sink 400 uA
-xmn1 xn ibias vss vss sg13_lv_nmos w=80u l=1u ng=16 ; 400 uA
+* Sink eight units
+xmn1 xn ibias vss vss sg13_lv_nmos w=80u l=1u ng=16 ; 300 uA at typical, 253 slow, 360 fast
 xmn1c yn vcn xn vss sg13_lv_nmos w=80u l=0.3u ng=16 ; low Vdsat for out = 0.30 V
 
 * Steer the sink
-xmn3 out gn3 yn vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 40 mV drop at out = 0.30 V
+xmn3 out gn3 yn vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 9 mV drop at out = 0.30 V, typical
 xmn4 dumpn gn4 yn vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xmn3
 xmn3d out gn4 out vss sg13_lv_nmos w=20u l=0.13u ng=4 ; half size, takes the channel charge
 xmn4d dumpn gn3 dumpn vss sg13_lv_nmos w=20u l=0.13u ng=4 ; balances gate loads
-xmpdn dumpn dumpn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; dump near 0.55 V at 400 uA
+xmpdn dumpn dumpn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; dump near 0.58 V at 300 uA
 
 * Sink the offset
-xmn6 xo ibias vss vss sg13_lv_nmos w=8.3u l=1u ng=2 ; 40 uA, 10 % of Icp
+xmn6 xo ibias vss vss sg13_lv_nmos w=8.3u l=1u ng=2 ; 30 uA at typical, 10 % of Icp
 xmn6c out vcno xo vss sg13_lv_nmos w=8.3u l=0.3u ng=2 ; same density as the sink
 
 * Copy one unit to the PMOS side
@@ -28,16 +28,16 @@ xmn5c pref vcn x5 vss sg13_lv_nmos w=10u l=0.3u ng=2 ; unit cascode
 xmp0c pref vcp xp0 vdd sg13_lv_pmos w=30u l=0.3u ng=6 ; unit cascode
 xmp0 xp0 pref vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ; unit, three times the NMOS width
 
-* Source 400 uA
-xmp1 xp pref vdd vdd sg13_lv_pmos w=240u l=1u ng=48 ; 400 uA
+* Source eight units
+xmp1 xp pref vdd vdd sg13_lv_pmos w=240u l=1u ng=48 ; 300 uA at typical
 xmp1c yp vcp xp vdd sg13_lv_pmos w=240u l=0.3u ng=48 ; low Vdsat for out = 0.80 V at 1.14 V
 
 * Steer the source
-xmp3 out gp3 yp vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 30 mV drop at out = 0.80 V
+xmp3 out gp3 yp vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 18 mV drop at out = 0.80 V, typical
 xmp4 dumpp gp4 yp vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; matches xmp3
 xmp3d out gp4 out vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; half size, takes the channel charge
 xmp4d dumpp gp3 dumpp vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; balances gate loads
-xmndp dumpp dumpp vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; dump near 0.6 V at 400 uA
+xmndp dumpp dumpp vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; dump near 0.62 V at 300 uA
 
 * Drive the switches
 * Hold forces both output switches off and both dump switches on. Each gate sees one

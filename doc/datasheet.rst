@@ -111,6 +111,8 @@ Operating modes
 
 **Loss of lock.** Four late cycles in 64, or a running count beyond ±2, clear STATUS.lock and start a new search. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count and tries twice before it sets cal_fail (state 6).
 
+**Late cycles.** ``late`` is set when UP or DN is still high 3.5 to 4 prescaler periods after its edge, which is a phase offset of 1.76 to 2.17 ns over the corners and above the in-lock range of 0.1 to 1.4 ns. Every late cycle restarts the 512-cycle lock count. So a loop whose ``late`` is set in 5 % of its cycles does not declare lock, and after three waits of 1024 cycles it ends in state 6 with cal_fail set and ``hold`` asserted, with the VCO about 11 MHz off the target. It stays in that state after ``late`` stops until you write CTRL with commit set, which starts a new search. If ``late`` stops before the third wait ends, lock follows on a later retry without a write. From a held lock, the same 5 % cleared lock after 247 cycles in the bench's case and started a new search (logic bench, case ``sparse_late``).
+
 **Hold.** ``hold`` is asserted by the sequencer during every search. The pump's output switches are then off and the filter is tied to vmid through about 35 Ω.
 
 **Band override.** With CTRL.band_override set, the band in BAND_OVR is used and no search runs. This is meant for bring-up and characterisation.
@@ -330,7 +332,7 @@ Area
 Power
 -----
 
-The analog total is measured in lock. The split by block is an estimate from each block's bias currents at typical, and the logic's figure comes from the flow's power analysis. The analog total and the logic together come to about 41 mW at typical, against the specification's 90 mW.
+The analog total is measured in lock. The split by block is an estimate from each block's bias currents at typical, and the logic's figure comes from the flow's power analysis. The analog total and the logic together come to about 42 mW at typical, against the specification's 90 mW.
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +341,8 @@ The analog total is measured in lock. The split by block is an estimate from eac
      - Power at typical
      - Source
    * - Whole analog top in lock, buffers included
-     - 33.4 mW
-     - schematic, extracted prescalers, ``loop`` ten-cycle run, ``signoff sim`` at typical of 2026-12-23
+     - 34.9 mW
+     - schematic, extracted prescalers, ``loop`` ten-cycle run, ``signoff sim`` at typical of 2026-12-24
    * - QVCO, two cores
      - 7.6 mW
      - 3.17 mA a core from the ``vco`` bench, estimate
@@ -353,7 +355,10 @@ The analog total is measured in lock. The split by block is an estimate from eac
    * - Four output buffers
      - about 6 mW
      - 0.9 mA tails and the CMOS stages at 4 GHz, estimate
-   * - MMD, PFD, pump, bias and vmid
+   * - PFD with its late sampler
+     - 1.6 mW
+     - schematic, ``pfd_quick`` at zero offset with a 4.000 GHz prescaler clock, ``signoff sim`` at typical of 2026-12-24
+   * - MMD, pump, bias and vmid
      - about 4 mW
      - estimate, the rest of the measured total
    * - ``pll_ctrl``
@@ -377,7 +382,7 @@ The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from th
 Crossings
 ---------
 
-The blocks' shortest decks were also run at four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-22, before ``div`` was retimed and the bank and pump changed). The bias, pump, filter, hold, output buffer, tap buffer, prescaler and QVCO decks pass at all four. One own row misses: the PFD's late threshold lies outside 1.5 to 2.2 ns at every crossing (0.6 to 2.75 ns), so at ss, 125 °C with bcs passives the lock detector can flag a locked loop as late. The MMD lost the weight-8 part of P at ff, 1.14 V, 125 °C until its last cell was given a keeper, and on 2026-12-23 it counted right at all four crossings (``mmd_quick``, schematic). The README gives the table.
+The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-23 23:36 UTC to 2026-12-24 02:40 UTC), with the bias, PFD and pump as they are now. The bias, filter, hold, output buffer, PFD and pump decks pass at all four. The PFD's late window lies within 1.75 to 2.19 ns with no late error at every crossing, and the slow and cold crossing, where it came nearest 2.2 ns, is judged in CI as the row ``pfd_late_slow_cold``. The pump deck at the slow and cold crossing ran over its time limit in one run and was started again. The tap buffer, prescaler, MMD and QVCO decks of this pass ran with a prescaler that is not part of this release, so their figures are not given here. Those decks passed at all four crossings on 2026-12-22 and 2026-12-23 (the MMD after its keeper), except the QVCO's loop gain, which stays below 3 at three crossings. The README gives the table.
 
 Sign-off
 --------
@@ -391,5 +396,4 @@ Limitations
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
 - The divider chain counts right at 4.58 GHz at slow but has under 3 % of margin above that with the extracted prescaler.
 - ``CTRL.dither`` resets to 0, while the jitter and fractional spur figures above are taken with dither on. Set it with the first commit. With dither off the model gives about −54 to −56 dBc of fractional spur near an integer, against −62 to −67 dBc with it (figures of the design review of the finished loop, not rerun here).
-- At two crossings (ss, 125 °C with bcs passives, and ff, 1.14 V, 125 °C) the late flag comes early enough that the MASH swing would set it in about 86 % and 5.5 % of locked cycles, and any late cycle restarts the lock count, so lock would not be declared there (estimate from the MASH twin).
 - Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.

@@ -130,8 +130,8 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R4-1
      - At the crossings ss, 125 °C with bcs passives and ff, 1.14 V, 125 °C the late flag switches at 0.6 and 1.15 ns (``make crossings``, schematic, 2026-12-22). In lock UP stays high for the offset share (about 0.69 ns) plus the reset pulse, and the MASH moves the divider edge by up to about ±2.3 VCO periods, so late is set in about 86 % and 5.5 % of locked cycles there (MASH twin with dither, 4.000 GHz, estimate). The lock detector restarts its count on any late cycle, so lock is never declared and the sequencer ends in cal_fail with the loop locked.
      - serious
-     - Time the late sample in VCO periods, for example on the fourth prescaler edge while UP or DN is high. Not built yet.
-     - ``pfd_quick`` over the in-lock range and at the four crossings, and a logic-bench case with late set in a seeded 5 % of locked cycles. Neither exists yet, and the case stands in ``signoff/pending`` (``crossing-pfd-late``).
+     - The case held. The sample is now counted in periods of the dummy prescaler's output. Four TSPC flip-flops halve it into four clocks that rise on its successive edges, and the sample fires once a two-stage register on each is full, 3.5 to 4 prescaler periods after the edge, then passes a NAND and an inverter that stand for the reset path's gates. Counting on one edge of the prescaler clock left a whole period of spread, and kit flip-flops could not shift at 2.04 GHz at slow (Design failures, late flag in VCO periods).
+     - ``pfd_quick`` steps the divider through the in-lock range (lags of 0.1 to 1.4 ns) and the row's bounds at eight phases of the prescaler clock, at 4.09 GHz for the offsets that must leave ``late`` low and 3.86 GHz for those that must set it. At the three corners and the four crossings ``late_errors`` is 0, and the window (UP's or DN's end against the sample clock) lies within 1.75 to 2.19 ns (``signoff sim`` and ``make crossings``, schematic, 2026-12-24). The slow and cold crossing, where the window came nearest 2.2 ns, is the CI row ``pfd_late_slow_cold``. The logic bench's case ``sparse_late`` sets late in a seeded 5 % of cycles and checks what the lock detector and sequencer then do, which the datasheet states.
    * - R4-2
      - The ``prescaler`` bench holds ``mod`` high from a DC source, so ``prescaler_fmax`` (5.0 GHz at slow) times a free-running divide by 3 and never the modulus loop through the MMD's first cell, which limits the chain. With the extracted prescaler the chain counts right at 4.58 GHz at slow and miscounts at 4.7 GHz, and at ss, 125 °C with bcs passives the top band sits about 2 % above slow (estimate). A divider that drops periods reads the oscillator slow, and the loop sticks at the rail.
      - serious
@@ -170,8 +170,8 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R4-9
      - The size comments in ``circuits/charge_pump.spice`` still give 400 µA, a 40 µA offset and a 50 µA unit from before the pump took three quarters of a bias unit.
      - lesser
-     - Give the present currents beside the devices, and in every block that the repairs touch. Not done yet.
-     - Reading the circuit files. It stands in ``signoff/pending`` (``review-R4-9``).
+     - The pump's comments now give its currents at typical (38 µA unit, 300 µA sink and source, 30 µA offset) and the switch drops and dump levels from an operating point at typical, and the PFD's new devices carry their reasons.
+     - Reading ``circuits/charge_pump.spice`` and ``circuits/pfd.spice`` against an operating point of the pump's static deck at typical (2026-12-24). The blocks of the divider chain are covered with R4-2.
 
 Register staging
 ----------------

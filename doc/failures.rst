@@ -703,3 +703,15 @@ These follow the first attempt (6, QVCO). Neither change was taken into the desi
 57. **Stiffer tail, vb and vn (third attempt).** The tail filter capacitor was raised to 5.4 pF and the tail ratio cut from 33.5 to 32.5, and the vb and vn filters were given 15 pF with 31 kΩ, which keeps their time constant. The pushing read 14.2 MHz/V at typical with every other typical ``vco`` figure met, but 50.9 MHz/V at fast, where the direct common-mode term of the voltage-limited core remains. The typical figure is partly a fortunate sum, since the bias and injection terms now over-cancel the direct term. The cost is about 33,000 µm² of cap_cmim and no power. Slow, ``tank_voltages``, the mismatch run and the loop were not run, so the change was not adopted. Runs: ``vco`` at typical and fast (worktree copy, ``signoff sim``).
 
 What is left at fast is the core supply moving the tank common mode while the core is voltage-limited. A regulated core supply would need about 15 dB of rejection at 10 MHz on 7 to 8 mA and 0.1 to 0.15 V of dropout at slow, where the loop gain is already 2.27, plus either an error amplifier faster than 10 MHz (about 0.3 to 1 mW) or tens of pF of decoupling. Amplitude control that keeps the fast corner out of deep voltage limiting would need about 15 % less current there (estimated from one static run) and its own loop. Either would be combined with the third attempt's filters.
+
+Late flag in VCO periods (R4-1)
+-------------------------------
+
+The RC one-shot's threshold moved with passives and transistors apart, so the late sample is now counted in periods of the dummy prescaler's output (``pclk``, half the VCO frequency). Scratch runs used copies of the ``pfd_quick`` deck with the sample clock and UP probed, at the same kit corners.
+
+58. **One register leaves a whole period of spread.** The first counter was a four-stage shift register of kit flip-flops on the rising edge of ``pclk``, armed by the reference edge, with a copy of the reset path (a NAND and a delay cell) before the sampler. The threshold then spans one prescaler period with the phase of ``pclk`` against the edge, 1.60 to 2.07 ns at typical with a 3.919 GHz clock (sample time less the reset path, 16 cycles), and with a 4.106 GHz clock late read 1 at a lag of 1.5 ns in 2 of 8 phases at fast and at a lead of 1.5 ns in 2 of 8 at typical. The copy of the reset path matched it within about 55 ps over the corners, so the spread, not the corners, broke the row. Fix: a second register on the falling edge, and the sample fires once both are full, 3.5 to 4 periods after the edge. Run: ``pfd_quick`` at three corners and a scratch run of the sample times (``signoff sim``, 2026-12-24).
+59. **Kit flip-flops cannot shift at 2.04 GHz at slow.** With two registers the sample at slow came a whole period late with the fast clock (thresholds from 2.60 ns against at most 2.25 with the slow clock). A flip-flop took 0.31 ns from clock to Q, and the next stage, clocked 0.18 ns later, went metastable. Fix: TSPC flip-flops of the MMD's design halve the clock first, and four two-stage registers of kit flip-flops run at half rate. Run: scratch run of the registers at slow with a 4.088 GHz clock.
+60. **Half-rate clocks bunched.** Clocks taken from both edges of one TSPC toggle came 0.12 to 0.51 ns apart in place of 0.245 ns, because its output falls slower than it rises, and the ``sg13g2_buf_2`` and ``sg13g2_inv_2`` that fed two TSPC clocks swung only 0.02 to 0.96 V at slow, so the falling-edge toggle divided by 3 at times. Fix: each edge of ``pclk`` gets a toggle and a TSPC copy one period behind it, all four clocks rise through the same TSPC edge and buffer, and the inputs are ``sg13g2_buf_8`` and ``sg13g2_inv_8``. The clocks then come 225 to 277 ps apart at slow. Run: scratch run at slow.
+61. **Sample close to 2.2 ns at slow.** With the NAND4 and the reset path's delay cell before the sampler, UP's end against the sample clock read 1.95 to 2.32 ns at slow, and only the sampler's setup time kept the 2.2 ns flags right. Fix: the delay cell is left out. The window is then 1.76 to 2.17 ns at the three corners and 1.75 to 2.19 ns at the four crossings, with no late error. Run: ``pfd_quick`` at every corner and ``make crossings`` (2026-12-24).
+62. **Deck too slow with the prescaler clock.** A pulse source for ``pclk`` cut every time step short at its corners, and 37 cycles took over 10 CPU-minutes. ngspice also stops a control-language list at about 1000 words (``set: too many args``), which cut the divider wave of 148 cycles short. Fix: a sine squared by two kit buffers drives ``pclk``, the offsets run in two transients, and the phases are swept only at the row's bounds (eight cycles each) while the in-lock offsets run one cycle each. The deck then takes about 8 CPU-minutes a corner against 2.7 before, since the PFD now holds four TSPC flip-flops and 20 kit flip-flops. Run: ``pfd_quick`` at typical.
+63. **Pump bench held to the old current.** At the crossing ss, 1.14 V, −40 °C the pump deck failed six checks (up and down currents of 254 to 259 µA against a floor of 300 µA), a floor set when the pump took a whole bias unit, before it took three quarters. Fix: each current is held to eight reference units within 10 %, since the unit follows the bias block's rppd over the corners. Run: ``make crossings`` (2026-12-23).

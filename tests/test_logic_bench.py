@@ -5,6 +5,7 @@ import json
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -17,6 +18,7 @@ logic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic)
 
 PARAMS = json.loads((ROOT / "tests" / "cases" / "logic_plant.json").read_text())
+SEARCHING, SETTLING, WAITING, LOCKED, FAILED = 2, 3, 4, 5, 6
 LATCH_CELLS = "t:$dlatch t:$adlatch t:$dlatchsr"
 
 
@@ -88,6 +90,74 @@ def test_case_names_are_found():
     names = logic.case_names()
     assert names[0] == "cold_start_4000"
     assert len(names) == len(set(names)) >= 8
+
+
+def load_harness():
+    # Restore sys.path, which the harness rearranges for the simulator
+    saved = list(sys.path)
+    try:
+        spec = importlib.util.spec_from_file_location("logic_harness",
+                                                      ROOT / "tests" / "logic" / "harness.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        sys.path[:] = saved
+    return module
+
+
+class FakeHarness:
+    def __init__(self, state):
+        self.cycle, self.state, self.lock, self.band, self.running = 100, state, False, 7, 0
+
+    def step(self, state, lock=False, band=7, running=0):
+        self.cycle += 1
+        self.state, self.lock, self.band, self.running = state, lock, band, running
+
+
+def test_sparse_pattern_is_seeded_and_exact():
+    print("5 % late patterns of 6000 cycles from seeds 1 and 2")
+    harness = load_harness()
+    first = harness.sparse_pattern(1, 6000, 0.05)
+    np.random.default_rng(1).random(1000)
+    assert first.dtype == bool and first.size == 6000 and first.sum() == 300
+    assert np.array_equal(first, harness.sparse_pattern(1, 6000, 0.05))
+    assert not np.array_equal(first, harness.sparse_pattern(2, 6000, 0.05))
+    assert harness.sparse_pattern(3, 1500, 0.05).sum() == 75
+    # Leave no run of 512 clean cycles for a lock
+    assert np.max(np.diff(np.flatnonzero(first))) < 512
+
+
+def test_trace_reads_locks_losses_and_closures():
+    print("trace over a made-up lock, loss, search, two closures and a flag")
+    harness = load_harness()
+    fake = FakeHarness(LOCKED)
+    fake.lock = True
+    trace = harness.Trace(fake, until=lambda: fake.state == FAILED)
+    steps = [(LOCKED, True, 7, 0)] * 3 + [
+        (LOCKED, False, 7, -1), (SEARCHING, False, 9, 0), (WAITING, False, 8, 0),
+        (WAITING, False, 8, 0), (SETTLING, False, 9, 0), (WAITING, False, 9, 0),
+        (LOCKED, True, 9, 0)]
+    for state, lock, band, running in steps:
+        fake.step(state, lock, band, running)
+        assert not trace()
+    fake.step(FAILED, band=9, running=2)
+    assert trace()
+    assert trace.losses == [{"cycle": 4, "running": -1}, {"cycle": 11, "running": 2}]
+    assert trace.closures == [{"cycle": 6, "band": 8}, {"cycle": 9, "band": 9}]
+    assert trace.locks == [10] and trace.band_steps == 1
+
+
+def test_trace_counts_a_closure_in_progress_and_refuses_an_unknown_state():
+    print("trace started in a closed loop, then a sequencer state of X")
+    harness = load_harness()
+    fake = FakeHarness(WAITING)
+    trace = harness.Trace(fake)
+    fake.step(WAITING, lock=True)
+    assert not trace()
+    assert trace.closures == [{"cycle": 0, "band": 7}] and trace.locks == [1]
+    fake.step(None)
+    with pytest.raises(ValueError):
+        trace()
 
 
 def test_reset_check_sees_an_unreset_register(tmp_path):

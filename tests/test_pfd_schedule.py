@@ -9,7 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/pfd_quick.sp"
 PERIOD_NS = 6.6667
 FIRST_REF_NS = 4.0
-READ_AFTER_NS = 2.8   # late is read this long after the later of the two edges
+READ_AFTER_NS = 3.2     # late is read this long after the later of the two edges
+STAY_LOW_NS = 1.5       # the own row's bounds
+FLAG_NS = 2.2
+IN_LOCK_TOP_NS = 1.4
+BAND_GHZ = (3.92, 4.08)
 
 
 def word_list(text, name):
@@ -19,75 +23,114 @@ def word_list(text, name):
     return match.group(1).split()
 
 
-def label(offset):
-    """Deck label of an offset in ns, such as m1p5 for -1.5 and zero for 0."""
-    if offset == 0:
-        return "zero"
-    whole, tenth = f"{abs(offset):.1f}".split(".")
-    return ("m" if offset < 0 else "p") + whole + "p" + tenth
+def phases(ratio, cycles):
+    """Phases of the prescaler clock at successive reference edges, as fractions of its period."""
+    return sorted((k * ratio) % 1.0 for k in range(cycles))
+
+
+def widest_gap(points):
+    """Widest gap between neighbouring phases around the circle."""
+    gaps = [later - earlier for earlier, later in zip(points, points[1:])]
+    gaps.append(points[0] + 1.0 - points[-1])
+    return max(gaps)
 
 
 def schedule(text):
-    """Offsets of the one-transient sweep, checked against the labels and the run length."""
-    offsets = [float(word) for word in word_list(text, "offs")]
-    labels = word_list(text, "labs")
-    if len(labels) != len(offsets):
-        raise ValueError(f"{len(offsets)} offsets and {len(labels)} labels")
-    for offset, name in zip(offsets, labels):
-        if label(offset) != name:
-            raise ValueError(f"offset {offset} ns is labelled {name}")
-    if offsets[0] != 0 or 0 in offsets[1:]:
-        raise ValueError("zero offset must come first and alone, since it has a run of its own")
-    swept = offsets[1:]
-    if any(later <= earlier for earlier, later in zip(swept, swept[1:])):
-        raise ValueError("the swept offsets must rise through the list")
+    """The two runs as (prescaler period in s, [(offset ns, cycles)]), checked."""
+    periods = [float(word) for word in word_list(text, "pcks")]
+    if len(periods) != 2:
+        raise ValueError("the deck needs a fast and a slow prescaler period")
+    runs = []
+    for number, period in enumerate(periods, start=1):
+        offsets = [float(word) for word in word_list(text, f"offs{number}")]
+        repeats = [int(word) for word in word_list(text, f"reps{number}")]
+        if len(offsets) != len(repeats):
+            raise ValueError(f"run {number} has {len(offsets)} offsets and {len(repeats)} counts")
+        if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
+            raise ValueError(f"the offsets of run {number} must rise through the list")
+        if 0 in offsets or any(count < 1 for count in repeats):
+            raise ValueError(f"run {number} holds zero offset or an empty count")
+        runs.append((period, list(zip(offsets, repeats))))
+    if not re.search(r"^\s*let tstop = 4e-9 \+ \$k\*\$period \+ ([\d.e-]+)\s*$", text, re.MULTILINE):
+        raise ValueError("the deck gives no transient stop after the last cycle")
+    return runs
 
-    # check that the run reaches the last read
-    match = re.search(r"^let tstop = 4e-9 \+ (\d+)\*\$period \+ ([\d.e-]+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise ValueError("the deck gives no transient stop")
-    cycles, tail = int(match.group(1)), float(match.group(2)) * 1e9
-    if cycles != len(swept):
-        raise ValueError(f"the sweep has {cycles} read cycles for {len(swept)} offsets")
-    if tail < max(swept[-1], 0) + READ_AFTER_NS:
-        raise ValueError(f"the sweep stops {tail} ns after the last reference edge, before the read")
-    return swept
+
+def check_runs(runs):
+    """Problems with the schedule against the row: an empty list passes."""
+    problems = []
+    (fast, early), (slow, late) = runs
+    if fast > 2 / (BAND_GHZ[1] * 1e9):
+        problems.append(f"the fast clock {fast:.4g} s is slower than the band's top")
+    if slow < 2 / (BAND_GHZ[0] * 1e9):
+        problems.append(f"the slow clock {slow:.4g} s is faster than the band's bottom")
+    if IN_LOCK_TOP_NS not in dict(early):
+        problems.append(f"the fast run lacks the in-lock top, {IN_LOCK_TOP_NS} ns")
+    for period, run, bounds, name in ((fast, early, (STAY_LOW_NS, -STAY_LOW_NS), "fast"),
+                                      (slow, late, (FLAG_NS, -FLAG_NS), "slow")):
+        counts = dict(run)
+        ratio = PERIOD_NS * 1e-9 / period
+        for bound in bounds:
+            if bound not in counts:
+                problems.append(f"the {name} run lacks {bound} ns")
+                continue
+            if widest_gap(phases(ratio, counts[bound])) > 1.5 / counts[bound]:
+                problems.append(f"{bound} ns sees the {name} clock's phases bunched")
+    if any(abs(offset) > STAY_LOW_NS for offset, _ in early):
+        problems.append("the fast run holds an offset that must set late")
+    if any(abs(offset) < STAY_LOW_NS for offset, _ in late):
+        problems.append("the slow run holds an offset that must leave late low")
+    for _, run in runs:
+        cycles = [offset for offset, count in run for _ in range(count)]
+        for offset, following in zip(cycles, cycles[1:]):
+            if max(offset, 0) + READ_AFTER_NS >= PERIOD_NS + min(following, 0):
+                problems.append(f"offset {offset} ns is read after the next cycle starts")
+    return problems
 
 
 def test_deck_schedule_covers_the_row_limits():
-    offsets = schedule(DECK.read_text())
-    print("swept offsets", offsets)
-    for limit in (1.5, 2.2):
-        assert limit in offsets and -limit in offsets
+    runs = schedule(DECK.read_text())
+    print("runs", runs)
+    assert check_runs(runs) == []
 
 
-def test_reads_end_before_the_next_cycle_starts():
-    offsets = schedule(DECK.read_text())
-    for k, (offset, following) in enumerate(zip(offsets, offsets[1:]), start=1):
-        read = FIRST_REF_NS + k * PERIOD_NS + max(offset, 0) + READ_AFTER_NS
-        next_edge = FIRST_REF_NS + (k + 1) * PERIOD_NS + min(following, 0)
-        assert read < next_edge, f"offset {offset} ns is read after the next cycle starts"
+def test_phases_known_answer():
+    assert phases(13 + 5 / 8, 8) == pytest.approx([k / 8 for k in range(8)])
+    # eleven sixteenths in eight cycles leave a quarter of the period unseen
+    assert phases(13 + 11 / 16, 8) == pytest.approx([k / 16 for k in (0, 1, 2, 6, 7, 11, 12, 13)])
+    assert widest_gap(phases(13 + 11 / 16, 8)) == pytest.approx(4 / 16)
+    assert widest_gap(phases(13 + 1 / 16, 16)) == pytest.approx(1 / 16)
+    # eight cycles one sixteenth apart leave half the period unseen
+    assert widest_gap(phases(13 + 1 / 16, 8)) == pytest.approx(9 / 16)
 
 
-def test_labels():
-    assert label(-1.5) == "m1p5"
-    assert label(2.2) == "p2p2"
-    assert label(0.0) == "zero"
-    assert label(-0.2) == "m0p2"
+def test_schedule_faults_are_found():
+    runs = schedule(DECK.read_text())
+    (fast, early), (slow, late) = runs
+    swapped = [(slow, early), (fast, late)]
+    assert any("slower than" in problem for problem in check_runs(swapped))
+    bunched = [(fast, early), (slow, [(offset, 3 if abs(offset) == FLAG_NS else count)
+                                      for offset, count in late])]
+    assert any("bunched" in problem for problem in check_runs(bunched))
+    missing = [(fast, [item for item in early if item[0] != STAY_LOW_NS]), (slow, late)]
+    assert any("lacks 1.5" in problem for problem in check_runs(missing))
+    no_lock_top = [(fast, [item for item in early if item[0] != IN_LOCK_TOP_NS]), (slow, late)]
+    assert any("in-lock top" in problem for problem in check_runs(no_lock_top))
+    moved = [(fast, early + [(1.7, 2)]), (slow, late)]
+    assert any("must set late" in problem for problem in check_runs(moved))
 
 
 def test_garbled_schedules_fail():
     text = DECK.read_text()
-    swapped = text.replace("-1.4 -1.3", "-1.3 -1.4")
-    assert swapped != text
+    first = word_list(text, "offs1")
+    reordered = text.replace(" ".join(first), " ".join([first[1], first[0], *first[2:]]))
+    assert reordered != text
     with pytest.raises(ValueError):
-        schedule(swapped)
-    relabelled = text.replace("m1p5 m1p4", "m1p4 m1p5")
-    assert relabelled != text
-    with pytest.raises(ValueError):
-        schedule(relabelled)
-    short = re.sub(r"^let tstop = .*$", "let tstop = 4e-9 + 32*$period + 1e-9", text, flags=re.MULTILINE)
+        schedule(reordered)
+    short = re.sub(r"^set reps2 = \((.*)\)\s*$", "set reps2 = ( 8 )", text, flags=re.MULTILINE)
     with pytest.raises(ValueError):
         schedule(short)
     with pytest.raises(ValueError):
-        schedule(re.sub(r"^set labs = .*$", "", text, flags=re.MULTILINE))
+        schedule(re.sub(r"^set pcks = .*$", "", text, flags=re.MULTILINE))
+    with pytest.raises(ValueError):
+        schedule(re.sub(r"^\s*let tstop = .*$", "", text, flags=re.MULTILINE))

@@ -6,14 +6,21 @@ import cocotb
 import numpy as np
 
 from harness import (BAND_OVR, COMMIT, CTRL, DITHER, ENABLE, FRAC_HI, FRAC_LO, FRAC_MID, NINT,
-                     OVERRIDE, STATE_NAMES, STATUS, VCTRL_WINDOW, Harness, divider_word,
-                     load_params, record, shifted, value_of, with_overlap)
+                     OVERRIDE, STATE_NAMES, STATUS, VCTRL_WINDOW, WAITING, Harness, Trace,
+                     divider_word, load_params, record, shifted, sparse_pattern, value_of,
+                     with_overlap)
 
 FAILED = 6
 LOCK_LIMIT_US = 20.0
 SEARCH_BOUND = 3000
 # One count of window quantization and a little for the MASH
 COUNT_TOLERANCE = 1.25
+LATE_SHARE = 0.05
+SPARSE_CYCLES = 6000
+QUIET_CYCLES = 2048
+LOCK_CYCLES = 512
+WAIT_CYCLES = 1024
+SETTLE_CYCLES = 128
 
 
 def in_window(figures):
@@ -368,3 +375,93 @@ def _remember(sequence, word):
     if word != sequence[-1]:
         sequence.append(word)
     return True
+
+
+async def sparse_leg(harness, seed, cycles):
+    """Late in a seeded share of the next cycles, until the sequencer flags."""
+    pattern = sparse_pattern(seed, cycles, LATE_SHARE)
+    harness.extra_late = iter(pattern)
+    trace = Trace(harness, until=lambda: harness.state == FAILED)
+    flagged = await harness.run(cycles, stop=trace)
+    harness.extra_late = None
+    late_cycles = int(pattern[:harness.cycle - trace.start].sum())
+    return trace, None if flagged is None else flagged - trace.start, late_cycles
+
+
+async def after_flag(harness, f_hz):
+    """Watch a flagged loop with late low, read STATUS, then commit and time the new lock."""
+    quiet = Trace(harness, until=lambda: harness.lock)
+    await harness.run(QUIET_CYCLES, stop=quiet)
+    status = await harness.read(STATUS)
+    figures = {"quiet_locks": len(quiet.locks), "status": status, "hold": harness.hold,
+               "f_error_mhz": round((harness.plant.f_vco - f_hz) / 1e6, 2)}
+
+    # Commit the same word and wait for the lock after its search
+    searches = len(harness.searched)
+    await harness.write(CTRL, ENABLE | DITHER | COMMIT)
+    committed = harness.cycle
+    locked = await harness.run(6000, stop=lambda: len(harness.searched) > searches and harness.lock)
+    lock_us = None if locked is None else (locked - committed) * harness.period_ps * 1e-6
+    figures["commit_lock_us"] = None if lock_us is None else round(lock_us, 2)
+    figures["passed"] = bool(not quiet.locks and status is not None and status >> 4 == FAILED
+                             and status & 0x07 == 0x02 and figures["hold"] == 1
+                             and lock_us is not None and lock_us < LOCK_LIMIT_US)
+    return figures
+
+
+@cocotb.test()
+async def sparse_late(dut):
+    # The PFD flags late in 5 % of the cycles of a loop in lock, on top of the plant's own flag
+    f_hz = 4.000e9
+    seeds = {"from_closure": 1, "after_lock": 2, "stops_in_wait": 3}
+    outcome = {}
+
+    # Late from the first closing of the loop until the sequencer flags
+    harness = Harness(dut, load_params())
+    await harness.reset()
+    await harness.program(f_hz)
+    closed = await harness.run(SEARCH_BOUND, stop=lambda: harness.state == WAITING)
+    trace, flagged, late_cycles = await sparse_leg(harness, seeds["from_closure"], SPARSE_CYCLES)
+    leg = {"seed": seeds["from_closure"], "late_cycles": late_cycles, "flagged_at": flagged,
+           "locks": trace.locks, "closures": trace.closures, "band_steps": trace.band_steps}
+    leg.update(await after_flag(harness, f_hz))
+    leg["passed"] = bool(closed is not None and flagged is not None and not trace.locks
+                         and len(trace.closures) == 3 and leg["passed"])
+    outcome["from_closure"] = leg
+
+    # Late from a lock held for 512 cycles, through the loss and the search that follows
+    harness = Harness(dut, load_params())
+    first = await start_and_lock(harness, f_hz)
+    held = (await harness.locked_figures(LOCK_CYCLES))["held_lock"]
+    trace, flagged, late_cycles = await sparse_leg(harness, seeds["after_lock"], SPARSE_CYCLES)
+    losses = trace.losses
+    leg = {"seed": seeds["after_lock"], "lock_us": None if first is None else round(first, 2),
+           "held_lock": held, "late_cycles": late_cycles, "lost_at": losses[0] if losses else None,
+           "flagged_at": flagged, "locks": trace.locks, "closures": trace.closures,
+           "band_steps": trace.band_steps}
+    leg.update(await after_flag(harness, f_hz))
+    leg["passed"] = bool(first is not None and held and len(losses) == 1
+                         and abs(losses[0]["running"]) <= 2 and flagged is not None
+                         and not trace.locks and len(trace.closures) == 3
+                         and losses[0]["cycle"] < trace.closures[0]["cycle"] and leg["passed"])
+    outcome["after_lock"] = leg
+
+    # Late for 1500 cycles from the first closing, so it stops within the second wait
+    harness = Harness(dut, load_params())
+    await harness.reset()
+    await harness.program(f_hz)
+    closed = await harness.run(SEARCH_BOUND, stop=lambda: harness.state == WAITING)
+    pattern = sparse_pattern(seeds["stops_in_wait"], 1500, LATE_SHARE)
+    harness.extra_late = iter(pattern)
+    trace = Trace(harness, until=lambda: harness.lock or harness.state == FAILED)
+    await harness.run(3 * (WAIT_CYCLES + SETTLE_CYCLES), stop=trace)
+    last_late = int(np.flatnonzero(pattern)[-1]) + 1
+    after_last = trace.locks[0] - last_late if trace.locks else None
+    outcome["stops_in_wait"] = {
+        "seed": seeds["stops_in_wait"], "late_cycles": int(pattern.sum()), "last_late": last_late,
+        "locks": trace.locks, "lock_after_last_late": after_last, "closures": trace.closures,
+        "band_steps": trace.band_steps, "cal_fail": harness.cal_fail,
+        "passed": bool(closed is not None and after_last is not None and after_last >= LOCK_CYCLES
+                       and harness.lock and not harness.cal_fail)}
+
+    record("sparse_late", all(leg["passed"] for leg in outcome.values()), **outcome)

@@ -27,6 +27,7 @@ OUTPUTS = ("band", "hold", "en", "p", "rdata")
 DIV_HIGH_PS = 2500
 VCTRL_WINDOW = (0.30, 0.80)
 DECIDING = 4
+WAITING = 4
 STATE_NAMES = ["off", "starting", "searching", "settling", "waiting", "locked", "failed"]
 
 
@@ -53,6 +54,48 @@ def value_of(handle):
     return int(value) if value.is_resolvable else None
 
 
+def sparse_pattern(seed, cycles, share):
+    """Late in exactly share of cycles, placed by a generator of its own seed."""
+    generator = np.random.default_rng(seed)
+    pattern = np.zeros(cycles, dtype=bool)
+    pattern[generator.choice(cycles, int(round(share * cycles)), replace=False)] = True
+    return pattern
+
+
+class Trace:
+    """Lock edges and loop closures of a run, taken cycle by cycle as a stop condition."""
+
+    def __init__(self, harness, until=None):
+        self.harness = harness
+        self.until = until
+        self.start = harness.cycle
+        self.lock = harness.lock
+        self.state = harness.state
+        self.locks = []
+        self.losses = []
+        # A closure in progress at the start counts as the first
+        self.closures = [{"cycle": 0, "band": harness.band}] if self.state == WAITING else []
+
+    def __call__(self):
+        harness = self.harness
+        if harness.state is None:
+            raise ValueError(f"the sequencer state is unknown at cycle {harness.cycle}")
+        moment = harness.cycle - self.start
+        if harness.lock and not self.lock:
+            self.locks.append(moment)
+        if self.lock and not harness.lock:
+            self.losses.append({"cycle": moment, "running": harness.running})
+        if harness.state == WAITING and self.state != WAITING:
+            self.closures.append({"cycle": moment, "band": harness.band})
+        self.lock, self.state = harness.lock, harness.state
+        return bool(self.until and self.until())
+
+    @property
+    def band_steps(self):
+        bands = [closure["band"] for closure in self.closures]
+        return sum(after != before for before, after in zip(bands, bands[1:]))
+
+
 class Harness:
     """Drives clk_ref, clk_div and late from the plant and the register bus from a queue."""
 
@@ -76,6 +119,7 @@ class Harness:
         self.searched = []
         self.counts = []
         self.deciding = False
+        self.extra_late = None
 
         dut.clk_ref.value = 0
         dut.clk_div.value = 0
@@ -93,6 +137,11 @@ class Harness:
     @property
     def state(self):
         return value_of(self.dut.u_sequencer.state)
+
+    @property
+    def running(self):
+        value = value_of(self.dut.u_lock_detector.running)
+        return None if value is None else value - 256 * (value > 127)
 
     @property
     def cal_fail(self):
@@ -163,7 +212,10 @@ class Harness:
                 dut.late.value = self.late
                 self._drive_bus()
 
+        # OR a case's own late pattern into the plant's flag
         self.late = int(plant.end_cycle())
+        if self.extra_late is not None:
+            self.late |= int(next(self.extra_late, False))
         self.start_ps = start + self.period_ps
         self.cycle += 1
         if value_of(dut.u_band_search.done) == 1:

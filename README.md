@@ -112,7 +112,7 @@ make loop-full
 | QVCO | `circuits/qvco.spice` | ip in qp qn vtune b0 b1 b2 b3 ivco0 ivco1 vdd vss |
 | Coil pi model | `circuits/coil.spice` | a b |
 | Tap buffer | `circuits/tap_buffer.spice` | inp inn outp outn ibias vdd vss |
-| PFD | `circuits/pfd.spice` | ref div up upb dn dnb late vdd vss |
+| PFD | `circuits/pfd.spice` | ref div pclk up upb dn dnb late vdd vss |
 | Charge pump | `circuits/charge_pump.spice` | up upb dn dnb out hold vmid ibias vdd vss |
 | Loop filter | `circuits/loop_filter.spice` | cp vctrl vss |
 | Prescaler | `circuits/prescaler.spice` | inp inn p0 mod out ibias vdd vss |
@@ -154,7 +154,7 @@ That run ended in `SIGNOFF PASS`. The extraction is capacitance only (`parasitic
 
 ### Phase detector, pump and filter
 
-The PFD uses two sg13g2_dfrbp_1 with a NAND and a kit delay cell in the reset path. `late` is the OR of two kit flip-flops, one sampling UP about 2 ns after the reference edge and one sampling DN about 2 ns after the divider edge, so a leading and a lagging divider both show. The sample time comes from a self-resetting rppd and cap_cmim one-shot, because a chain of kit delay cells spread by +45/−29 % over the corners.
+The PFD uses two sg13g2_dfrbp_1 with a NAND and a kit delay cell in the reset path. `late` is the OR of two kit flip-flops, one sampling UP after the reference edge and one sampling DN after the divider edge, so a leading and a lagging divider both show. The sample time is counted in periods of the dummy prescaler's output (`pclk`, half the VCO frequency), which neither passives nor transistors move. Four TSPC flip-flops halve `pclk` into four clocks that rise on its successive edges, and the sample fires once a two-stage register on each of them is full, 3.5 to 4 prescaler periods after the edge. An RC one-shot and a chain of kit delay cells both spread too far over the corners and crossings (Design failures, PFD and Late flag in VCO periods).
 
 The charge pump is a cascoded current-steering pump with Icp = 8.07·`icp` and a constant sink of a tenth of that, so in lock the PFD sits on the UP side across the MASH's phase swing. The bias block gives the pump three quarters of a unit (37.5 µA at typical, so Icp is about 300 µA), which puts the crossover near 2.1 MHz. With a whole unit (405 µA) the crossover was 2.7 MHz and the phase margin at slow fell to 50.0° once the bank's open level was lowered. `hold` turns the output switches off and ties the filter to `vmid` through about 35 Ω, and the stiff `vmid` takes the charge of C1 through R1, so vctrl is within 10 mV of vmid 128 reference cycles after hold is asserted from either end of the window. The loop filter is rppd and cap_cmim:
 
@@ -248,21 +248,21 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 
 ### Crossings
 
-`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic, on 2026-12-22 between 05:02 and 07:00 UTC, with the blocks as they stood then (the QVCO as repaired, the bias and pump after the vmid change).
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold, output buffer, PFD and pump rows are from 2026-12-23 23:36 UTC to 2026-12-24 02:40 UTC with the blocks as they are now. The tap buffer, prescaler, MMD and QVCO rows are from 2026-12-22 and 2026-12-23, because their runs of the later pass held a prescaler that is not in this release.
 
 | Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
-| Bias (`bias_quick`) | icp 42.9 µA, start-up 198 ns | icp 53.9 µA, 141 ns | icp 50.4 µA, 159 ns | icp 49.5 µA, 200 ns |
-| Charge pump (`charge_pump_quick`) | up 344 µA, mismatch 1.6 % | up 441 µA, mismatch 4.1 % | up 410 µA, mismatch 3.7 % | up 402 µA, mismatch 1.9 % |
+| Bias (`bias_quick`) | icp 32.2 µA, start-up 198 ns | icp 40.5 µA, start-up 141 ns | icp 38.1 µA, start-up 159 ns | icp 37.1 µA, start-up 201 ns |
+| Charge pump (`charge_pump_quick`) | up 259 µA, mismatch 1.9 % in the static part; the whole deck over its time limit, rerun | up 332 µA, mismatch 3.2 % | up 309 µA, mismatch 2.9 % | up 302 µA, mismatch 2.1 % |
 | Loop filter (`loop_filter_quick`) | zero 295 kHz | zero 427 kHz | zero 427 kHz | zero 295 kHz |
 | Hold (`hold_quick`) | 8.8 mV, met | 3.1 mV, met | 3.9 mV, met | 6.2 mV, met |
-| PFD (`pfd_quick`) | late at 2.75 ns, **missed** | late at 1.15 ns, **missed** | late at 0.6 ns, **missed** | late at 2.75 ns, **missed** |
+| PFD (`pfd_quick`) | window 1.81 to 2.19 ns, 0 errors, met | window 1.75 to 2.16 ns, 0 errors, met | window 1.80 to 2.17 ns, 0 errors, met | window 1.76 to 2.09 ns, 0 errors, met |
 | Output buffer | duty 49.2 % | duty 50.5 % | duty 49.9 % | duty 50.3 % |
 | Tap buffer and prescaler | divides by 2 and 3 at 4.5 GHz | same | same | same |
 | MMD (`mmd_quick`, 2026-12-23, with the keeper in its last cell) | 0 errors | 0 errors | 0 errors | 0 errors |
 | QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.010° | loop gain 2.67, 0.002° | loop gain 3.12, 0.002° |
 
-The PFD's late threshold misses its own row at every crossing and stands in `signoff/pending`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
+The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which CI judges as the row `pfd_late_slow_cold`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
 
 ### Known limitations
 
