@@ -195,10 +195,10 @@ Each row of the specification is given with its limit, its worst figure over the
      - CI run of 2026-12-23, ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
-     - 33.4 mW
+     - 34.9 mW
      - typical
      - schematic, extracted prescalers
-     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-23
+     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-24, with the late sampler on the prescaler clock
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
      - 4.90 %
@@ -213,10 +213,10 @@ Each row of the specification is given with its limit, its worst figure over the
      - CI run of 2026-12-23 and the typical rerun, ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
-     - 0, 15, 0
+     - 0, 16, 0
      - no corner
      - RTL around the model's plant
-     - CI run of 2026-12-23, ``logic``
+     - the ``logic`` bench run by its script, 2026-12-24
    * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
      - 0.432 ns setup, 0.077 ns hold
@@ -388,6 +388,8 @@ Sign-off
 --------
 
 The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every other row passed in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
+
+After the late flag was counted in prescaler periods, the release run of the prescaler's configuration (clean clone of commit f47fec4, 2026-12-24, beside a CI run and other simulations on the same 8 cores) gave ``SIGNOFF FAIL prescaler``, with DRC, LVS, extraction and the layout fault passed and ``prescaler_fmax`` at 5.8 and 5.0 GHz at typical and slow, because the bench at fast had not finished its sweep within its 30-minute limit (it had reached the 6.4 GHz step). The bench now has 60 minutes. The release run of the PLL's configuration was not made after this change.
 
 Limitations
 -----------

@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). A later CI run (2026-12-23 from 11:54 UTC, commit 9faca05, with the faster bench settings and the keeper in the MMD's last cell) ran every bench and reproduced the table with the same verdicts: its figures differ by at most 0.01 ps of jitter (1.04 ps at slow), 0.06 MHz of band edge, 0.01° of quadrature (1.89° worst of 12) and 0.2 points of step agreement (3.35, 3.55 and 4.86 % at typical, slow and fast), and pushing read 134.7 MHz/V at fast. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`.
+The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). A later CI run (2026-12-23 from 11:54 UTC, commit 9faca05, with the faster bench settings and the keeper in the MMD's last cell) ran every bench and reproduced the table with the same verdicts: its figures differ by at most 0.01 ps of jitter (1.04 ps at slow), 0.06 MHz of band edge, 0.01° of quadrature (1.89° worst of 12) and 0.2 points of step agreement (3.35, 3.55 and 4.86 % at typical, slow and fast), and pushing read 134.7 MHz/V at fast. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. Figures marked 2026-12-24 come from `signoff sim` runs of the named bench after the PFD's late sample was counted in prescaler periods (`pfd_quick` at each corner, `loop` at typical) and from the logic bench run by its script.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone
 | Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
 | Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −63.0 | −66.1 | −62.3 | model, extracted prescaler, `model` |
 | Failed lock criteria (lock_typical, lock_corners) | 0 | 0 (rerun) | 0 | 0 | schematic, extracted prescaler, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 33.4 (rerun) | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.52 (rerun) | 3.57 | 4.90 | schematic and model, `loop` |
-| Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 15, 0 | | | RTL and plant, `logic` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 34.9 (2026-12-24) | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.55 (2026-12-24) | 3.57 | 4.90 | schematic and model, `loop` |
+| Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 (2026-12-24) | | | RTL and plant, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
 | Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
 | Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
@@ -45,7 +45,8 @@ The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone
 | Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 (rerun) | 3.89 | schematic, `vco` |
 | Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 (rerun) | 1.38 | schematic, `vco` |
 | vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
-| `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
+| `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 (2026-12-24) | 0 (2026-12-24) | 0 (2026-12-24) | schematic, `pfd_quick` |
+| `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 (2026-12-24) | | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
 | Prescaler range (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 5.8 | 5.0 | 6.6 | extracted prescaler, `prescaler` |
 
