@@ -27,8 +27,8 @@ OUTPUTS = ("band", "hold", "en", "p", "rdata")
 DIV_HIGH_PS = 2500
 VCTRL_WINDOW = (0.30, 0.80)
 DECIDING = 4
-WAITING = 4
 STATE_NAMES = ["off", "starting", "searching", "settling", "waiting", "locked", "failed"]
+WAITING = STATE_NAMES.index("waiting")
 
 
 def load_params():
