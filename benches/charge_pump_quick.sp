@@ -37,8 +37,9 @@ xbdiv div divs vdd 0 sg13g2_buf_2
 
 * Drive the PFD's late sampler with a prescaler clock, 4.000 GHz at the VCO
 * A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
-* kit buffers square it.
-vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n)
+* kit buffers square it. The phase of -90 degrees holds the sine at 0 V until it starts, so
+* the operating points see the sampler's clock at a rail, not at its switching point.
+vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n 0 -90)
 xbpck1 pcka pcks vdd 0 sg13g2_buf_1
 xbpck pclk pcka vdd 0 sg13g2_buf_2
 xwpck pclk 0 cparasitic c=30f

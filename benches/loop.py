@@ -231,6 +231,16 @@ def divider_presets():
     return ic
 
 
+def pfd_presets():
+    """The late sampler's halving flip-flops and arm flip-flops at 0, a state that holds at
+    either level of the prescaler clock."""
+    # With the clock low a TSPC stage precharges b and holds qb; with it high b stays up on
+    # its keeper while qb is 0. Left free, the toggles' feedback gives the operating point
+    # no single answer, and at fast gmin and source stepping both failed (Design failures).
+    ic = [f"v(xtop.xpfd.{stage}.b)={{vdd}}" for stage in ("xtr", "xtr2", "xtf", "xtf2")]
+    return ic + [f"v(xtop.xpfd.{node})=0" for node in ("cr", "cr2", "cf", "cf2", "osr", "osd")]
+
+
 # open-loop runs of the oscillator and divider
 
 def open_loop_run(name, band, vtune, stop, workdir, env):
@@ -473,7 +483,7 @@ def start_presets(fit, vctrl, netlist_text):
     ic += [f"v(xtop.ip)={fit['dc_i'] + TANK_KICK / 2:.4f}",
            f"v(xtop.in)={fit['dc_i'] - TANK_KICK / 2:.4f}",
            f"v(xtop.qp)={fit['dc_q']:.4f}", f"v(xtop.qn)={fit['dc_q']:.4f}"]
-    return ic + divider_presets()
+    return ic + divider_presets() + pfd_presets()
 
 
 def cycles_run(workdir, env, fit, netlist_text):

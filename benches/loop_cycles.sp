@@ -5,8 +5,11 @@
 .include ${root}/circuits/coil.spice
 .include ${root}/circuits/qvco.spice
 .include ${parent}
-* KLU in place of Sparse takes about a fifth off the run, with the same operating point
-.option method=trap klu
+* KLU in place of Sparse takes about a fifth off the run, with the same operating point.
+* The late sampler's dynamic TSPC nodes float at DC with their clock static, and the
+* operating point stopped on a singular matrix at slow and fast; 1 TOhm from each node to
+* ground (1 pA at 1 V, 0.1 aC over the run) gives them a DC path.
+.option method=trap klu rshunt=1e12
 
 * supplies, bench cells on their own rail
 vdd vdd 0 {vdd}

@@ -335,6 +335,42 @@ def divides_by(ratios, ratio, count, tolerance=0.05):
     return len(ratios) == count and bool(np.all(np.abs(ratios - ratio) <= tolerance))
 
 
+def words_at(t, bits, low, high, times):
+    """Binary word on the bit traces (least significant first) at each time.
+
+    A bit between low and high at a read, or a read outside the trace, raises, so a word that is
+    still moving is never taken."""
+    if not bits:
+        raise ValueError("no bit traces given")
+    if not low < high:
+        raise ValueError(f"low {low:g} must be below high {high:g}")
+    times = np.asarray(times, dtype=float)
+    words = np.zeros(times.size, dtype=int)
+    for weight, v in enumerate(bits):
+        t, v = _as_trace(t, v, f"bit {weight}")
+        if not np.all(np.isfinite(v)):
+            raise ValueError(f"bit {weight} holds nan or inf")
+        if times.size and (times.min() < t[0] or times.max() > t[-1]):
+            raise ValueError(f"a read lies outside the trace ({t[0]:g} to {t[-1]:g} s)")
+        level = np.interp(times, t, v)
+        moving = (level > low) & (level < high)
+        if np.any(moving):
+            raise ValueError(f"bit {weight} is between levels at {times[moving][0]:g} s")
+        words += (level >= high).astype(int) << weight
+    return words
+
+
+def count_errors(ratios, words, base, tolerance=0.25):
+    """Division cycles whose length in input periods is not base + word within the tolerance."""
+    ratios = np.asarray(ratios, dtype=float)
+    words = np.asarray(words)
+    if ratios.shape != words.shape or ratios.ndim != 1:
+        raise ValueError(f"need one word for each cycle (got {ratios.shape} and {words.shape})")
+    if not np.all(np.isfinite(ratios)):
+        raise ValueError("a cycle length is nan or inf")
+    return int(np.count_nonzero(np.abs(ratios - (base + words)) > tolerance))
+
+
 # Output clocks
 
 def duty_pct(t, v, level, start=None, stop=None):

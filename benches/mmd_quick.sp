@@ -1,5 +1,7 @@
 * ostiq feedback divider quick check, word steps late in the cycle
-.option method=trap
+* KLU: with the redrawn prescaler the slow and cold crossing's operating point failed under
+* the default Sparse solver and solves under KLU (Design failures).
+.option method=trap klu
 .param fin=4.08e9 ta=1 tb=2 tc=3
 
 * feed the supplies, prescaler and MMD on their own sources for their currents

@@ -1,15 +1,4 @@
-# Prescaler range: the highest input frequency up to which the prescaler divides by 2 and by 3
-#
-# The prescaler is driven as the tap buffer drives it and loaded by the MMD, whose first cell takes
-# its output, with the top's wire loads. The input steps by 100 MHz from 3.5 GHz. At each step one
-# run divides by 2 (p0 low) and then by 3 (p0 high, mod held high), and each of eight output periods
-# must be 2 or 3 input periods within a quarter of one. A miscount moves a period by a whole input
-# period; the output edge's delay, which depends on the division pattern, moves it by a fraction.
-# The figure is the last step of an unbroken run of passes.
-#
-# Only the prescaler comes from the configuration, extracted where it is drawn. The tap buffer that
-# drives it, the MMD that loads it and the bias block are the bench's fixtures, read from their
-# schematics in circuits/; they are judged as blocks in the PLL's own configuration.
+# Divider chain range
 
 import concurrent.futures
 import re
@@ -23,31 +12,34 @@ import spice  # noqa: E402
 
 FIRST_MHZ = 3500
 STEP_MHZ = 100
-LAST_MHZ = 8000        # the sweep's end; the figure then says the range is at least this
+LAST_MHZ = 6000        # 1.6 GHz above the railed oscillator; a figure of 6.0 means at least that
 WORKERS = 3            # runs at once in one corner, so three corners fill about eight cores
-PERIODS = 8            # output periods judged in each mode
+BASE = 16              # N = 16 + P
+WORDS = (15, 7, 8, 14)  # the deck's counter order, both prescaler moduli and every bit moving
+CYCLES = 8             # division cycles judged, each word twice
 TOLERANCE = 0.25       # input periods
-# times in input cycles: the latches start from a set state, settle, then p0 rises
-DIV2_START = 24
-P0_RISE = 44
-DIV3_START = 56
-STOP = 84
-STEPS_PER_CYCLE = 25   # output edges within 1.1 ps of a run at 50, every verdict the same
+# times in input cycles: the word counter leaves reset, the chain settles, then the judged cycles
+RESET = 2
+SETTLE = 24
+STEPS_PER_CYCLE = 25   # the same counts as a run at 50 at slow, 4.6 GHz
 FIXTURES = ["tap_buffer", "mmd", "bias"]
 
+def stop_cycles():
+    """Input cycles that always hold CYCLES whole division cycles after the settling time."""
+    lengths = [BASE + word for word in WORDS]
+    longest = max(sum(lengths[(first + k) % len(lengths)] for k in range(CYCLES))
+                  for first in range(len(lengths)))
+    return SETTLE + max(lengths) + longest + 2
 
 def values(env, mhz, kit, fixtures):
-    freq = mhz * 1e6
-    cycle = 1 / freq
+    cycle = 1e-6 / mhz
     return {"header": env["header"], "netlist": env["netlist"], "kit": kit, "fixtures": fixtures,
-            "freq": f"{freq:.6g}",
-            "name": f"step_{mhz}", "tstep": f"{cycle / STEPS_PER_CYCLE:.6g}",
-            "tstop": f"{STOP * cycle:.6g}", "t_p0": f"{P0_RISE * cycle:.6g}",
-            "t_p0_up": f"{P0_RISE * cycle + 40e-12:.6g}",
+            "freq": f"{mhz * 1e6:.6g}", "name": f"step_{mhz}",
+            "tstep": f"{cycle / STEPS_PER_CYCLE:.6g}", "tstop": f"{stop_cycles() * cycle:.6g}",
+            "t_reset": f"{RESET * cycle:.6g}", "t_reset_up": f"{RESET * cycle + 40e-12:.6g}",
             "tap_wire": f"{spice.top_wire('tip'):.6g}", "out_wire": f"{spice.top_wire('pre'):.6g}",
             "mod_wire": f"{spice.top_wire('mod'):.6g}", "p0_wire": f"{spice.top_wire('p0r'):.6g}",
-            "ipre_wire": f"{spice.top_wire('ipre0'):.6g}"}
-
+            "div_wire": f"{spice.top_wire('div'):.6g}", "ipre_wire": f"{spice.top_wire('ipre0'):.6g}"}
 
 def render(fields):
     text = (ROOT / "benches/prescaler_step.sp").read_text()
@@ -58,27 +50,31 @@ def render(fields):
         return str(fields[match.group(1)])
     return re.sub(r"\$\{(\w+)\}", field, text)
 
-
 def judge(path, half, mhz):
-    """Whether one step divided by 2 and then by 3, with the periods read."""
-    data = measure.read_wrdata(str(path), ["out", "ipre"])
+    """Whether every judged division cycle lasted 16 + P input periods, with the words and lengths."""
+    data = measure.read_wrdata(str(path), ["div", "p0", "p1", "p2", "p3", "ipre"])
     period = 1e-6 / mhz
-    by2 = measure.division_ratios(data["time"], data["out"], half, period, DIV2_START * period, PERIODS)
-    by3 = measure.division_ratios(data["time"], data["out"], half, period, DIV3_START * period, PERIODS)
-    ok2 = measure.divides_by(by2, 2, PERIODS, TOLERANCE)
-    ok3 = measure.divides_by(by3, 3, PERIODS, TOLERANCE)
-    return ok2 and ok3, by2, by3
+    start = SETTLE * period
+    ratios = measure.division_ratios(data["time"], data["div"], half, period, start, CYCLES)
+    edges = measure.crossings(data["time"], data["div"], half, "rise")
+    edges = edges[edges >= start][:len(ratios)]
 
+    # read the word that each cycle's opening edge latched
+    bits = [data[f"p{k}"] for k in range(4)]
+    words = measure.words_at(data["time"], bits, 0.2 * 2 * half, 0.8 * 2 * half, edges)
+    errors = measure.count_errors(ratios, words, BASE, TOLERANCE)
+    ok = len(ratios) == CYCLES and errors == 0 and set(WORDS) <= set(words.tolist())
+    return ok, words, ratios
 
 def step(env, mhz, kit, fixtures):
     name = f"step_{mhz}"
     log = spice.run(name, render(values(env, mhz, kit, fixtures)), env["workdir"])
     half = spice.measured(log, ["half"])["half"]
-    ok, by2, by3 = judge(env["workdir"] / f"{name}.txt", half, mhz)
-    spice.say(f"{mhz / 1000:.1f} GHz: {'divides' if ok else 'fails'}; periods by 2 "
-              f"{' '.join(f'{r:.2f}' for r in by2)}; by 3 {' '.join(f'{r:.2f}' for r in by3)}")
+    ok, words, ratios = judge(env["workdir"] / f"{name}.txt", half, mhz)
+    cycles = " ".join(f"{ratio:.2f}/{BASE + word}" for word, ratio in zip(words, ratios))
+    spice.say(f"{mhz / 1000:.1f} GHz: {'counts right' if ok else 'fails'}; "
+              f"{len(ratios)} of {CYCLES} cycles, counted/expected {cycles}")
     return ok
-
 
 def main():
     env = spice.bench_env("prescaler")
@@ -92,6 +88,10 @@ def main():
     fixtures.write_text("* the bench's drive, load and bias, from their schematics\n" + "\n".join(texts))
     kit, _ = spice.kit_cells(netlist, [(ROOT / "benches/prescaler_step.sp").read_text(), *texts],
                              env["workdir"])
+    spice.say(f"{CYCLES} division cycles a step, words {' '.join(map(str, WORDS))}, "
+              f"{stop_cycles()} input cycles a run")
+
+    # step the input up to the first failure, a few runs at once
     steps = list(range(FIRST_MHZ, LAST_MHZ + 1, STEP_MHZ))
     passed = []
     failed = None
@@ -108,12 +108,11 @@ def main():
                 break
     fmax = passed[-1] / 1000 if passed else 0.0
     if failed is None:
-        spice.say(f"divides at every step up to the sweep's end, {LAST_MHZ / 1000:.1f} GHz")
+        spice.say(f"counts right at every step up to the sweep's end, {LAST_MHZ / 1000:.1f} GHz")
     else:
         spice.say(f"first failing step {failed / 1000:.1f} GHz")
     print(f"fmax_ghz = {fmax:.1f}")
     print(f"steps_passed = {len(passed)}")
-
 
 if __name__ == "__main__":
     main()

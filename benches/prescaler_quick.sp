@@ -1,5 +1,7 @@
 * ostiq prescaler quick check, divide by 2 and by 3 at 4.5 GHz
-.option method=trap
+* KLU: with the redrawn prescaler the slow and cold crossing's operating point failed under
+* the default Sparse solver and solves under KLU (Design failures).
+.option method=trap klu
 .param fin=4.5e9
 
 * feed the supplies, the prescaler on its own source for its current

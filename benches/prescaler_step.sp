@@ -1,11 +1,11 @@
-* ostiq prescaler range, divide by 2 then by 3 at one input frequency
+* ostiq divider chain at one input frequency, modulus loop closed through the MMD
 * Filled in by benches/prescaler.py: the input frequency and the times, which are counted in input
 * cycles so that every step runs the same number of them.
 .include ${header}
 .include ${netlist}
 .include ${fixtures}
 .include ${kit}
-.option method=trap
+.option method=trap klu
 .param fin=${freq}
 
 * feed the supplies, the prescaler on its own source for its current
@@ -39,21 +39,30 @@ xtap tkp tkn inp inn itap vdd 0 tap_buffer
 xw_inp inp 0 cparasitic c=${tap_wire}
 xw_inn inn 0 cparasitic c=${tap_wire}
 
-* hold mod high and raise p0 after the divide-by-2 window, both through kit buffers
-vp0 p0s 0 pwl(0 0 ${t_p0} 0 ${t_p0_up} {vdd})
-vmod mods 0 {vdd}
-xbp0 p0 p0s vdd 0 sg13g2_buf_2
-xbmod mod mods vdd 0 sg13g2_buf_2
-xw_p0 p0 0 cparasitic c=${p0_wire}
-xw_mod mod 0 cparasitic c=${mod_wire}
-
-* load the prescaler with the MMD, whose first cell takes the output, through its route
-xpre inp inn p0 mod out ipre vddpre 0 prescaler
+* close the modulus loop as the top does
+xpre inp inn p0r mod out ipre vddpre 0 prescaler
+xmmd out p0 p1 p2 p3 mod p0r div vdd 0 mmd
 xw_out out 0 cparasitic c=${out_wire}
-xmmd out vdd vdd vdd vdd mload p0load div vdd 0 mmd
-xw_mload mload 0 cparasitic c=20f
-xw_p0load p0load 0 cparasitic c=20f
-xw_div div 0 cparasitic c=20f
+xw_mod mod 0 cparasitic c=${mod_wire}
+xw_p0r p0r 0 cparasitic c=${p0_wire}
+xw_div div 0 cparasitic c=${div_wire}
+
+* step the word 15, 7, 8, 14 on each div edge, as the logic would
+* A two-flop Johnson counter clocked by div runs through the four states, and two NAND gates
+* decode them. The flops also stand in for the PFD's and the logic's clock pins on div.
+vrst rst 0 pwl(0 0 ${t_reset} 0 ${t_reset_up} {vdd})
+xfx x xb div yb rst vdd 0 sg13g2_dfrbp_1
+xfy y yb div x rst vdd 0 sg13g2_dfrbp_1
+xn12 n12 x y vdd 0 sg13g2_nand2_1
+xn3 n3 x yb vdd 0 sg13g2_nand2_1
+xbp0 p0 yb vdd 0 sg13g2_buf_1
+xbp1 p1 n12 vdd 0 sg13g2_buf_1
+xbp2 p2 n12 vdd 0 sg13g2_buf_1
+xbp3 p3 n3 vdd 0 sg13g2_buf_1
+xw_p0 p0 0 cparasitic c=20f
+xw_p1 p1 0 cparasitic c=20f
+xw_p2 p2 0 cparasitic c=20f
+xw_p3 p3 0 cparasitic c=20f
 
 * start from q1 = q2 = 0 with the clock high
 * The operating point does not converge with the CML latches balanced and the
@@ -67,7 +76,7 @@ xw_div div 0 cparasitic c=20f
 set num_threads=1
 tran ${tstep} ${tstop} 0 ${tstep}
 let half = vecmax(v(vdd))/2
-wrdata ${name}.txt v(out) i(vpre)
+wrdata ${name}.txt v(div) v(p0) v(p1) v(p2) v(p3) i(vpre)
 echo "half = $&half"
 .endc
 .end

@@ -40,8 +40,11 @@ xtg_p mod p0b en vdd sg13_lv_pmos w=8u l=0.13u ; as xtg_n
 xen_off en p0b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds en low
 
 * sample nor(q1, q2) into master 1 while ckp is high
-xr_m1p vdd m1p vss rppd w=0.5u l=2.6u ; 1.6 kOhm
-xr_m1n vdd m1n vss rppd w=0.5u l=2.6u ; as xr_m1p
+* Both masters run a third more current than the slaves into smaller loads, at the
+* same swing. Master 1 must climb out of the two low cycles of a division by 3
+* within one input period, or the short output pulse is lost in the MMD.
+xr_m1p vdd m1p vss rppd w=0.5u l=1.9u ; 1.1 kOhm, 0.66 V at 0.6 mA
+xr_m1n vdd m1n vss rppd w=0.5u l=1.9u ; as xr_m1p
 xm1a m1n q1n s1 vss sg13_lv_nmos w=10u l=0.13u ; series pair, headroom
 xm1b s1 q2n t1 vss sg13_lv_nmos w=10u l=0.13u ; as xm1a
 xm1c m1p q1p t1 vss sg13_lv_nmos w=8u l=0.13u ; parallel pair
@@ -50,24 +53,25 @@ xm1k t1 ckp c1 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
 xm1e m1p m1n h1 vss sg13_lv_nmos w=6u l=0.13u ; hold pair, regenerates
 xm1f m1n m1p h1 vss sg13_lv_nmos w=6u l=0.13u ; as xm1e
 xm1h h1 ckn c1 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
-xm1t c1 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; 12 units, 0.45 mA
+xm1t c1 ibias vss vss sg13_lv_nmos w=64u l=0.26u ng=16 ; 16 units, 0.6 mA
 
 * pass master 1 to q1 while ckn is high
-xr_q1p vdd q1p vss rppd w=0.5u l=2.6u ; as master 1
-xr_q1n vdd q1n vss rppd w=0.5u l=2.6u ; as master 1
+xr_q1p vdd q1p vss rppd w=0.5u l=2.6u ; 1.5 kOhm, 0.7 V at 0.47 mA
+xr_q1n vdd q1n vss rppd w=0.5u l=2.6u ; as xr_q1p
 xs1a q1n m1p t2 vss sg13_lv_nmos w=8u l=0.13u ; sampling pair
 xs1b q1p m1n t2 vss sg13_lv_nmos w=8u l=0.13u ; as xs1a
 xs1k t2 ckn c2 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
 xs1e q1p q1n h2 vss sg13_lv_nmos w=6u l=0.13u ; hold pair
 xs1f q1n q1p h2 vss sg13_lv_nmos w=6u l=0.13u ; as xs1e
 xs1h h2 ckp c2 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
-xs1t c2 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; as xm1t
+xs1t c2 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; 12 units, 0.47 mA
 
 * sample q1 and en into master 2 while ckp is high
 * With en low the series branch is open and the whole sampling current flows
-* into m2p, so q2 = 0 needs no device of its own.
-xr_m2p vdd m2p vss rppd w=0.5u l=2.6u ; as master 1
-xr_m2n vdd m2n vss rppd w=0.5u l=2.6u ; as master 1
+* into m2p, so q2 = 0 needs no device of its own. Master 2 holds 0 for the whole
+* cycle and must flip within the one clock phase in which en arrives.
+xr_m2p vdd m2p vss rppd w=0.5u l=1.9u ; as master 1
+xr_m2n vdd m2n vss rppd w=0.5u l=1.9u ; as master 1
 xm2a m2n q1p s2 vss sg13_lv_nmos w=10u l=0.13u ; series with the switch
 xm2b s2 en t3 vss sg13_lv_nmos w=10u l=0.13u ; CMOS gate, triode switch
 xm2c m2p q1n t3 vss sg13_lv_nmos w=8u l=0.13u ; as master 1
@@ -75,18 +79,18 @@ xm2k t3 ckp c3 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
 xm2e m2p m2n h3 vss sg13_lv_nmos w=6u l=0.13u ; hold pair
 xm2f m2n m2p h3 vss sg13_lv_nmos w=6u l=0.13u ; as xm2e
 xm2h h3 ckn c3 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
-xm2t c3 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; as xm1t
+xm2t c3 ibias vss vss sg13_lv_nmos w=64u l=0.26u ng=16 ; as xm1t
 
 * pass master 2 to q2 while ckn is high
-xr_q2p vdd q2p vss rppd w=0.5u l=2.6u ; as master 1
-xr_q2n vdd q2n vss rppd w=0.5u l=2.6u ; as master 1
+xr_q2p vdd q2p vss rppd w=0.5u l=2.6u ; as slave 1
+xr_q2n vdd q2n vss rppd w=0.5u l=2.6u ; as slave 1
 xs2a q2n m2p t4 vss sg13_lv_nmos w=8u l=0.13u ; sampling pair
 xs2b q2p m2n t4 vss sg13_lv_nmos w=8u l=0.13u ; as xs2a
 xs2k t4 ckn c4 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
 xs2e q2p q2n h4 vss sg13_lv_nmos w=6u l=0.13u ; hold pair
 xs2f q2n q2p h4 vss sg13_lv_nmos w=6u l=0.13u ; as xs2e
 xs2h h4 ckp c4 vss sg13_lv_nmos w=8u l=0.13u ; clock pair
-xs2t c4 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; as xm1t
+xs2t c4 ibias vss vss sg13_lv_nmos w=48u l=0.26u ng=12 ; as xs1t
 
 * convert master 1 to CMOS, out rises when q1 is about to fall
 * Master 1 leads q1 by half an input cycle, and the modulus loop through the MMD
@@ -95,6 +99,6 @@ xc2a na m1p tc vss sg13_lv_nmos w=6u l=0.13u ; input pair
 xc2b nb m1n tc vss sg13_lv_nmos w=6u l=0.13u ; as xc2a
 xc2d na na vdd vdd sg13_lv_pmos w=6u l=0.13u ; mirror load
 xc2e nb na vdd vdd sg13_lv_pmos w=6u l=0.13u ; as xc2d
-xc2t tc ibias vss vss sg13_lv_nmos w=72u l=0.26u ng=18 ; 18 units, 0.7 mA
+xc2t tc ibias vss vss sg13_lv_nmos w=72u l=0.26u ng=18 ; 18 units, 0.56 mA
 xinv_out out nb vdd vss sg13g2_inv_8 ; 50 fF of MMD clock and route
 .ends prescaler

@@ -229,12 +229,12 @@ Each row of the specification is given with its limit, its worst figure over the
      - no corner
      - routed logic
      - CI run of 2026-12-23, ``flow``
-   * - Prescaler range (prescaler_fmax)
+   * - Divider chain range, modulus loop closed (prescaler_fmax)
      - ≥ 4.6 GHz
-     - 5.0 GHz
+     - 4.7 GHz
      - slow
      - extracted
-     - CI run of 2026-12-23, ``signoff run signoff/prescaler.toml``
+     - ``signoff run -j 1 signoff/prescaler.toml``, 2026-12-24
 
 In the CI run of 2026-12-23 two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping, the ``vco`` bench at slow and the ``loop`` bench at typical. The check was mended, and those figures come from ``signoff sim`` runs of the same benches on the mended commit. The fractional spur is a stretch row and gates nothing.
 
@@ -396,6 +396,6 @@ Limitations
 
 - The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
-- The divider chain counts right at 4.58 GHz at slow but has under 3 % of margin above that with the extracted prescaler.
+- The divider chain counts right 4.0 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives and 8.7 % above it at slow, against the schematic margin of about 25 % that the design review asks for (extracted prescaler, ``vco_railed``, ``mmd_railed`` and ``prescaler``, 2026-12-24). The extraction is capacitance only, so wire resistance is not in these margins.
 - ``CTRL.dither`` resets to 0, while the jitter and fractional spur figures above are taken with dither on. Set it with the first commit. With dither off the model gives about −54 to −56 dBc of fractional spur near an integer, against −62 to −67 dBc with it (figures of the design review of the finished loop, not rerun here).
 - Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.

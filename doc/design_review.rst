@@ -135,8 +135,8 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R4-2
      - The ``prescaler`` bench holds ``mod`` high from a DC source, so ``prescaler_fmax`` (5.0 GHz at slow) times a free-running divide by 3 and never the modulus loop through the MMD's first cell, which limits the chain. With the extracted prescaler the chain counts right at 4.58 GHz at slow and miscounts at 4.7 GHz, and at ss, 125 °C with bcs passives the top band sits about 2 % above slow (estimate). A divider that drops periods reads the oscillator slow, and the loop sticks at the rail.
      - serious
-     - Close the modulus loop in the row's bench and judge 16 + P, with the chain at least 4.6 GHz at every corner and above the railed oscillator at every crossing. Not built yet.
-     - The ``prescaler`` bench with the fixture MMD, and ``mmd_quick`` copies at the crossings. Neither exists yet, and the case stands in ``signoff/pending`` (``review-R4-2`` and ``prescaler-speed-margin``).
+     - The case held: with the loop closed, the drawn prescaler counted 24 for 23 at 4.6 GHz at slow, because master 2 must flip within the one clock phase in which ``en`` arrives. The ``prescaler`` bench now closes the modulus loop as the top does (the MMD drives ``mod`` and ``p0r``, P steps through 15, 7, 8 and 14, and each of eight cycles is judged against 16 + P), and both master latches take 16 units into 1.1 kΩ in place of 12 into 1.5 kΩ, about 0.3 mA more at typical. The layout's channel A was reordered so that the two sides of each latch pair no longer run side by side. Gating the modulus at master 1 or at slave 2 was tried and not taken (Design failures, divider chain above the railed oscillator).
+     - ``signoff run signoff/prescaler.toml`` (extracted prescaler, 2026-12-24): SIGNOFF PASS, ``prescaler_fmax`` 6.0 GHz (the sweep's end), 4.7 and 6.0 GHz at typical, slow and fast. The highest oscillator frequency (band 15, vctrl at vdd, ``vco_railed``) against the chain (``mmd_railed``, the ``mmd_quick`` deck at one set frequency) at every crossing, outside CI: the smallest margin is 4.0 % at ss, 1.14 V, 125 °C with bcs passives (4.422 GHz against 4.6 GHz), and 8.7 % at slow (``signoff sim benches/crossings.toml``, 2026-12-24). The table is in Design failures. The schematic margin of about 25 % that finding R3-6 asks for is not reached, and it stands in ``signoff/pending`` (``prescaler-speed-margin``).
    * - R4-3
      - The edge-jitter deck of the ``model`` bench still clocks the last MMD cell from a clean source and takes ``div`` from ``mod2``, while ``div`` now comes from the prescaler's output through the retiming flop and its buffers.
      - lesser

@@ -717,3 +717,79 @@ The RC one-shot's threshold moved with passives and transistors apart, so the la
 63. **Pump bench held to the old current.** At the crossing ss, 1.14 V, −40 °C the pump deck failed six checks (up and down currents of 254 to 259 µA against a floor of 300 µA), a floor set when the pump took a whole bias unit, before it took three quarters. Fix: each current is held to eight reference units within 10 %, since the unit follows the bias block's rppd over the corners. Run: ``make crossings`` (2026-12-23).
 64. **Pump deck's held operating point at the slow and cold crossing.** With the prescaler clock on the PFD, ``charge_pump_quick`` at ss, 1.14 V, −40 °C first ran over its 30-minute limit, and with 60 minutes its held operating point failed (gmin and source stepping, every node NaN), while the same point converged with the RC one-shot PFD. Its other analyses ran and met the deck's checks. The likely cause is the sine that drives ``pclk``, whose DC value is mid-rail, so every clock buffer and TSPC node of the late sampler sits at its switching point in a DC analysis. Not fixed: a phase that starts the sine at a rail is not tried, and the case stands in ``signoff/pending``. Run: ``make crossings`` (2026-12-24).
 65. **Prescaler bench over its time limit under load.** In a CI run of 2026-12-24 on commit f47fec4, which shared the 8 cores with other simulations and a release run, the ``prescaler`` bench at fast had not finished its sweep after 30 minutes (it had reached the 6.4 GHz step, of 32 steps to 6.6 GHz), so its configuration gave SIGNOFF FAIL. It had taken 27 minutes in the CI run before. Fix: the bench has 60 minutes, and ``pfd_quick``, now about 8 CPU-minutes a corner, has 45. No CI run has held these limits yet.
+
+Divider chain above the railed oscillator
+-----------------------------------------
+
+The ``prescaler`` bench now closes the modulus loop as the top does. The extracted prescaler drives the MMD, whose first cell returns ``mod`` and ``p0r``, and a two-flop counter clocked by ``div`` steps P through 15, 7, 8 and 14 through kit gates and buffers. Each of eight division cycles must last 16 + P input periods within a quarter period, and the input steps by 100 MHz from 3.5 GHz to the first failure. Runs named ``steps.py`` ran chosen steps of that bench in a work folder on copies of the prescaler, on the schematic or on an extraction as stated, at the kit corners of sign-off and of the crossings. The decision points are given from the rising edge of ``en`` to the end of the clock phase that takes it, in input periods (T).
+
+66. **The drawn prescaler missed its division by 3 at 4.6 GHz.** On the prescaler as it was drawn, the chain counted right from 3.5 to 4.5 GHz at slow and counted 24 for 23, 22 for 23 and 30 for 31 at 4.6 GHz. The spot steps at typical (3.5 to 5.5 GHz) and at fast (3.5 to 6.5 GHz) counted right. Cause: master 2 holds 0 through every cycle and has to flip within the one clock phase in which ``en`` arrives. At 4.5 GHz ``en`` rose 0.85 T before the end of that phase and ``m2`` reached only +0.08 V, and at 4.6 GHz it stayed negative. The loop from the clock edge to ``en`` took 380 ps at slow (76 ps to master 1, 44 to the converter, 94 to ``out``, 69 to the first cell's modulus flop, 82 to ``mod`` and 15 to ``en``) and 211 ps at fast. Run: the new bench by hand on the extraction of that layout at slow, and ``steps.py`` at typical and fast (2026-12-24).
+
+67. **Modulus gated at master 1.** The step of note 34, master 1 sampling nor(q1, q2·en) and master 2 sampling q1, was tried in three forms on the schematic at slow. With the ``en`` switch under the q2p device alone, the prescaler stopped at once, because with ``en`` low and q2 high the q2n device has to carry the whole sampling current with its gate low, which leaves the clock pair no headroom. With ``en`` steering the q2p current through an NMOS to m1p and a PMOS to m1n, it locked with q1 and q2 both high. With a bypass beside the q2n device driven by nand(``mod``, p0), it divided, and with the faster master 1 of note 70 and an 8 µm converter mirror it counted right from 4.6 to 4.8 GHz at slow. It then counted one period too many at typical at 3.5 GHz and at fast at 4.5 and 5.5 GHz. Cause: ``mod`` lasts one output period plus 50 ps at fast, because its falling edge passes two TSPC stages and its rising edge one, and the division by 3 itself stretches that output period. With the decision one input period later, ``en`` is still high in the next state that takes it, three periods on (m1 at −0.10 V where +0.4 V was due). Not taken. Runs: ``steps.py`` at slow, typical and fast.
+
+68. **Modulus gated at slave 2.** q2 = m2·en, half a period later than master 2. On the schematic it counted right at slow to 4.8 GHz but one period too many at fast at 3.5 GHz, where ``en`` rose 0.24 T after the output edge, inside the phase in which slave 2 takes m2 = 1. The division came one output period early and ``en`` still covered the next one. The decision must come more than about 0.9 T after ``en`` rises at slow and less than about 1.95 T after it at fast, and since the loop takes 380 ps at slow against 211 ps at fast, a fixed later decision that helps slow pushes fast into the next window. Not taken. Runs: ``steps.py`` at slow and fast.
+
+69. **Short output pulse lost after a division by 3.** With master 2 gated as drawn, the schematic counted 33 for 31 and 25 for 23 at 4.7 and 4.8 GHz at slow (4.9 GHz counted right), and the slave-2 form of note 68 did the same at 4.7 GHz. Cause: after two low cycles master 1 climbs to only +0.1 V by the end of its one high window, ``out`` falls only to 0.33 V, and the MMD's first cell misses the pulse. An 8 µm converter mirror in place of 6 µm, which moves its threshold, or a faster master 1 each counted right at 4.7 GHz. Runs: ``steps.py`` at slow.
+
+70. **Faster masters.** Both master latches take 16 units (0.6 mA at typical, 0.47 mA at slow) into 1.1 kΩ loads in place of 12 units into 1.5 kΩ, which keeps the swing and cuts the time constant by about a third. The slaves are unchanged. On the schematic the chain then counted right at slow from 4.6 to 5.0 GHz (5.1 GHz missed), at typical from 3.5 to 6.0 GHz and at fast from 3.5 to 7.0 GHz (spot steps). Master 2 alone at 16 units lost the short pulse of note 69 again at 4.7 GHz. Drawn and extracted, the chain counted right to 4.6 GHz at slow, with ``en`` at 0.68 V at the end of master 2's phase at 4.7 GHz, and to 4.5 GHz at ss, 125 °C with bcs passives, and to 6.3 GHz at typical. The prescaler draws 4.6 mA at typical, about 0.3 mA more. Runs: ``steps.py``, and ``signoff sim signoff/prescaler.toml prescaler`` at slow and typical (2026-12-24).
+
+71. **Extraction took 0.4 GHz at slow.** Each latch net carried 9 to 16 fF of wiring, and the Metal3 tracks of the two sides of one signal ran side by side along the row, so ckp to ckn had 10.1 fF, q2p to q2n 6.2 fF, m1p to m1n 4.5 fF and q1p to q1n 4.2 fF, which the differential swing counts twice. Halving the wiring of the latch nets in a copy of the extracted netlist brought 4.7 GHz at slow back. Fix: channel A puts a net that is quiet in a division by 2 (q2, p0, p0b, vin) or another signal between the two sides of each pair. Those couplings fall to 1.3, 1.6, 1.9 and 1.0 fF, with the same area. The chain then counted right to 4.7 GHz at slow and to 4.6 GHz at ss, 125 °C with bcs passives. Runs: ``steps.py`` on both extractions, DRC and LVS clean.
+
+72. **Trials not taken.** ``sg13g2_inv_4`` in place of ``sg13g2_inv_8`` for the MMD's modulus outputs counted 24 for 23 at 4.6 GHz and lost cycles at 4.7 and 4.8 GHz. A 6 µm pull-down in the first cell's modulus flop did worse, with word 8 counting 26. An inverter after the converter, with its inputs swapped to keep the polarity, made the edge that clocks the MMD slower (174 ps from master 1 falling to ``out`` rising, against 118 ps). Runs: ``steps.py`` at slow, extracted and schematic.
+
+73. **Operating point at ss and −40 °C.** With the redrawn prescaler, ``mmd_quick`` and its copy ``mmd_railed`` lost their transient operating point at the slow and cold crossing, where gmin and source stepping failed and the bias block's nodes went to nan. The same netlist solves at every other corner and crossing, the earlier extraction solved there and the former schematic did not, so the failure follows the order of the matrix rather than the circuit. KLU solves it, and ``mmd_railed``, the ``prescaler`` bench, ``mmd_quick`` and ``prescaler_quick`` use KLU. With it ``mmd_quick`` (0 count errors) and ``prescaler_quick`` (both divisions right) met at that crossing (``signoff sim benches/crossings.toml``, 2026-12-24, after the branch was taken in). Runs: ``signoff sim benches/crossings.toml mmd_quick --corner slow_cold`` and operating points of its deck by hand (2026-12-24).
+
+74. **Bench cost.** Eight cycles take 273 input cycles a step against 84 for the free divide by 3, so a step costs about 80 CPU-seconds against 23. KLU took a tenth off a step with the same counts. The sweep ends at 6.0 GHz, 1.6 GHz above the highest railed oscillator, which saves about 20 steps at fast. In the sign-off run of 2026-12-24 (``signoff run -j 1 signoff/prescaler.toml``, the corners one after another with three steps at a time) the bench took 19.7, 33.6 and 35.4 CPU-minutes at slow, typical and fast, against about 28 for all three before, and the run ended in ``SIGNOFF PASS``.
+
+The highest oscillator frequency is band 15 with vtune at vdd (``vco_railed``, the ``vco_quick`` harness with both extracted prescalers, frequency over 12 cycles from 14 ns, drift under 0.05 MHz/ns). The chain is the ``prescaler`` bench at the three corners and ``mmd_railed`` (``mmd_quick`` at one set frequency, with KLU) at the crossings. Both hold the extracted prescaler with capacitance only, so wire resistance is not in the margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest oscillator frequency
+     - Chain counts right to
+     - First miss
+     - Margin
+   * - typical
+     - 4.295 GHz
+     - 6.0 GHz, the sweep's end (``prescaler``)
+     - none
+     - at least 39.7 %
+   * - slow
+     - 4.325 GHz
+     - 4.7 GHz (``prescaler``)
+     - 4.8 GHz
+     - 8.7 %
+   * - fast
+     - 4.236 GHz
+     - 6.0 GHz, the sweep's end (``prescaler``)
+     - none
+     - at least 41.6 %
+   * - ss, 1.14 V, −40 °C, wcs passives
+     - 4.318 GHz
+     - 5.1 GHz (``mmd_railed``)
+     - 5.2 GHz
+     - 18.1 %
+   * - ff, 1.14 V, 125 °C, bcs passives
+     - 4.270 GHz
+     - 5.5 GHz (``mmd_railed``)
+     - not run above
+     - at least 28.8 %
+   * - ss, 1.14 V, 125 °C, bcs passives
+     - 4.422 GHz
+     - 4.6 GHz (``mmd_railed``)
+     - 4.7 GHz
+     - 4.0 %
+   * - ff, 1.26 V, −40 °C, wcs passives
+     - 4.165 GHz
+     - 5.5 GHz (``mmd_railed``)
+     - not run above
+     - at least 32.1 %
+
+The oscillator figures come from the schematic QVCO with both extracted prescalers, and the chain figures from the extracted prescaler with the MMD, tap buffer and bias as schematics. Runs: ``signoff sim benches/crossings.toml vco_railed`` and ``mmd_railed --at fin=...`` at each corner and crossing, and the sign-off run above (2026-12-24). ``mmd_railed`` also counted right at 4.6 GHz at typical and fast and at 4.7 GHz at slow. The margin at ss, 125 °C with bcs passives is the smallest, and it lies between 4.0 and 6.3 %.
+
+Operating points with the late sampler
+--------------------------------------
+
+75. **Whole-chip operating point at slow and fast.** In a CI run on commit f47fec4 (2026-12-24) the ``loop`` bench's ten-cycle run, which holds every block on transistors, stopped at its operating point. At fast gmin stepping, source stepping and the transient operating point all failed. At slow a singular matrix at a held-off PMOS of a halving flip-flop (``xtr2.xp3``) came before true gmin stepping failed, and the log check voids such a run even though source stepping then completed. Cause: the late sampler's TSPC flip-flops leave nodes with no DC path while their clock is static (``a`` and ``n1`` with the clock high and the input low), and the two toggles, whose input is their own output, have no single DC answer. In a run with no presets the toggles' outputs sat at 0.72 and 0.74 V. Fix: the ten-cycle and whole-transistor runs preset the four flip-flops' precharged nodes at vdd and their outputs and the two arm flip-flops at 0, a state that holds at either level of the prescaler clock. The deck also puts 1 TΩ from each node to ground (``rshunt``), which gives the floating nodes a DC path. Gmin stepping still fails at all three corners, and source stepping completes with no singular matrix. Runs: operating points of the CI run's decks at typical, slow and fast by hand with the presets alone (a singular matrix remained at fast), with ``rshunt`` alone (toggles mid-rail) and with both, and the ``loop`` bench at fast (``signoff sim``, 2026-12-24).

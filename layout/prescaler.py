@@ -51,9 +51,12 @@ VDD_TOP = 33.5
 BAND_BOTTOM = 35.0
 
 # Channel tracks, bottom up; nets on one track must not overlap
+# In channel A the two sides of each latch output and of the clock never lie side by side, because
+# the differential swing counts their coupling twice. A net that is quiet in a division by 2 (q2,
+# p0, p0b, vin) or another signal runs between them.
 B_TRACKS = ["ibias", "vss", "ta c1 c3", "tc c2 c4", "vrs t1 t2 t3 t4", "pm h1 h2 h3 h4", "s1 s2"]
-A_TRACKS = ["q2p", "q2n", "q1p", "q1n", "m1p m2p", "m1n m2n", "ckp", "ckn", "gp en", "gn mod",
-            "pm na", "nb", "p0", "p0b", "vin"]
+A_TRACKS = ["q2p", "q1p", "q2n", "q1n", "m1p m2p", "p0", "m1n m2n", "p0b", "ckp", "vin", "ckn",
+            "gp en", "pm na", "gn mod", "nb"]
 
 
 def snap(value):
@@ -277,8 +280,8 @@ def draw(path, png=None):
     x = group(sheet, N2, x, [nmos(160, 0.26, 40, "ta", "ibias", "vss")], gap=0.6)   # under the clock amplifier
     conv_tail = x
     x = group(sheet, N2, x, [nmos(72, 0.26, 18, "tc", "ibias", "vss")], gap=0.6)    # under the converter
-    for net in ("c1", "c2", "c3", "c4"):                                             # each under its latch
-        x = group(sheet, N2, x, [nmos(48, 0.26, 12, net, "ibias", "vss")], gap=0.6)
+    for net, units in (("c1", 16), ("c2", 12), ("c3", 16), ("c4", 12)):             # each under its latch
+        x = group(sheet, N2, x, [nmos(4 * units, 0.26, units, net, "ibias", "vss")], gap=0.6)
     right_edge = x
 
     say("placing latches, clock amplifier and converter (row N1)")
@@ -358,8 +361,9 @@ def draw(path, png=None):
         quarter = (right - left) / 4
         nside, pside = ("m1n", "m1p") if name == "m1" else ("q1n", "q1p") if name == "s1" else \
             ("m2n", "m2p") if name == "m2" else ("q2n", "q2p")
-        load(sheet, left + quarter - 0.25, 0.5, 2.6, nside)
-        load(sheet, right - quarter - 0.25, 0.5, 2.6, pside)
+        length = 1.9 if name in ("m1", "m2") else 2.6                                # masters at a third more current
+        load(sheet, left + quarter - 0.25, 0.5, length, nside)
+        load(sheet, right - quarter - 0.25, 0.5, length, pside)
 
     say("placing caps and input resistors (band)")
     band(sheet)

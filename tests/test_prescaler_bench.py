@@ -1,5 +1,6 @@
-# Prescaler range measurement
+# Divider chain bench
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,91 +9,137 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
 import prescaler  # noqa: E402
 
-FIN = 5e9
-PERIOD = 1 / FIN
+MHZ = 4600
+PERIOD = 1e-6 / MHZ
+DECK = ROOT / "benches" / "prescaler_step.sp"
 
 
-def square(edges, stop, width=40e-12, step=1e-12):
-    """A 0 to 1 V trace that rises at each edge and stays high for width."""
-    t = np.arange(0, stop, step)
-    v = np.zeros_like(t)
+def trace(lengths, words, step=2e-12):
+    """Columns as the deck writes them: div, p0 to p3 and the supply current, each after its time."""
+    first = (prescaler.SETTLE + 3) * PERIOD
+    edges = first + PERIOD * np.concatenate(([0], np.cumsum(lengths)))
+    t = np.arange(0, prescaler.stop_cycles() * PERIOD, step)
+    div = np.zeros_like(t)
     for edge in edges:
-        v[(t >= edge) & (t < edge + width)] = 1.0
-    return t, v
+        div[(t >= edge) & (t < edge + 8 * PERIOD)] = 1.2
+    present = np.full(t.size, words[0])
+    for k, edge in enumerate(edges[:-1]):
+        present[t >= edge + 0.2e-9] = words[(k + 1) % len(words)]
+    columns = [div] + [1.2 * ((present >> weight) & 1) for weight in range(4)] + [np.full_like(t, -4e-3)]
+    return np.column_stack([value for column in columns for value in (t, column)])
 
 
-def test_division_by_two_and_three_read_in_input_periods():
-    edges = [k * 2 * PERIOD + 10e-12 for k in range(12)]
-    t, v = square(edges, 12 * 2 * PERIOD)
-    ratios = measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 8)
-    assert ratios == pytest.approx([2.0] * 8, abs=0.01)
-    assert measure.divides_by(ratios, 2, 8)
-    assert not measure.divides_by(ratios, 3, 8)
-
-    edges = [k * 3 * PERIOD + 10e-12 for k in range(12)]
-    t, v = square(edges, 12 * 3 * PERIOD)
-    ratios = measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 8)
-    assert measure.divides_by(ratios, 3, 8)
-    assert not measure.divides_by(ratios, 2, 8)
-
-
-def test_a_miscount_fails_and_pattern_delay_passes():
-    lengths = [3, 3, 2, 3, 3, 3, 3, 3, 3]
-    edges = np.cumsum([0] + lengths) * PERIOD + 10e-12
-    t, v = square(edges, edges[-1] + PERIOD)
-    assert not measure.divides_by(measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 8), 3, 8)
-
-    # edges alternately 20 ps early and late, a tenth of an input period
-    edges = np.array([k * 3 * PERIOD + 30e-12 + (20e-12 if k % 2 else -20e-12) for k in range(10)])
-    t, v = square(edges, edges[-1] + PERIOD)
-    ratios = measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 8)
-    assert measure.divides_by(ratios, 3, 8, prescaler.TOLERANCE)
-    assert not measure.divides_by(ratios, 3, 8, 0.05)
-
-
-def test_a_stalled_output_gives_too_few_periods():
-    edges = [k * 2 * PERIOD + 10e-12 for k in range(4)]
-    t, v = square(edges, 20 * 2 * PERIOD)
-    ratios = measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 8)
-    assert len(ratios) == 3
-    assert not measure.divides_by(ratios, 2, 8)
-
-
-def test_edges_before_the_start_are_ignored():
-    edges = [10e-12, 50e-12] + [1e-9 + k * 2 * PERIOD for k in range(10)]
-    t, v = square(edges, 1e-9 + 10 * 2 * PERIOD)
-    ratios = measure.division_ratios(t, v, 0.5, PERIOD, 0.9e-9, 8)
-    assert measure.divides_by(ratios, 2, 8)
-
-
-def test_bad_arguments_fail():
-    t, v = square([0.0], 1e-9)
-    with pytest.raises(ValueError):
-        measure.division_ratios(t, v, 0.5, 0.0, 0.0, 8)
-    with pytest.raises(ValueError):
-        measure.division_ratios(t, v, 0.5, PERIOD, 0.0, 0)
-
-
-def test_judge_reads_a_written_trace(tmp_path):
-    mhz = 5000
-    edges = [k * 2 * PERIOD + 10e-12 for k in range(prescaler.P0_RISE // 2)]
-    edges += [prescaler.P0_RISE * PERIOD + k * 3 * PERIOD + 10e-12 for k in range(14)]
-    t, v = square(edges, prescaler.STOP * PERIOD, step=2e-12)
+def write(tmp_path, data):
     path = tmp_path / "step.txt"
-    np.savetxt(path, np.column_stack([t, v, t, np.full_like(t, -3e-3)]))
-    ok, by2, by3 = prescaler.judge(path, 0.5, mhz)
+    np.savetxt(path, data)
+    return path
+
+
+def cycle(count):
+    words = [prescaler.WORDS[k % len(prescaler.WORDS)] for k in range(count)]
+    return words, [prescaler.BASE + word for word in words]
+
+
+def test_judge_passes_a_right_chain(tmp_path):
+    print("eight cycles of the counter's words, each as long as 16 + P")
+    words, lengths = cycle(prescaler.CYCLES + 1)
+    ok, seen, ratios = prescaler.judge(write(tmp_path, trace(lengths, words)), 0.6, MHZ)
+    print(f"words {seen.tolist()}, lengths {np.round(ratios, 2).tolist()}")
     assert ok
-    assert by2 == pytest.approx([2.0] * 8, abs=0.02)
-    assert by3 == pytest.approx([3.0] * 8, abs=0.02)
+    assert seen.tolist() == words[:prescaler.CYCLES]
+    assert ratios == pytest.approx(lengths[:prescaler.CYCLES], abs=0.02)
 
 
-def test_judge_refuses_a_garbled_trace(tmp_path):
+def test_judge_fails_one_period_too_many(tmp_path):
+    for place in (0, prescaler.CYCLES - 1):
+        print(f"cycle {place} one input period long")
+        words, lengths = cycle(prescaler.CYCLES + 1)
+        lengths[place] += 1
+        ok, _, _ = prescaler.judge(write(tmp_path, trace(lengths, words)), 0.6, MHZ)
+        assert not ok
+
+
+def test_judge_fails_at_twice_the_frequency(tmp_path):
+    print("a right chain judged as if the input ran at twice its frequency")
+    words, lengths = cycle(prescaler.CYCLES + 1)
+    ok, _, _ = prescaler.judge(write(tmp_path, trace(lengths, words)), 0.6, 2 * MHZ)
+    assert not ok
+
+
+def test_judge_fails_a_stalled_divider(tmp_path):
+    print("div stops after three cycles")
+    words, lengths = cycle(3)
+    ok, _, ratios = prescaler.judge(write(tmp_path, trace(lengths, words)), 0.6, MHZ)
+    assert not ok and len(ratios) < prescaler.CYCLES
+
+
+def test_judge_fails_a_stuck_counter(tmp_path):
+    print("word 15 in every cycle, each counted right")
+    lengths = [prescaler.BASE + 15] * (prescaler.CYCLES + 1)
+    ok, seen, _ = prescaler.judge(write(tmp_path, trace(lengths, [15])), 0.6, MHZ)
+    assert set(seen.tolist()) == {15}
+    assert not ok
+
+
+def test_judge_refuses_a_garbled_or_missing_trace(tmp_path):
+    print("a trace with a text token, and no trace at all")
     path = tmp_path / "step.txt"
-    path.write_text("0 0.1 0 nan?\n")
+    path.write_text("0 0.1 0 0 0 0 0 0 0 0 0 nan?\n")
     with pytest.raises(ValueError):
-        prescaler.judge(path, 0.5, 5000)
+        prescaler.judge(path, 0.6, MHZ)
     with pytest.raises(ValueError):
-        prescaler.judge(tmp_path / "missing.txt", 0.5, 5000)
+        prescaler.judge(tmp_path / "missing.txt", 0.6, MHZ)
+
+
+def test_run_holds_every_judged_cycle():
+    print(f"{prescaler.stop_cycles()} input cycles a run")
+    lengths = [prescaler.BASE + word for word in prescaler.WORDS]
+    for first in range(len(lengths)):
+        window = sum(lengths[(first + k) % len(lengths)] for k in range(prescaler.CYCLES))
+        # the first judged edge can come a whole longest cycle after the settling time
+        assert prescaler.SETTLE + max(lengths) + window < prescaler.stop_cycles()
+
+
+def test_deck_counter_steps_the_words():
+    print("the deck's two flops and gates, stepped from reset")
+    gates = {}
+    for line in DECK.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[-1] in ("sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_buf_1"):
+            gates[words[0]] = (words[-1], words[1:-3])
+    flops = {name: pins for name, (cell, pins) in gates.items() if cell == "sg13g2_dfrbp_1"}
+    assert len(flops) == 2 and all(pins[2] == "div" for pins in flops.values())
+    state = {net: 0 for pins in flops.values() for net in pins[:2]}
+    for pins in flops.values():
+        state[pins[1]] = 1
+
+    def settle():
+        for _ in range(4):
+            for cell, pins in gates.values():
+                if cell == "sg13g2_nand2_1":
+                    state[pins[0]] = 1 - (state[pins[1]] & state[pins[2]])
+                elif cell == "sg13g2_buf_1":
+                    state[pins[0]] = state[pins[1]]
+
+    seen = []
+    for _ in range(2 * len(prescaler.WORDS)):
+        settle()
+        seen.append(sum(state[f"p{k}"] << k for k in range(4)))
+        latched = {pins[0]: state[pins[3]] for pins in flops.values()}
+        for pins in flops.values():
+            state[pins[0]] = latched[pins[0]]
+            state[pins[1]] = 1 - latched[pins[0]]
+    print(f"words {seen}")
+    assert seen == list(prescaler.WORDS) * 2
+
+
+def test_deck_gets_every_field():
+    print("every field of the deck filled, and a missing one refused")
+    text = DECK.read_text()
+    fields = {name: "1" for name in re.findall(r"\$\{(\w+)\}", text)}
+    assert "${" not in prescaler.render(fields)
+    fields.pop("t_reset")
+    with pytest.raises(KeyError, match="t_reset"):
+        prescaler.render(fields)

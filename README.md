@@ -48,7 +48,7 @@ The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 (2026-12-24) | 0 (2026-12-24) | 0 (2026-12-24) | schematic, `pfd_quick` |
 | `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 (2026-12-24) | | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
-| Prescaler range (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 5.8 | 5.0 | 6.6 | extracted prescaler, `prescaler` |
+| Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.7 | 6.0 (sweep end) | extracted prescaler, `prescaler` (signoff run of 2026-12-24) |
 
 Other figures of the same run:
 
@@ -148,10 +148,9 @@ The picture was drawn by `make doc/prescaler_layout.png` (`layout/prescaler.py -
 |---|---|---|---|---|
 | Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` in the CI runs of 2026-12-22 and 2026-12-23 |
 | DRC errors (kit KLayout deck), LVS | 0, 67 devices and 8 ports match | | | layout, same run |
-| Highest input frequency dividing by 2 and 3 (row `prescaler_fmax`, at least 4.6 GHz) | 5.8 GHz | 5.0 GHz | 6.6 GHz | extracted layout, `prescaler` bench, same run |
-| The same on the schematic without wire loads | 6.3 GHz | 5.3 GHz | 7.1 GHz | schematic, `prescaler` bench, run of 2026-12-22 before drawing |
+| Highest input frequency at which the chain counts every cycle right (row `prescaler_fmax`, at least 4.6 GHz) | 6.0 GHz (sweep end) | 4.7 GHz | 6.0 GHz (sweep end) | extracted layout, `prescaler` bench, `signoff run -j 1 signoff/prescaler.toml` of 2026-12-24 |
 
-That run ended in `SIGNOFF PASS`. The extraction is capacitance only (`parasitics = "c"`), so wire resistance is not in these figures.
+That run ended in `SIGNOFF PASS`. Before the masters were sped up, the bench timed a free-running divide by 3 (5.8, 5.0 and 6.6 GHz), which the modulus loop through the MMD does not reach. The extraction is capacitance only (`parasitics = "c"`), so wire resistance is not in these figures.
 
 ### Phase detector, pump and filter
 
@@ -222,7 +221,7 @@ CI runs `signoff run signoff/prescaler.toml` and `signoff run signoff/ostiq.toml
 | `hold_quick` | deck, at −40 and 125 °C at every corner | bias, pump in hold and loop filter with the vtune load, started from 0.30 and 0.80 V | hold_error_mv (own row `hold_vmid_settle`) |
 | `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump | late_errors (own row `pfd_late_both_ways`) and pulse widths |
 | `mmd_quick` | deck | transistor prescaler and MMD with the top's loads at 3.92, 4.08 and 4.58 GHz (the top band with vctrl at vdd at slow, plus 5 %) with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
-| `prescaler` | command (`benches/prescaler.py`), in `signoff/prescaler.toml` | extracted prescaler driven by the tap buffer and loaded by the MMD (both schematics, read by the bench as its fixtures), input stepped by 100 MHz from 3.5 GHz, divide by 2 and by 3 at each step (eight output periods each, within a quarter of an input period) | fmax_ghz (row `prescaler_fmax`) |
+| `prescaler` | command (`benches/prescaler.py`), in `signoff/prescaler.toml` | extracted prescaler driven by the tap buffer, with the modulus loop closed through the MMD as in the top (both schematics, read by the bench as its fixtures), P stepped 15, 7, 8, 14 by a counter on `div`, input stepped by 100 MHz from 3.5 GHz to 6.0 GHz, each of eight division cycles judged against 16 + P input periods within a quarter period | fmax_ghz (row `prescaler_fmax`) |
 
 `lock_faults` counts the failed criteria of both loop runs, as defined in `benches/loop_checks.py`: the settled phase and the settled frequency of the settling run, the VCO period count of each of the ten transistor cycles against 16 + P of that cycle, and a pump correction of the right sign (the net charge per reference cycle, integrated by ngspice through a 0 V source in series with the pump output, must rise with the divider lag with a slope within a factor of two of the Icp measured in the same run).
 
@@ -273,7 +272,7 @@ The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which C
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
-- The divider chain (prescaler and MMD with the top's loads) counts right at 4.58 GHz at the slow corner, the top band with vctrl at vdd plus 5 %, but with the extracted prescaler it counts one period too many in 4 of 7 cycles at 4.7 GHz (copies of `mmd_quick`, 2026-12-22), so its margin is under 3 % against the 25 % aimed for. On the schematic it counted right to 4.8 GHz. The prescaler alone divides to 5.0 GHz there, extracted, so the modulus loop through the MMD sets the limit.
+- The divider chain with the extracted prescaler counts right 4.0 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives, and 8.7 % above it at slow, against the schematic margin of about 25 % that finding R3-6 asks for (`vco_railed` and `mmd_railed` at the crossings and the `prescaler` bench, 2026-12-24; the table is in Design failures). The extraction is capacitance only, so wire resistance is not in these margins.
 - Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
 - The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions. It was not rerun after the repairs.
 
