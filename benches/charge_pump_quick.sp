@@ -1,6 +1,8 @@
 * Charge pump currents, mismatch and charge per cycle
 .csparam vddc = {vdd}
-.option noinit
+* 1 TOhm from each node to ground gives the late sampler's dynamic TSPC nodes a DC path; without
+* it the static operating points failed at ss, 1.14 V, -40 C (Design failures).
+.option noinit rshunt=1e12
 
 vsup vdd 0 {vdd}
 

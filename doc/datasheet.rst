@@ -382,14 +382,14 @@ The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from th
 Crossings
 ---------
 
-The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic, 2026-12-23 23:36 UTC to 2026-12-24 02:40 UTC), with the bias, PFD and pump as they are now. The bias, filter, hold, output buffer, PFD and pump decks pass at all four. The PFD's late window lies within 1.75 to 2.19 ns with no late error at every crossing, and the slow and cold crossing, where it came nearest 2.2 ns, is judged in CI as the row ``pfd_late_slow_cold``. The pump deck at the slow and cold crossing ran over its time limit in one run and was started again. The tap buffer, prescaler, MMD and QVCO decks of this pass ran with a prescaler that is not part of this release, so their figures are not given here. Those decks passed at all four crossings on 2026-12-22 and 2026-12-23 (the MMD after its keeper), except the QVCO's loop gain, which stays below 3 at three crossings. The README gives the table.
+The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC and the tap buffer, prescaler, MMD, QVCO, pump and PFD from 06:32 to 07:39 UTC), with every block and deck as it is now. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window lies within 1.75 to 2.19 ns with no late error at every crossing, and the slow and cold crossing, where it came nearest 2.2 ns, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
 
 Sign-off
 --------
 
 The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every other row passed in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
 
-After the late flag was counted in prescaler periods, the release run of the prescaler's configuration (clean clone of commit f47fec4, 2026-12-24, beside a CI run and other simulations on the same 8 cores) gave ``SIGNOFF FAIL prescaler``, with DRC, LVS, extraction and the layout fault passed and ``prescaler_fmax`` at 5.8 and 5.0 GHz at typical and slow, because the bench at fast had not finished its sweep within its 30-minute limit (it had reached the 6.4 GHz step). The bench now has 60 minutes. The release run of the PLL's configuration was not made after this change.
+After the late flag was counted in prescaler periods and the masters were sped up, the release run of the prescaler's configuration (``signoff run --release -j 2 signoff/prescaler.toml`` on a clean clone of commit 3d70e92, 2026-12-24, beside other simulations on the same 8 cores) gave ``SIGNOFF PASS prescaler``: lock, extraction, LVS, DRC, the layout fault, and ``prescaler_fmax`` at 6.0 GHz (the sweep's end), 4.7 and 6.0 GHz at typical, slow and fast with the modulus loop closed. Its bench took 1458 s of wall time for the three corners. An earlier release run on commit f47fec4, with the free-running bench, had given ``SIGNOFF FAIL prescaler`` because the bench at fast ran over its 30-minute limit under load.
 
 Limitations
 -----------

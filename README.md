@@ -248,21 +248,21 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 
 ### Crossings
 
-`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold, output buffer, PFD and pump rows are from 2026-12-23 23:36 UTC to 2026-12-24 02:40 UTC with the blocks as they are now. The tap buffer, prescaler, MMD and QVCO rows are from 2026-12-22 and 2026-12-23, because their runs of the later pass held a prescaler that is not in this release.
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, and the tap buffer, prescaler, MMD, QVCO, pump and PFD rows from 2026-12-24 06:32 to 07:39 UTC, with the blocks and decks as they are now.
 
 | Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
 | Bias (`bias_quick`) | icp 32.2 µA, start-up 198 ns | icp 40.5 µA, start-up 141 ns | icp 38.1 µA, start-up 159 ns | icp 37.1 µA, start-up 201 ns |
-| Charge pump (`charge_pump_quick`) | up 259 µA, mismatch 1.9 % in the static part; the whole deck over its time limit, rerun | up 332 µA, mismatch 3.2 % | up 309 µA, mismatch 2.9 % | up 302 µA, mismatch 2.1 % |
+| Charge pump (`charge_pump_quick`) | up 259 µA, mismatch 1.9 %, met | up 332 µA, mismatch 3.2 %, met | up 309 µA, mismatch 2.9 %, met | up 302 µA, mismatch 2.1 %, met |
 | Loop filter (`loop_filter_quick`) | zero 295 kHz | zero 427 kHz | zero 427 kHz | zero 295 kHz |
 | Hold (`hold_quick`) | 8.8 mV, met | 3.1 mV, met | 3.9 mV, met | 6.2 mV, met |
 | PFD (`pfd_quick`) | window 1.81 to 2.19 ns, 0 errors, met | window 1.75 to 2.16 ns, 0 errors, met | window 1.80 to 2.17 ns, 0 errors, met | window 1.76 to 2.09 ns, 0 errors, met |
 | Output buffer | duty 49.2 % | duty 50.5 % | duty 49.9 % | duty 50.3 % |
 | Tap buffer and prescaler | divides by 2 and 3 at 4.5 GHz | same | same | same |
-| MMD (`mmd_quick`, 2026-12-23, with the keeper in its last cell) | 0 errors | 0 errors | 0 errors | 0 errors |
-| QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.010° | loop gain 2.67, 0.002° | loop gain 3.12, 0.002° |
+| MMD (`mmd_quick`, with the keeper in its last cell) | 0 errors | 0 errors | 0 errors | 0 errors |
+| QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.004° | loop gain 2.67, 0.001° | loop gain 3.11, 0.002° |
 
-The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which CI judges as the row `pfd_late_slow_cold`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
+The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which CI judges as the row `pfd_late_slow_cold`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The MMD, prescaler and pump decks' operating points at the slow and cold crossing needed KLU or a DC path for the late sampler's floating nodes (Design failures, notes 64, 73 and 75). The divider chain above the railed oscillator at every crossing is in Design failures (divider chain above the railed oscillator). The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
 
 ### Known limitations
 
