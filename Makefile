@@ -44,12 +44,15 @@ pytest: rtl
 
 # Run every sign-off configuration at once, each line marked with its configuration, then give
 # each verdict and the pending list; SIGNOFF OPEN passes
+# The prescaler's corners run one after another (each runs three steps at once), so that they do
+# not crowd the loop bench's corners, which set the end.
 signoff: rtl layout
 	@mkdir -p build/signoff; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  ( signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff/$$name.log | sed -u "s/^/[$$name] /" ) & \
+	  jobs=$$([ "$$name" = prescaler ] && echo 1 || echo $(JOBS)); \
+	  echo "== signoff run -j $$jobs $$config"; \
+	  ( signoff run -j $$jobs $$config 2>&1 | tee build/signoff/$$name.log | sed -u "s/^/[$$name] /" ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
