@@ -138,13 +138,13 @@ Each row of the specification is given with its limit, its worst figure over the
      - 3.682 GHz
      - fast
      - schematic
-     - CI run of 2026-12-23, ``vco``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``vco``
    * - Highest band at 0.80 V (band_high)
      - ≥ 4.08 GHz
      - 4.221 GHz
      - fast
      - schematic
-     - CI run of 2026-12-23, ``vco``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``vco``
    * - Smallest overlap of adjacent bands (band_overlap)
      - ≥ 0 MHz
      - 33.1 MHz
@@ -153,64 +153,64 @@ Each row of the specification is given with its limit, its worst figure over the
      - ``signoff sim`` of the ``vco`` bench at slow, 2026-12-23
    * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
      - ≤ 3°
-     - 0.004°
+     - 0.007°
      - typical, slow
      - schematic, extracted prescalers
-     - CI run of 2026-12-23 and the slow rerun, ``vco``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``vco``
    * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
      - ≤ 3°
-     - 1.90°
+     - 1.89°
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-23, ``quadrature``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``quadrature``
    * - Integrated jitter, 10 kHz to 100 MHz (jitter)
      - ≤ 1.5 ps at slow
-     - 1.03 ps
+     - 1.04 ps
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-23, ``model``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``model``
    * - Reference spur (reference_spur)
      - ≤ −40 dBc at slow
      - −58.0 dBc
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-23, ``model``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``model``
    * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
      - ≥ 50°
-     - 55.0°
+     - 55.1°
      - slow
      - model
-     - CI run of 2026-12-23, ``model``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``model``
    * - Lock from cold start, band search included (lock_time)
      - ≤ 20 µs
      - 13.4 µs
      - slow
      - model and RTL
-     - CI run of 2026-12-23, ``model``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``model``
    * - Fractional spur, word near an integer (fractional_spur, stretch)
      - ≤ −50 dBc
-     - −62.3 dBc
+     - −63.5 dBc
      - fast
      - model, extracted prescaler
-     - CI run of 2026-12-23, ``model``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
-     - 34.9 mW
+     - 35.5 mW
      - typical
      - schematic, extracted prescalers
-     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-24, with the late sampler on the prescaler clock
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``loop``, with the late sampler and the faster prescaler masters
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
-     - 4.90 %
+     - 5.29 %
      - fast
      - schematic and model
-     - CI run of 2026-12-23 and the typical rerun, ``loop``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``loop``
    * - Failed lock criteria (lock_typical, lock_corners)
      - 0
      - 0
      - every corner
      - schematic, extracted prescaler
-     - CI run of 2026-12-23 and the typical rerun, ``loop``
+     - CI run of 2026-12-24 (clean clone of 7825d72), ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
      - 0, 16, 0
@@ -332,7 +332,7 @@ Area
 Power
 -----
 
-The analog total is measured in lock. The split by block is an estimate from each block's bias currents at typical, and the logic's figure comes from the flow's power analysis. The analog total and the logic together come to about 42 mW at typical, against the specification's 90 mW.
+The analog total is measured in lock. The split by block is an estimate from each block's bias currents at typical, and the logic's figure comes from the flow's power analysis. The analog total and the logic together come to about 43 mW at typical, against the specification's 90 mW.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +341,8 @@ The analog total is measured in lock. The split by block is an estimate from eac
      - Power at typical
      - Source
    * - Whole analog top in lock, buffers included
-     - 34.9 mW
-     - schematic, extracted prescalers, ``loop`` ten-cycle run, ``signoff sim`` at typical of 2026-12-24
+     - 35.5 mW
+     - schematic, extracted prescalers, ``loop`` ten-cycle run, CI run of 2026-12-24
    * - QVCO, two cores
      - 7.6 mW
      - 3.17 mA a core from the ``vco`` bench, estimate
@@ -387,7 +387,7 @@ The blocks' shortest decks were run again at the four crossings of the specifica
 Sign-off
 --------
 
-The release run of each configuration (``signoff run --release``, clean clone of commit 160ab2d, 2026-12-23) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF FAIL`` for the PLL, whose only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20). Every other row passed in that run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
+The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release``) was last made on commit 160ab2d (2026-12-23), where it gave ``SIGNOFF FAIL`` with ``vco_pushing`` its only missed row; it was not made again after the late sampler and the divider chain, since it takes as long as the CI run. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
 
 After the late flag was counted in prescaler periods and the masters were sped up, the release run of the prescaler's configuration (``signoff run --release -j 2 signoff/prescaler.toml`` on a clean clone of commit 3d70e92, 2026-12-24, beside other simulations on the same 8 cores) gave ``SIGNOFF PASS prescaler``: lock, extraction, LVS, DRC, the layout fault, and ``prescaler_fmax`` at 6.0 GHz (the sweep's end), 4.7 and 6.0 GHz at typical, slow and fast with the modulus loop closed. Its bench took 1458 s of wall time for the three corners. An earlier release run on commit f47fec4, with the free-running bench, had given ``SIGNOFF FAIL prescaler`` because the bench at fast ran over its 30-minute limit under load.
 

@@ -716,7 +716,7 @@ The RC one-shot's threshold moved with passives and transistors apart, so the la
 62. **Deck too slow with the prescaler clock.** A pulse source for ``pclk`` cut every time step short at its corners, and 37 cycles took over 10 CPU-minutes. ngspice also stops a control-language list at about 1000 words (``set: too many args``), which cut the divider wave of 148 cycles short. Fix: a sine squared by two kit buffers drives ``pclk``, the offsets run in two transients, and the phases are swept only at the row's bounds (eight cycles each) while the in-lock offsets run one cycle each. The deck then takes about 8 CPU-minutes a corner against 2.7 before, since the PFD now holds four TSPC flip-flops and 20 kit flip-flops. Run: ``pfd_quick`` at typical.
 63. **Pump bench held to the old current.** At the crossing ss, 1.14 V, −40 °C the pump deck failed six checks (up and down currents of 254 to 259 µA against a floor of 300 µA), a floor set when the pump took a whole bias unit, before it took three quarters. Fix: each current is held to eight reference units within 10 %, since the unit follows the bias block's rppd over the corners. Run: ``make crossings`` (2026-12-23).
 64. **Pump deck's held operating point at the slow and cold crossing.** With the prescaler clock on the PFD, ``charge_pump_quick`` at ss, 1.14 V, −40 °C first ran over its 30-minute limit, and with 60 minutes its held operating point failed (gmin and source stepping, every node NaN), while the same point converged with the RC one-shot PFD. Its other analyses ran and met the deck's checks. The likely cause is the sine that drives ``pclk``, whose DC value is mid-rail, so every clock buffer and TSPC node of the late sampler sits at its switching point in a DC analysis. Run: ``make crossings`` (2026-12-24). Later a phase of −90° started the sine at 0 V, and with it the first static operating point (out at 0.30 V) still failed, so mid-rail was not the cause. The cause is the one of note 75, the late sampler's floating TSPC nodes. Fix: the deck puts 1 TΩ from each node to ground (``rshunt``). Every static operating point then solved by dynamic gmin stepping, and the deck met its checks at the slow and cold crossing in 766 s (a copy of the deck's static part by hand, and ``make crossings``, 2026-12-24). The sine keeps its phase of −90°.
-65. **Prescaler bench over its time limit under load.** In a CI run of 2026-12-24 on commit f47fec4, which shared the 8 cores with other simulations and a release run, the ``prescaler`` bench at fast had not finished its sweep after 30 minutes (it had reached the 6.4 GHz step, of 32 steps to 6.6 GHz), so its configuration gave SIGNOFF FAIL. It had taken 27 minutes in the CI run before. Fix: the bench has 60 minutes, and ``pfd_quick``, now about 8 CPU-minutes a corner, has 45. No CI run has held these limits yet.
+65. **Prescaler bench over its time limit under load.** In a CI run of 2026-12-24 on commit f47fec4, which shared the 8 cores with other simulations and a release run, the ``prescaler`` bench at fast had not finished its sweep after 30 minutes (it had reached the 6.4 GHz step, of 32 steps to 6.6 GHz), so its configuration gave SIGNOFF FAIL. It had taken 27 minutes in the CI run before. Fix: the bench has 60 minutes, and ``pfd_quick``, now about 8 CPU-minutes a corner, has 45. In the next CI run the machine's load reached 32 on its 8 cores in the first half hour, with both configurations at ``-j 8``, and the loop bench's fit alone took 22 minutes at typical, against about 2 alone. That run was stopped. Fix: CI runs the prescaler's corners one after another (each still runs three steps at once), the loop bench has 180 minutes and the prescaler bench 120. The CI run of 2026-12-24 on commit 7825d72 then passed in 5745 s, with the load at 14 to 19 in its first hour.
 
 Divider chain above the railed oscillator
 -----------------------------------------

@@ -19,34 +19,34 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of the commit that retimed `div`, lowered the open bank level and the pump current, and added the flow; `signoff run` on both configurations) at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). In that run two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping: the `vco` bench at slow and the `loop` bench at typical. The check was mended, and those two figures come from `signoff sim` runs of the same benches at those corners on the mended commit (marked "rerun"). A later CI run (2026-12-23 from 11:54 UTC, commit 9faca05, with the faster bench settings and the keeper in the MMD's last cell) ran every bench and reproduced the table with the same verdicts: its figures differ by at most 0.01 ps of jitter (1.04 ps at slow), 0.06 MHz of band edge, 0.01° of quadrature (1.89° worst of 12) and 0.2 points of step agreement (3.35, 3.55 and 4.86 % at typical, slow and fast), and pushing read 134.7 MHz/V at fast. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. Figures marked 2026-12-24 come from `signoff sim` runs of the named bench after the PFD's late sample was counted in prescaler periods (`pfd_quick` at each corner, `loop` at typical) and from the logic bench run by its script.
+The figures below come from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 7825d72 with an empty HOME, 8 cores, 5745 s; `signoff run` on both configurations), with the late sample counted in prescaler periods and the divider chain's faster masters, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.676 | 3.651 (rerun) | 3.682 | schematic, `vco` |
-| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 (rerun) | 4.221 | schematic, `vco` |
-| Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 (rerun) | 42.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.004 | 0.004 (rerun) | 0.002 | schematic, extracted prescalers, `vco` |
-| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.90 | | | schematic, extracted prescalers, `quadrature` |
-| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.03 | 1.38 | model, extracted prescaler, `model` |
-| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.6 | −58.0 | −52.1 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.0 | 58.2 | model, `model` |
+| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
+| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 | 4.221 | schematic, `vco` |
+| Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 | 42.0 | schematic, `vco` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.007 | 0.003 | 0.004 | schematic, extracted prescalers, `vco` |
+| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.89 | | | schematic, extracted prescalers, `quadrature` |
+| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.04 | 1.35 | model, extracted prescaler, `model` |
+| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.5 | −58.0 | −52.1 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.8 | 55.1 | 58.2 | model, `model` |
 | Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −63.0 | −66.1 | −62.3 | model, extracted prescaler, `model` |
-| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 (rerun) | 0 | 0 | schematic, extracted prescaler, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 34.9 (2026-12-24) | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.55 (2026-12-24) | 3.57 | 4.90 | schematic and model, `loop` |
-| Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 (2026-12-24) | | | RTL and plant, `logic` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.4 | −64.3 | −63.5 | model, extracted prescaler, `model` |
+| Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 35.5 | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.53 | 3.36 | 5.29 | schematic and model, `loop` |
+| Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 | | | RTL and plant, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
 | Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
 | Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
-| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0006 | 0.0003 | 0.0032 | schematic, extracted prescalers, `vco_quick` |
-| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.7** | 6.1 (rerun) | **134.6** | schematic, `vco` |
-| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 (rerun) | 3.89 | schematic, `vco` |
-| Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 (rerun) | 1.38 | schematic, `vco` |
+| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0030 | 0.0003 | 0.0009 | schematic, extracted prescalers, `vco_quick` |
+| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.9** | 5.9 | **134.7** | schematic, `vco` |
+| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
+| Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
 | vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
-| `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 (2026-12-24) | 0 (2026-12-24) | 0 (2026-12-24) | schematic, `pfd_quick` |
-| `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 (2026-12-24) | | schematic, `pfd_quick` |
+| `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
+| `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 | | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
 | Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.7 | 6.0 (sweep end) | extracted prescaler, `prescaler` (signoff run of 2026-12-24) |
 
@@ -54,14 +54,14 @@ Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|
-| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9, rerun) | 181.4 (band 10) | schematic, `vco` |
-| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 (rerun) | 0.88, 0.56, 0.31 | schematic, `vco` |
-| Spread of the divider delay over P = 7 to 15 (ps) | 0.49 | 0.97 | 0.55 | extracted prescaler, `model` divider deck |
-| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 189.0, 0.55 (rerun) | 9, 196.3, 0.54 | 10, 186.8, 0.60 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.50, 678 (rerun) | 0.82, 684 | 0.38, 664 | schematic, extracted prescaler, `loop` settling run |
-| Icp in the ten-cycle run and its pump slope (µA) | 304 / 271 (rerun) | 255 / 224 | 364 / 323 | schematic, `loop` ten-cycle run |
-| Power in lock (mW) | 33.4 (rerun) | 25.6 | 42.7 | schematic, extracted prescalers, `loop` ten-cycle run |
-| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.10 to 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps (rerun) | 49.97 to 50.00 %, 0.02 to 0.04 ps, 33.8 and 28.5 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run at the flip-flop clock pins |
+| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9) | 181.4 (band 10) | schematic, `vco` |
+| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
+| Spread of the divider delay over P = 7 to 15 (ps), CI run of 2026-12-23 | 0.49 | 0.97 | 0.55 | extracted prescaler, `model` divider deck |
+| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 188.8, 0.55 | 9, 196.3, 0.54 | 10, 186.8, 0.60 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.50, 687 | 0.70, 684 | 0.38, 662 | schematic, extracted prescaler, `loop` settling run |
+| Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 226 | 364 / 323 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 35.5 | 27.4 | 45.2 | schematic, extracted prescalers, `loop` ten-cycle run |
+| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 49.99 to 50.00 %, 0.02 to 0.04 ps, 33.8 and 28.5 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
 
 The tuning curves at typical (`doc/tuning_curves.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from the CI run of 2026-12-23, and the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) from the typical rerun of the `loop` bench. `make loop` draws the first and the last from its own typical runs.
 
@@ -238,7 +238,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit f73a76e with an empty HOME, 2026-12-23, from 19:49 UTC) took 65.5 minutes (3930 s for `make test`), over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 389 tests, the prescaler's configuration gave SIGNOFF PASS (its spec check 1153 s), and the PLL's gave SIGNOFF OPEN: 27 of 28 rows in 3426 s with `vco_pushing` the one missed, and the three faults caught in 479 s. The three `loop` corners started 14 to 17 minutes in, took 29 to 39 minutes each (40.1, 57.1 and 64.7 CPU-minutes of simulation at slow, typical and fast) and set the end. An earlier CI run of the same circuits (`.ci/run` on a clean clone of commit 9faca05 with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 11:54 UTC) took 59.7 minutes (3581 s for `make test`). The prescaler's configuration gave SIGNOFF PASS in 17 minutes beside the other (its `prescaler` bench 1042 s). The PLL's spec check took 52 minutes (3140 s) and its planted faults 7 minutes (420 s), and it ended SIGNOFF OPEN with `vco_pushing` as the only failing row, which is on `signoff/pending`. The run before (2026-12-23, from 04:40 UTC) had taken 102 minutes. What cut it: KLU in the QVCO, quadrature and loop decks, the quadrature deck read from 10 ns in place of 30 ns, the PFD deck's offsets in one transient, half the time steps in the prescaler's sweep, the `model` bench's QVCO runs as separate processes four at a time, and source stepping in place of failing gmin stepping for the loop bench's level runs (Design failures, notes 48 to 53). In that run the three `loop` corners started 13 to 16 minutes in and took 26 to 31 minutes each, and they set the end of the spec check. Alone at typical the `loop` bench takes 25.3 minutes (51.3 CPU-minutes), the `vco` bench 5.9 minutes, a `quadrature` sample 2.9 minutes and the `model` bench about 7 minutes. `signoff run --release signoff/prescaler.toml` on the same clone (2026-12-23, 12:57 UTC) printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals`. Both configurations were then run with `--release` side by side on a clean clone of commit 160ab2d, which holds the same circuits, benches and logic as 9faca05 (2026-12-23, from 18:40 UTC, `signoff run --release -j 8` each). The prescaler's printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals` after 17 minutes. The PLL's printed `SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` after 60 minutes: the spec check met 27 of 28 rows in 3282 s, the one missed being `vco_pushing` (134.67 MHz/V at fast), and the faults check caught 3 of 3 in 468 s. Its figures repeat the CI run's (jitter 1.04 ps at slow, phase margin 55.02°, worst quadrature error 1.89°, step agreement at most 4.86 %, power 33.36 mW). `vco_pushing` is a row of the project's own configuration with three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57), and it has no `out_of_reach` entry, so a release fails on it until that entry is given at review.
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 7825d72 with an empty HOME, 2026-12-24, from 08:17 UTC) took 95.8 minutes (5745 s for `make test`), over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 401 tests. The prescaler's configuration, its corners one after another, gave SIGNOFF PASS (its spec check 3523 s). The PLL's gave SIGNOFF OPEN: 28 of 29 rows in 4676 s with `vco_pushing` the one missed, and the three faults caught in 1042 s. The `loop` corners took 62.8, 82.4 and 92.6 CPU-minutes of simulation at slow, typical and fast, since the late sampler runs on the prescaler clock, and set the end. Before the late sampler, a CI run (`.ci/run` on a clean clone of commit f73a76e with an empty HOME, 2026-12-23, from 19:49 UTC) took 65.5 minutes (3930 s for `make test`). pytest passed 389 tests, the prescaler's configuration gave SIGNOFF PASS (its spec check 1153 s), and the PLL's gave SIGNOFF OPEN: 27 of 28 rows in 3426 s with `vco_pushing` the one missed, and the three faults caught in 479 s. The three `loop` corners started 14 to 17 minutes in, took 29 to 39 minutes each (40.1, 57.1 and 64.7 CPU-minutes of simulation at slow, typical and fast) and set the end. An earlier CI run of the same circuits (`.ci/run` on a clean clone of commit 9faca05 with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 11:54 UTC) took 59.7 minutes (3581 s for `make test`). The prescaler's configuration gave SIGNOFF PASS in 17 minutes beside the other (its `prescaler` bench 1042 s). The PLL's spec check took 52 minutes (3140 s) and its planted faults 7 minutes (420 s), and it ended SIGNOFF OPEN with `vco_pushing` as the only failing row, which is on `signoff/pending`. The run before (2026-12-23, from 04:40 UTC) had taken 102 minutes. What cut it: KLU in the QVCO, quadrature and loop decks, the quadrature deck read from 10 ns in place of 30 ns, the PFD deck's offsets in one transient, half the time steps in the prescaler's sweep, the `model` bench's QVCO runs as separate processes four at a time, and source stepping in place of failing gmin stepping for the loop bench's level runs (Design failures, notes 48 to 53). In that run the three `loop` corners started 13 to 16 minutes in and took 26 to 31 minutes each, and they set the end of the spec check. Alone at typical the `loop` bench takes 25.3 minutes (51.3 CPU-minutes), the `vco` bench 5.9 minutes, a `quadrature` sample 2.9 minutes and the `model` bench about 7 minutes. `signoff run --release signoff/prescaler.toml` on the same clone (2026-12-23, 12:57 UTC) printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals`. Both configurations were then run with `--release` side by side on a clean clone of commit 160ab2d, which holds the same circuits, benches and logic as 9faca05 (2026-12-23, from 18:40 UTC, `signoff run --release -j 8` each). The prescaler's printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals` after 17 minutes. The PLL's printed `SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` after 60 minutes: the spec check met 27 of 28 rows in 3282 s, the one missed being `vco_pushing` (134.67 MHz/V at fast), and the faults check caught 3 of 3 in 468 s. Its figures repeat the CI run's (jitter 1.04 ps at slow, phase margin 55.02°, worst quadrature error 1.89°, step agreement at most 4.86 %, power 33.36 mW). `vco_pushing` is a row of the project's own configuration with three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57), and it has no `out_of_reach` entry, so a release fails on it until that entry is given at review.
 
 ### Phase-domain model
 
