@@ -5,6 +5,8 @@ PYTHON ?= python3
 CONFIGS := signoff/prescaler.toml $(filter-out signoff/prescaler.toml %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 JOBS ?= $(shell nproc)
+# Configurations whose corners run one after another in `make signoff` (see that target)
+SERIAL_CONFIGS ?= signoff/prescaler.toml
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -44,13 +46,14 @@ pytest: rtl
 
 # Run every sign-off configuration at once, each line marked with its configuration, then give
 # each verdict and the pending list; SIGNOFF OPEN passes
-# The prescaler's corners run one after another (each runs three steps at once), so that they do
-# not crowd the loop bench's corners, which set the end.
+# The corners of each configuration in SERIAL_CONFIGS (the prescaler's; each corner runs three
+# steps at once) run one after another, so that they do not crowd the loop bench's corners,
+# which set the end.
 signoff: rtl layout
 	@mkdir -p build/signoff; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=$$([ "$$name" = prescaler ] && echo 1 || echo $(JOBS)); \
+	  case " $(SERIAL_CONFIGS) " in *" $$config "*) jobs=1;; *) jobs=$(JOBS);; esac; \
 	  echo "== signoff run -j $$jobs $$config"; \
 	  ( signoff run -j $$jobs $$config 2>&1 | tee build/signoff/$$name.log | sed -u "s/^/[$$name] /" ) & \
 	  pids="$$pids $$!"; \
