@@ -387,7 +387,7 @@ The blocks' shortest decks were run again at the four crossings of the specifica
 Sign-off
 --------
 
-The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times.
+The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times. The CI run of commit 8178ab2, which holds the same circuits, benches and logic (2026-12-24, from 18:03 UTC, 5487 s), gave the same verdicts: ``SIGNOFF PASS`` for the prescaler, and ``SIGNOFF OPEN`` for the PLL with 28 of 29 rows met, ``vco_pushing`` at 134.67 MHz/V at fast the one missed, and 3 of 3 faults caught.
 
 After the late flag was counted in prescaler periods and the masters were sped up, the release run of the prescaler's configuration (``signoff run --release -j 2 signoff/prescaler.toml`` on a clean clone of commit 3d70e92, 2026-12-24, beside other simulations on the same 8 cores) gave ``SIGNOFF PASS prescaler``: lock, extraction, LVS, DRC, the layout fault, and ``prescaler_fmax`` at 6.0 GHz (the sweep's end), 4.7 and 6.0 GHz at typical, slow and fast with the modulus loop closed. Its bench took 1458 s of wall time for the three corners. An earlier release run on commit f47fec4, with the free-running bench, had given ``SIGNOFF FAIL prescaler`` because the bench at fast ran over its 30-minute limit under load.
 
