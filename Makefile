@@ -45,12 +45,13 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off configuration at once, each line marked with its configuration, then give
-# each verdict and the pending list; SIGNOFF OPEN passes
+# the CPU minutes of each bench run, each verdict and the pending list; SIGNOFF OPEN passes
 # The corners of each configuration in SERIAL_CONFIGS (the prescaler's; each corner runs three
 # steps at once) run one after another, so that they do not crowd the loop bench's corners,
 # which set the end.
 signoff: rtl layout
-	@mkdir -p build/signoff; pids=""; \
+	@mkdir -p build/signoff; rm -f build/signoff/cpu.csv; \
+	$(PYTHON) benches/cpu_minutes.py watch build/signoff/cpu.csv & watcher=$$!; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case " $(SERIAL_CONFIGS) " in *" $$config "*) jobs=1;; *) jobs=$(JOBS);; esac; \
@@ -59,6 +60,8 @@ signoff: rtl layout
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	kill -TERM $$watcher; wait $$watcher || status=1; \
+	echo "== CPU minutes of each bench run"; $(PYTHON) benches/cpu_minutes.py table build/signoff/cpu.csv || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "== $$config"; tail -n 1 build/signoff/$$(basename $$config .toml).log; \
 	done; \
