@@ -37,15 +37,10 @@ vdiv divs 0 pulse(0 {vdd} 4n 40p 40p 2n 6.6667n)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
-* Drive the PFD's late sampler with a prescaler clock, 4.000 GHz at the VCO
-* A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
-* kit buffers square it. The phase of -90 degrees holds the sine at 0 V until it starts, so
-* the operating points see the sampler's clock at a rail, not at its switching point.
-vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n 0 -90)
-xbpck1 pcka pcks vdd 0 sg13g2_buf_1
-xbpck pclk pcka vdd 0 sg13g2_buf_2
-xwpck pclk 0 cparasitic c=30f
-xpfd ref div pclk up upb dn dnb late vdd 0 pfd
+* Hold the late sampler's clock low
+* The sampler only loads ref, div, UP and DN here, and it is defined with its clock stopped.
+xpfd ref div up upb dn dnb vdd 0 pfd
+xsampler ref div up dn 0 late vdd 0 late_sampler
 xcp up upb dn dnb out 0 vmid ibias2 vdd 0 charge_pump
 vout out 0 0.55
 * Hold ties cp to vmid for the operating point and lets go after the first cycle.

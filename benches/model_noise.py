@@ -34,7 +34,8 @@ MIN_EDGES = 20
 NOISE_VTH = 0.4
 OVERDRIVE_FLOOR = 1e-4
 PFD_PATH = ("xfup", "xfdn", "xrst", "xrdly", "xdup", "xdupb", "xddn", "xddnb")
-PFD_LOADS = {"xtie": None, "xosr": {"clk"}, "xosd": {"clk"}, "xlup": {"d"}, "xldn": {"d"}}
+PFD_LOADS = {"xtie": None}
+SAMPLER_LOADS = {"xosr": {"clk"}, "xosd": {"clk"}, "xstop": {"clk"}, "xlup": {"d"}, "xldn": {"d"}}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -266,7 +267,7 @@ class Flattener:
                                      "model": model, "w": params["w"], "l": params["l"],
                                      "ng": params.get("ng", "1")})
             return
-        if not model.startswith(("sg13g2_", "mmd", "pfd", "charge_pump")) or params:
+        if not model.startswith(("sg13g2_", "mmd", "pfd", "late_sampler", "charge_pump")) or params:
             self.lines.append(" ".join([f"x{local}", *nets, model, *(f"{k}={v}" for k, v in params.items())]))
             return
         ports, body = self.cell(model)
@@ -362,8 +363,10 @@ def edge_circuit(netlist_text, vdd, period=EDGE_PERIOD):
     flat.expand("mmd_c2c", ["mload2", "low", "mod2", "vdd", "vdd", "vdd", "0"], "mmd_tspc3", {})
 
     # PFD path and its loads, pump with its switch drivers
-    flat.expand("pfd", ["ref", "div", "pclk", "up", "upb", "dn", "dnb", "late", "vdd", "0"], "pfd", {},
+    flat.expand("pfd", ["ref", "div", "up", "upb", "dn", "dnb", "vdd", "0"], "pfd", {},
                 noisy=lambda name: name in PFD_PATH, keep={**{name: None for name in PFD_PATH}, **PFD_LOADS})
+    flat.expand("sampler", ["ref", "div", "up", "dn", "pclk", "late", "vdd", "0"], "late_sampler", {},
+                keep=SAMPLER_LOADS)
     flat.expand("cp", ["up", "upb", "dn", "dnb", "cp", "hold", "vmid", "icp", "vdd", "0"], "charge_pump", {},
                 noisy=lambda name: name.startswith(("xg", "xhinv")))
     return "\n".join(flat.lines), flat.devices

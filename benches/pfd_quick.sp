@@ -37,7 +37,8 @@ xbpck pclk pcka vdd 0 sg13g2_buf_2
 * The pump output is held at mid-window.
 vpfd vddpfd 0 {vdd}
 vpump vddpump 0 {vdd}
-xdut ref div pclk up upb dn dnb late vddpfd 0 pfd
+xdut ref div up upb dn dnb vddpfd 0 pfd
+xsampler ref div up dn pclk late vddpfd 0 late_sampler
 xcp up upb dn dnb out 0 vmid ibias vddpump 0 charge_pump
 vout out 0 0.55
 

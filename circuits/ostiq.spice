@@ -6,7 +6,8 @@
 xbias en icp ivco0 ivco1 ipre0 ipre1 itap0 itap1 ibuf0 ibuf1 ibuf2 ibuf3 vmid vdd vss bias
 
 * phase detector and pump
-xpfd ref div pred up upb dn dnb late vdd vss pfd
+xpfd ref div up upb dn dnb vdd vss pfd
+xsampler ref div up dn pred late vdd vss late_sampler
 xpump up upb dn dnb cp hold vmid icp vdd vss charge_pump
 xfilter cp vctrl vss loop_filter
 
@@ -22,7 +23,7 @@ xpre tip tin p0r mod pre ipre0 vdd vss prescaler
 xmmd pre p0 p1 p2 p3 mod p0r div vdd vss mmd
 
 * dummy prescaler on core Q, held at divide by 2 by its own tie cell
-* Its output also clocks the PFD's late sampler, which counts VCO periods in pairs.
+* Its output also clocks the late sampler, which counts VCO periods in pairs.
 * Its control inputs once shared mod and p0r with the main prescaler, which put a second load on
 * the modulus loop. The tap buffer sees the same clock amplifier gates whatever the modulus, so
 * both tanks stay loaded alike.
@@ -58,7 +59,7 @@ xwtqn tqn vss cparasitic c=15f
 * divider nets
 xwpre pre vss cparasitic c=15f
 xwpred pred vss cparasitic c=15f
-xwpclk pred vss cparasitic c=30f ; dummy prescaler to the PFD
+xwpclk pred vss cparasitic c=30f ; dummy prescaler to the late sampler
 xwpredb predb vss cparasitic c=10f
 xwmod mod vss cparasitic c=15f ; MMD to the main prescaler beside it
 xwp0r p0r vss cparasitic c=15f ; as mod
