@@ -1,19 +1,27 @@
 # Divider chain range
 
 import concurrent.futures
+import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-FIRST_MHZ = 3500
-STEP_MHZ = 100
-LAST_MHZ = 6000        # 1.6 GHz above the railed oscillator; a figure of 6.0 means at least that
-WORKERS = 3            # runs at once in one corner, so three corners fill about eight cores
+# Start at the specification's limit, so that a miss at the first step fails the row whatever
+# lies below it. Slow passed 4.7 GHz and missed 4.8 GHz, and typical and fast counted right to
+# 6.0 GHz, so 200 MHz steps reach the top in 8 runs, and stepping down from a miss at 4.8 GHz
+# finds the slow figure in 1 to 5 more.
+START_MHZ = 4600
+COARSE_MHZ = 200
+FINE_MHZ = 20
+TOP_MHZ = 6000         # 1.6 GHz above the railed oscillator; a figure of 6.0 means at least that
+WORKERS = int(os.environ.get("PRESCALER_WORKERS", "3"))   # runs at once in one corner
 BASE = 16              # N = 16 + P
 WORDS = (15, 7, 8, 14)  # the deck's counter order, both prescaler moduli and every bit moving
 CYCLES = 8             # division cycles judged, each word twice
@@ -24,12 +32,14 @@ SETTLE = 24
 STEPS_PER_CYCLE = 25   # the same counts as a run at 50 at slow, 4.6 GHz
 FIXTURES = ["tap_buffer", "mmd", "bias"]
 
+
 def stop_cycles():
     """Input cycles that always hold CYCLES whole division cycles after the settling time."""
     lengths = [BASE + word for word in WORDS]
     longest = max(sum(lengths[(first + k) % len(lengths)] for k in range(CYCLES))
                   for first in range(len(lengths)))
     return SETTLE + max(lengths) + longest + 2
+
 
 def values(env, mhz, kit, fixtures):
     cycle = 1e-6 / mhz
@@ -41,6 +51,7 @@ def values(env, mhz, kit, fixtures):
             "mod_wire": f"{spice.top_wire('mod'):.6g}", "p0_wire": f"{spice.top_wire('p0r'):.6g}",
             "div_wire": f"{spice.top_wire('div'):.6g}", "ipre_wire": f"{spice.top_wire('ipre0'):.6g}"}
 
+
 def render(fields):
     text = (ROOT / "benches/prescaler_step.sp").read_text()
 
@@ -49,6 +60,7 @@ def render(fields):
             raise KeyError(f"prescaler_step.sp needs a value for {match.group(1)}")
         return str(fields[match.group(1)])
     return re.sub(r"\$\{(\w+)\}", field, text)
+
 
 def judge(path, half, mhz):
     """Whether every judged division cycle lasted 16 + P input periods, with the words and lengths."""
@@ -60,21 +72,122 @@ def judge(path, half, mhz):
     edges = edges[edges >= start][:len(ratios)]
 
     # read the word that each cycle's opening edge latched
+    # A bit between levels there leaves that cycle's length undefined, so the step is a miss.
+    low, high = 0.2 * 2 * half, 0.8 * 2 * half
     bits = [data[f"p{k}"] for k in range(4)]
-    words = measure.words_at(data["time"], bits, 0.2 * 2 * half, 0.8 * 2 * half, edges)
+    levels = [np.interp(edges, data["time"], bit) for bit in bits]
+    if any(np.any((level > low) & (level < high)) for level in levels):
+        return False, np.zeros(0, dtype=int), ratios
+    words = measure.words_at(data["time"], bits, low, high, edges)
     errors = measure.count_errors(ratios, words, BASE, TOLERANCE)
     ok = len(ratios) == CYCLES and errors == 0 and set(WORDS) <= set(words.tolist())
     return ok, words, ratios
+
 
 def step(env, mhz, kit, fixtures):
     name = f"step_{mhz}"
     log = spice.run(name, render(values(env, mhz, kit, fixtures)), env["workdir"])
     half = spice.measured(log, ["half"])["half"]
     ok, words, ratios = judge(env["workdir"] / f"{name}.txt", half, mhz)
-    cycles = " ".join(f"{ratio:.2f}/{BASE + word}" for word, ratio in zip(words, ratios))
-    spice.say(f"{mhz / 1000:.1f} GHz: {'counts right' if ok else 'fails'}; "
-              f"{len(ratios)} of {CYCLES} cycles, counted/expected {cycles}")
+    if len(words):
+        cycles = "counted/expected " + " ".join(f"{ratio:.2f}/{BASE + word}"
+                                                for word, ratio in zip(words, ratios))
+    else:
+        cycles = "the word moves at a cycle's opening edge"
+    spice.say(f"{mhz / 1000:.2f} GHz: {'counts right' if ok else 'fails'}; "
+              f"{len(ratios)} of {CYCLES} cycles, {cycles}")
     return ok
+
+
+# Frequency search
+
+class FirstStepMissed(RuntimeError):
+    pass
+
+
+def coarse_steps(start=START_MHZ, coarse=COARSE_MHZ, fine=FINE_MHZ, top=TOP_MHZ):
+    if not (0 < fine <= coarse and start < top and coarse % fine == 0 and (top - start) % fine == 0):
+        raise ValueError(f"no search from {start} to {top} MHz by {coarse} and {fine} MHz")
+    return list(range(start, top, coarse)) + [top]
+
+
+def plan(results, start=START_MHZ, coarse=COARSE_MHZ, fine=FINE_MHZ, top=TOP_MHZ):
+    """The runs that the figure still needs, in the order to start them, and the figure once none are.
+
+    results maps each input frequency run so far (MHz) to whether the chain counted right there.
+    The coarse steps go up to the first miss, then the fine steps go down from it, so the figure is
+    the highest frequency that passed in that last interval, or the coarse pass below it."""
+    steps = coarse_steps(start, coarse, fine, top)
+    if results.get(steps[0]) is False:
+        raise FirstStepMissed(f"the chain miscounts at the first step, {steps[0] / 1000:.2f} GHz")
+
+    # climb the coarse steps
+    wanted = []
+    for index, mhz in enumerate(steps):
+        ok = results.get(mhz)
+        if ok is None:
+            wanted.append(mhz)
+        elif not ok:
+            break
+    else:
+        return (wanted, None) if wanted else ([], top)
+    if wanted:
+        return wanted, None
+
+    # walk down the last interval
+    low = steps[index - 1]
+    for below in range(mhz - fine, low, -fine):
+        ok = results.get(below)
+        if ok is None:
+            wanted.append(below)
+        elif ok:
+            return (wanted, None) if wanted else ([], below)
+    return (wanted, None) if wanted else ([], low)
+
+
+def search(step, workers=WORKERS, **grid):
+    """Figure in MHz and every result, with up to workers runs of step(mhz) at once.
+
+    A run that raises fails the search, even one that the figure no longer needs."""
+    if workers < 1:
+        raise ValueError(f"need at least one worker, got {workers}")
+    results = {}
+    running = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        while True:
+            wanted, figure = plan(results, **grid)
+            if figure is not None:
+                break
+
+            # start the next runs as soon as a worker is free
+            for mhz in wanted:
+                if len(running) == workers:
+                    break
+                if mhz not in running.values():
+                    running[pool.submit(step, mhz)] = mhz
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                results[running.pop(future)] = bool(future.result())
+
+        # finish the runs started ahead of need
+        for future, mhz in running.items():
+            spice.say(f"{mhz / 1000:.2f} GHz was not needed ({'counts right' if future.result() else 'fails'})")
+    return figure, results
+
+
+def report(step, workers=WORKERS):
+    """Print the figure of a search, or exit non-zero without one when the first step misses."""
+    try:
+        figure, results = search(step, workers)
+    except FirstStepMissed as missed:
+        sys.exit(f"prescaler bench: {missed}, so no figure is given")
+    runs = " ".join(f"{mhz / 1000:.2f}{'' if ok else ' (miss)'}" for mhz, ok in sorted(results.items()))
+    spice.say(f"{len(results)} runs: {runs}")
+    if figure == TOP_MHZ:
+        spice.say(f"counts right at every coarse step up to the sweep's end, {TOP_MHZ / 1000:.2f} GHz")
+    print(f"fmax_ghz = {figure / 1000:.2f}")
+    print(f"runs = {len(results)}")
+
 
 def main():
     env = spice.bench_env("prescaler")
@@ -89,30 +202,11 @@ def main():
     kit, _ = spice.kit_cells(netlist, [(ROOT / "benches/prescaler_step.sp").read_text(), *texts],
                              env["workdir"])
     spice.say(f"{CYCLES} division cycles a step, words {' '.join(map(str, WORDS))}, "
-              f"{stop_cycles()} input cycles a run")
+              f"{stop_cycles()} input cycles a run, {STEPS_PER_CYCLE} steps a cycle, "
+              f"{WORKERS} runs at once")
 
-    # step the input up to the first failure, a few runs at once
-    steps = list(range(FIRST_MHZ, LAST_MHZ + 1, STEP_MHZ))
-    passed = []
-    failed = None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for first in range(0, len(steps), WORKERS):
-            batch = steps[first:first + WORKERS]
-            results = list(pool.map(lambda mhz: step(env, mhz, kit, fixtures), batch))
-            for mhz, ok in zip(batch, results):
-                if not ok:
-                    failed = mhz
-                    break
-                passed.append(mhz)
-            if failed is not None:
-                break
-    fmax = passed[-1] / 1000 if passed else 0.0
-    if failed is None:
-        spice.say(f"counts right at every step up to the sweep's end, {LAST_MHZ / 1000:.1f} GHz")
-    else:
-        spice.say(f"first failing step {failed / 1000:.1f} GHz")
-    print(f"fmax_ghz = {fmax:.1f}")
-    print(f"steps_passed = {len(passed)}")
+    report(lambda mhz: step(env, mhz, kit, fixtures))
+
 
 if __name__ == "__main__":
     main()

@@ -83,6 +83,17 @@ def test_judge_fails_a_stuck_counter(tmp_path):
     assert not ok
 
 
+def test_judge_misses_a_word_moving_at_an_edge(tmp_path):
+    print("p0 half-way between levels at the fourth judged edge")
+    words, lengths = cycle(prescaler.CYCLES + 1)
+    data = trace(lengths, words)
+    edge = (prescaler.SETTLE + 3 + sum(lengths[:3])) * PERIOD
+    near = np.abs(data[:, 2] - edge) < 20e-12
+    data[near, 3] = 0.6
+    ok, seen, ratios = prescaler.judge(write(tmp_path, data), 0.6, MHZ)
+    assert not ok and len(seen) == 0 and len(ratios) == prescaler.CYCLES
+
+
 def test_judge_refuses_a_garbled_or_missing_trace(tmp_path):
     print("a trace with a text token, and no trace at all")
     path = tmp_path / "step.txt"
@@ -143,3 +154,105 @@ def test_deck_gets_every_field():
     fields.pop("t_reset")
     with pytest.raises(KeyError, match="t_reset"):
         prescaler.render(fields)
+
+
+# Frequency search
+
+def chain(fmax, also=()):
+    """A chain that counts right up to fmax MHz and at the frequencies in also, logging each run."""
+    runs = []
+
+    def step(mhz):
+        runs.append(mhz)
+        return mhz <= fmax or mhz in also
+    return step, runs
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_search_finds_the_last_pass_in_20_mhz(workers):
+    for fmax, figure in ((4750, 4740), (4780, 4780), (4700, 4700), (4619, 4600), (5230, 5220),
+                         (5200, 5200), (5990, 5980)):
+        step, runs = chain(fmax)
+        found, results = prescaler.search(step, workers)
+        print(f"{workers} workers, counts right to {fmax} MHz: {found} MHz after {sorted(runs)}")
+        assert found == figure
+        assert sorted(runs) == sorted(results)
+
+
+def test_search_takes_the_first_coarse_miss():
+    print("a miss at 4.8 GHz with passes above it, and a pass inside the interval above a miss")
+    step, _ = chain(4700, also=(5000, 5200, 4760))
+    assert prescaler.search(step, 1)[0] == 4760
+    step, _ = chain(4700, also=(5000, 5200))
+    assert prescaler.search(step, 3)[0] == 4700
+
+
+def test_search_steps_the_recorded_corners_in_few_runs():
+    print("typical and fast to the top, slow between 4.7 and 4.8 GHz")
+    step, runs = chain(7000)
+    assert prescaler.search(step, 1)[0] == prescaler.TOP_MHZ
+    assert runs == list(range(4600, 6001, 200))
+    for fmax in range(4700, 4800, 20):
+        step, runs = chain(fmax)
+        prescaler.search(step, 1)
+        print(f"slow at {fmax} MHz: {runs}")
+        assert runs[:2] == [4600, 4800] and runs[2:] == list(range(4780, fmax - 1, -20))
+        step, runs = chain(fmax)
+        prescaler.search(step, 3)
+        assert len(runs) <= 9
+
+
+def test_search_passing_at_the_top_gives_the_top():
+    for workers in (1, 3):
+        step, runs = chain(6000)
+        assert prescaler.search(step, workers)[0] == 6000
+        assert max(runs) == 6000
+
+
+def test_search_fails_a_miss_at_the_first_step():
+    for workers in (1, 3):
+        print(f"no step counts right, {workers} workers")
+        step, _ = chain(0)
+        with pytest.raises(prescaler.FirstStepMissed, match="4.60 GHz"):
+            prescaler.search(step, workers)
+        step, _ = chain(4599, also=(4800, 5000))
+        with pytest.raises(prescaler.FirstStepMissed):
+            prescaler.search(step, workers)
+
+
+def test_search_fails_a_broken_run():
+    print("a run whose output cannot be read, needed or not")
+
+    def broken(at):
+        def step(mhz):
+            if mhz == at:
+                raise ValueError("garbled trace")
+            return mhz <= 4750
+        return step
+
+    for at, workers in ((4600, 1), (4760, 1), (5000, 3), (4740, 3)):
+        with pytest.raises(ValueError, match="garbled"):
+            prescaler.search(broken(at), workers)
+
+
+def test_plan_refuses_a_grid_off_the_fine_step():
+    for grid in ({"coarse": 210}, {"top": 6010}, {"start": 6000}, {"fine": 0}):
+        with pytest.raises(ValueError):
+            prescaler.plan({}, **grid)
+
+
+def test_report_fails_plainly_on_a_first_miss(capsys):
+    for workers in (1, 3):
+        print(f"the bench prints no figure when its first step misses, {workers} workers")
+        step, _ = chain(4500)
+        with pytest.raises(SystemExit) as ended:
+            prescaler.report(step, workers)
+        assert "4.60 GHz" in str(ended.value.code)
+        assert "fmax_ghz" not in capsys.readouterr().out
+
+
+def test_report_prints_the_figure_in_ghz(capsys):
+    step, runs = chain(4750)
+    prescaler.report(step, 1)
+    out = capsys.readouterr().out
+    assert "fmax_ghz = 4.74\n" in out and f"runs = {len(runs)}\n" in out
