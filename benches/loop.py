@@ -4,6 +4,7 @@ import concurrent.futures
 import csv
 import json
 import os
+import re
 import resource
 import string
 import subprocess
@@ -54,17 +55,18 @@ PROBE_ROUNDS = 3
 NOMINAL_STEP = (4.35e9 - 3.70e9) / 15
 
 # load run at the fitted vctrl
-# A 20 MHz sine sits inside the loop's 1 to 20 MHz range and needs only 50 ns a cycle.
-# The window opens after the start-up has died away on the varactor gates, and the settled
-# frequency is read against the run's own early window.
-LOAD_FREQ = 20e6
+# One cycle of a 50 MHz sine gives the same load as one of 20 MHz within 1 % (typical), in
+# 20 ns in place of 50. The window opens after the start-up has died away on the varactor
+# gates, and the settled frequency is read against the run's own early window.
+LOAD_FREQ = 50e6
 LOAD_AMPLITUDE = 0.02
 LOAD_START = 20e-9
 LOAD_CYCLES = 1
 LOAD_MARGIN = 0.5e-9
 
 # settling run
-SETTLE_STOP = float(os.environ.get("LOOP_SETTLE_US", 3)) * 1e-6
+# The run must settle a whole judging window before it stops (0.38 to 0.70 us at the corners).
+SETTLE_STOP = float(os.environ.get("LOOP_SETTLE_US", 2.25)) * 1e-6
 COSIM_DELAY = 200e-12
 SETTLE_TMAX = 100e-12
 TICK_STEP = 8
@@ -87,16 +89,26 @@ FORCE_AT = 5
 TRAIL = 100e-12
 TANK_KICK = 0.02
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+CLOCK_PINS = 4
+CLOCK_PIN_LOAD = ROOT / "benches/clock_pin_load.inc"
 WORD_LEAD = 100e-12
 PUMP_SKIP = 1
 EDGE_MATCH = 5e-12
+# room after the last cycle to read its late flag
+LATE_TAIL = 1e-9
 
 FIT_BLOCKS = ("xbias", "xqvco", "xtapi", "xtapq", "xpre", "xmmd", "xpred", "xtied", "xmmdla", "xmmdlb",
               "xmmdlc", "xob0", "xob1", "xob2", "xob3")
 FIT_PORTS = "ip in qp qn vctrl icp clk0 clk90 clk180 clk270 div p0 p1 p2 p3 b0 b1 b2 b3 en vdd vss"
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
-LOOP_PORTS = "ref div pred late hold en vctrl vdd vss"
+LOOP_PORTS = "ref div hold en vctrl vdd vss"
 PUMP = "xpump"
+
+# late sampler, its own instance in the top
+SAMPLER = "xsampler"
+SAMPLER_CELL = "late_sampler"
+SAMPLER_INPUTS = ("ref", "div", "up", "dn")
+SUPPLIES = ("vdd", "vss")
 
 
 # netlist text
@@ -105,8 +117,8 @@ def top_body():
     return subckt_body((ROOT / "circuits/ostiq.spice").read_text(), "ostiq")
 
 
-def open_top(keep, ports, name):
-    """The top with only the listed blocks, their wire loads and new ports."""
+def open_top(keep, ports, name, extra=()):
+    """The top with only the listed blocks, their wire loads, the extra lines and new ports."""
     _, body = top_body()
     blocks = [line for line in body if instance(line)[2] != "cparasitic"]
     missing = set(keep) - {instance(line)[0] for line in blocks}
@@ -118,8 +130,137 @@ def open_top(keep, ports, name):
         nets.update(instance(line)[1])
     wires = [line for line in body
              if instance(line)[2] == "cparasitic" and instance(line)[1][0] in nets]
-    return "\n".join([f"* {name}, cut from the top", f".subckt {name} {ports}", *kept, *wires,
+    return "\n".join([f"* {name}, cut from the top", f".subckt {name} {ports}", *kept, *extra, *wires,
                       f".ends {name}", ""])
+
+
+def top_instance(label):
+    """Nets and model of one instance of the top, or None."""
+    _, body = top_body()
+    for line in body:
+        name, nets, model, _ = instance(line)
+        if name == label:
+            return nets, model
+    return None
+
+
+def sampler_path():
+    """Hierarchical name of the late sampler in the decks."""
+    # Before the sampler had its own instance it sat inside the PFD.
+    return f"xtop.{SAMPLER}" if top_instance(SAMPLER) else "xtop.xpfd"
+
+
+def cell_library(*texts):
+    """Ports and body lines of every subcircuit in the texts, by lower-case name."""
+    cells = {}
+    for text in texts:
+        name = None
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) > 1:
+                name, body = words[1].lower(), []
+                ports = [port.lower() for port in words[2:] if "=" not in port]
+            elif keyword.startswith(".ends"):
+                if name is not None and name not in cells:
+                    cells[name] = (ports, body)
+                name = None
+            elif name is not None:
+                if words[0].startswith("+") and body:
+                    body[-1] += " " + line.strip()[1:]
+                else:
+                    body.append(line)
+    return cells
+
+
+def driven_pins(cell, library, seen=None):
+    """Pins of a cell that reach a transistor's drain or source, at any depth."""
+    seen = {} if seen is None else seen
+    if cell in seen:
+        return seen[cell]
+    seen[cell] = set()
+    ports, body = library[cell]
+    driven = set()
+    for line in body:
+        _, nets, model, _ = instance(line)
+        nets = [net.lower() for net in nets]
+        model = model.lower()
+        if model in library:
+            inner = library[model][0]
+            below = driven_pins(model, library, seen)
+            driven.update(net for net, pin in zip(nets, inner) if pin in below)
+        elif re.search(r"nmos|pmos", model) and len(nets) == 4:
+            driven.update((nets[0], nets[2]))
+    seen[cell] = driven & set(ports)
+    return seen[cell]
+
+
+def sampler_loads(library, cell=SAMPLER_CELL, inputs=SAMPLER_INPUTS, supplies=SUPPLIES,
+                  name="late_sampler_load"):
+    """The sampler's instances that touch its inputs, as a subcircuit of those inputs.
+
+    Every other net of those instances keeps its name where one of them drives it, and is tied
+    to the first supply otherwise, so that no gate floats.
+    """
+    if cell not in library:
+        raise ValueError(f"no subcircuit {cell}")
+    ports, body = library[cell]
+    absent = set(inputs) | set(supplies)
+    absent -= set(ports)
+    if absent:
+        raise ValueError(f"{cell} has no port {sorted(absent)}")
+    kept = [line for line in body if set(net.lower() for net in instance(line)[1]) & set(inputs)]
+    loaded = set().union(*(set(net.lower() for net in instance(line)[1]) for line in kept)) & set(inputs)
+    if loaded != set(inputs):
+        raise ValueError(f"{cell} puts no load on {sorted(set(inputs) - loaded)}")
+
+    # nets that a kept instance drives
+    driven = set()
+    for line in kept:
+        _, nets, model, _ = instance(line)
+        nets = [net.lower() for net in nets]
+        if model.lower() in library:
+            pins = library[model.lower()][0]
+            below = driven_pins(model.lower(), library)
+            driven.update(net for net, pin in zip(nets, pins) if pin in below)
+
+    lines = [f"* {name}, the instances of {cell} on {', '.join(inputs)}",
+             f".subckt {name} {' '.join([*inputs, *supplies])}"]
+    for line in kept:
+        label, nets, model, params = instance(line)
+        tied = [net if net.lower() in set(inputs) | set(supplies) | driven else supplies[0]
+                for net in nets]
+        lines.append(" ".join([label, *tied, model, *(f"{key}={value}" for key, value in params.items())]))
+    return "\n".join([*lines, f".ends {name}", ""])
+
+
+def kit_library():
+    return (Path(os.environ["PDK_ROOT"]) / spice.KIT_LIBRARY).read_text()
+
+
+def settle_cut(library):
+    """Ports and text of the bias, PFD, pump and filter for the settling run.
+
+    With the sampler in its own instance, its input loads take its place. In a top whose PFD
+    still holds the sampler, its clock and flag become ports of the cut.
+    """
+    ports = LOOP_PORTS.split()
+    extra, definitions = [], ""
+    sampler = top_instance(SAMPLER)
+    if sampler:
+        nets, model = sampler
+        definitions = sampler_loads(library, model.lower())
+        pins = library[model.lower()][0]
+        wired = dict(zip(pins, nets))
+        extra.append(" ".join([SAMPLER, *(wired[pin] for pin in [*SAMPLER_INPUTS, *SUPPLIES]),
+                               "late_sampler_load"]))
+    else:
+        nets = top_instance("xpfd")[0]
+        ports += [net for net in ("pred", "late") if net in nets]
+    ports = " ".join(ports)
+    return ports, definitions + open_top(LOOP_BLOCKS, ports, "ostiq_loop", extra)
 
 
 def sensed_top(name):
@@ -183,21 +324,30 @@ def static_inputs(band=None, word=None, hold=0, en=1):
     return levels
 
 
-def settle_inputs():
-    """Static inputs of the settling run; the late sampler's prescaler clock is held low, because
-    the dividers there are behavioural and no prescaler exists."""
+def settle_inputs(ports):
+    """Static inputs of the settling run."""
+    # A sampler inside the PFD has its prescaler clock held low, because the dividers are
+    # behavioural there and no prescaler exists.
     levels = static_inputs(hold=0)
-    levels["pred"] = [(0.0, 0)]
+    if "pred" in ports.split():
+        levels["pred"] = [(0.0, 0)]
     return levels
 
 
+def settle_loads(ports):
+    return "xlate latel late vbench 0 sg13g2_inv_1" if "late" in ports.split() else ""
+
+
 def clock_loads():
-    lines = []
+    """Four flip-flop clock pins on each output clock, and the logic's gate on div."""
+    # A stand-in of two gates takes the place of each kit flip-flop, which cost about eight
+    # times as much to simulate. The clock_load bench holds its pin capacitance to the
+    # flip-flop's at every corner.
+    lines = [f".include {CLOCK_PIN_LOAD}"]
     for clock in CLOCKS:
         lines.append(f"xw{clock} {clock} 0 cparasitic c=20f")
-        for k in range(4):
-            lines.append(f"xf{clock}_{k} q{clock}_{k} qn{clock}_{k} {clock} 0 vbench vbench 0 "
-                         "sg13g2_dfrbp_1")
+        for k in range(CLOCK_PINS):
+            lines.append(f"xf{clock}_{k} {clock} vbench 0 clock_pin_load")
     lines.append("xdivload divl div vbench 0 sg13g2_inv_1")
     return "\n".join(lines)
 
@@ -237,8 +387,9 @@ def pfd_presets():
     # With the clock low a TSPC stage precharges b and holds qb; with it high b stays up on
     # its keeper while qb is 0. Left free, the toggles' feedback gives the operating point
     # no single answer, and at fast gmin and source stepping both failed (Design failures).
-    ic = [f"v(xtop.xpfd.{stage}.b)={{vdd}}" for stage in ("xtr", "xtr2", "xtf", "xtf2")]
-    return ic + [f"v(xtop.xpfd.{node})=0" for node in ("cr", "cr2", "cf", "cf2", "osr", "osd")]
+    path = sampler_path()
+    ic = [f"v({path}.{stage}.b)={{vdd}}" for stage in ("xtr", "xtr2", "xtf", "xtf2")]
+    return ic + [f"v({path}.{node})=0" for node in ("cr", "cr2", "cf", "cf2", "osr", "osd")]
 
 
 # open-loop runs of the oscillator and divider
@@ -394,10 +545,12 @@ def settle_run(workdir, env, fit, point, netlist_text):
     lead = OFFSET_RATIO / F_REF + PHASE_ERROR
     ic = " ".join(f"v(xtop.{node})={vstart:.4f}" for node in ["vctrl", "cp"] +
                   [f"xfilter.{name}" for name in filter_nodes(netlist_text)])
+    ports, cut = settle_cut(cell_library(netlist_text, kit_library()))
     parent = workdir / "ostiq_loop.spice"
-    parent.write_text(open_top(LOOP_BLOCKS, LOOP_PORTS, "ostiq_loop"))
+    parent.write_text(cut)
     deck = fill("loop_settle.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
-                parent=parent, subckt="ostiq_loop", inputs=logic_inputs(settle_inputs()),
+                parent=parent, subckt="ostiq_loop", ports=ports.replace(" vss", " 0"),
+                inputs=logic_inputs(settle_inputs(ports)), loads=settle_loads(ports),
                 cvar=f"{point['cvar']:.5g}", cntl=" ".join(f"{v:.3f}" for v in TABLE_VOLTS),
                 freq=" ".join(f"{f / (2 * TICK_STEP):.8e}" for f in table), vvp=vvp,
                 cosim_delay=f"{COSIM_DELAY:g}", ref_delay=f"{first_div - lead:.6g}",
@@ -427,10 +580,13 @@ def analyse_settle(data, point, vdd):
     # settling time, 16-cycle average of the lag within 50 ps of its final value
     final = float(np.mean(lags[times >= stop - checks.WINDOW]))
     settle = measure.settling_time(times, lags, final, SETTLE_BAND, SMOOTH)
+    in_time = checks.settled_in_time(settle, stop)
     say(f"settle: lag {final * 1e12:.1f} ps, vctrl {vmean:.4f} V, VCO {f_mean / 1e9:.6f} GHz, "
         f"phase {'settled' if phase_ok else 'NOT settled'}, "
-        f"frequency {'settled' if freq_ok else 'NOT settled'}")
-    return {"phase_ok": phase_ok, "freq_ok": freq_ok, "settle": float(settle), "offset": float(final),
+        f"frequency {'settled' if freq_ok else 'NOT settled'}, settled at {settle * 1e6:.3f} us "
+        f"{'within' if in_time else 'LATER than'} {checks.WINDOW * 1e6:.0f} us before the stop")
+    return {"phase_ok": phase_ok, "freq_ok": freq_ok, "in_time": in_time, "settle": float(settle),
+            "offset": float(final),
             "vctrl": float(vmean), "times": times, "lags": lags, "div": div,
             "preset": start_vctrl(point), "vctrl_at": np.interp(times, t, data["vctrl"])}
 
@@ -496,8 +652,8 @@ def cycles_run(workdir, env, fit, netlist_text):
     parent = workdir / "ostiq_sensed.spice"
     parent.write_text(sensed_top("ostiq_sensed"))
     saves = ["v(ref)", "v(div)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xtop.ip)", "v(xtop.in)",
-             "i(v.xtop.vsense)", "i(vdd)"] + [f"v({clock})" for clock in CLOCKS]
-    stop = START_UP + LONGEST_CYCLE + (CYCLES + 0.6) / F_REF
+             "i(v.xtop.vsense)", "i(vdd)", "v(late)"] + [f"v({clock})" for clock in CLOCKS]
+    stop = START_UP + LONGEST_CYCLE + (CYCLES + 0.6) / F_REF + LATE_TAIL
     deck = fill("loop_cycles.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
                 root=ROOT, parent=parent, subckt="ostiq_sensed",
                 inputs=logic_inputs(static_inputs(fit["band"], hold=0)), loads=clock_loads(),
@@ -505,7 +661,7 @@ def cycles_run(workdir, env, fit, netlist_text):
                 stop=f"{stop:.6g}", tmax=f"{1 / (50 * F_TARGET):.4g}",
                 measures=charge_measures(env["vdd"], CYCLES))
     text = spice.run("cycles", deck, workdir)
-    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "isense", "idd", *CLOCKS]
+    names = ["ref", "div", "p0", "p1", "p2", "p3", "ip", "in", "isense", "idd", "late", *CLOCKS]
     data = measure.read_wrdata(str(workdir / "cycles.txt"), names)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"cycles: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
@@ -543,7 +699,7 @@ def full_main(env, fit, point, netlist_text):
     settle = analyse_settle(data, point, env["vdd"])
     write_settle_plot(env["workdir"] / "full_plot.csv", settle, None)
     say(f"full run: {(time.monotonic() - started) / 3600:.2f} hours")
-    print(f"lock_faults = {checks.lock_faults([settle['phase_ok'], settle['freq_ok']])}")
+    print(f"lock_faults = {checks.lock_faults([settle['phase_ok'], settle['freq_ok'], settle['in_time']])}")
     print(f"settle_us = {settle['settle'] * 1e6:.3f}")
     print(f"vctrl_lock_v = {settle['vctrl']:.4f}")
     print(f"static_offset_ps = {settle['offset'] * 1e12:.1f}")
@@ -579,6 +735,8 @@ def analyse_cycles(data, log_text, vdd, icp, workdir):
     if times.size != CYCLES:
         raise ValueError(f"only {times.size} of {CYCLES} reference edges have a divider edge")
 
+    late_ok = judge_late(t, data["late"], times, lags, bounds, words, vdd)
+
     # The first cycle still carries the start-up of the tanks, so it is left out of the slope.
     times, lags, charges = times[PUMP_SKIP:], lags[PUMP_SKIP:], charges[PUMP_SKIP:]
     slope = checks.pump_slope(lags, charges)
@@ -602,7 +760,39 @@ def analyse_cycles(data, log_text, vdd, icp, workdir):
         f"lags {np.round(lags * 1e12).astype(int).tolist()} ps, "
         f"charges {np.round(charges * 1e15).astype(int).tolist()} fC, "
         f"pump slope {slope * 1e6:.0f} uA against Icp {icp * 1e6:.0f} uA")
-    return {"count_ok": count_ok, "pump_ok": pump_ok, "slope": slope, "power": power, "clocks": clocks}
+    return {"count_ok": count_ok, "pump_ok": pump_ok, "late_ok": late_ok, "slope": slope, "power": power,
+            "clocks": clocks}
+
+
+def judge_late(t, late, times, lags, bounds, words, vdd):
+    """late against the lag of every aligned cycle; the verdicts of the judged ones.
+
+    Each cycle is read after its own two samples, so the flag is never read from the start-up.
+    """
+    reads = checks.late_read_times(times, lags)
+    if reads[-1] > t[-1]:
+        raise ValueError(f"the run ends at {t[-1] * 1e9:.2f} ns, before the last late read "
+                         f"at {reads[-1] * 1e9:.2f} ns")
+    levels = np.interp(reads, t, late)
+    verdicts = checks.late_verdicts(lags, levels, vdd)
+
+    # the cycle that the division by 31 (word 15, then 7) pushes late
+    steps = [k for k in range(len(words) - 1) if words[k] == 15 and words[k + 1] == 7]
+    if not steps:
+        raise ValueError(f"the words {list(map(int, words))} hold no step from 15 to 7")
+    forced = int(np.argmin(np.abs(times + lags - bounds[steps[0] + 1])))
+    for k, (lag, level, verdict) in enumerate(zip(lags, levels, verdicts)):
+        state = "high" if level > vdd / 2 else "low"
+        if verdict is None:
+            judged = (f"not judged, {checks.LATE_CLEAR * 1e9:.1f} ns < |lag| < "
+                      f"{checks.LATE_SET * 1e9:.1f} ns")
+        else:
+            wanted = "high" if checks.late_expected(lag) else "low"
+            judged = f"must be {wanted}, {'pass' if verdict else 'FAIL'}"
+        note = ", after the division by 31" if k == forced else ""
+        say(f"late: cycle {k}{note}, lag {lag * 1e12:.0f} ps, late {state} ({level:.2f} V) at "
+            f"{reads[k] * 1e9:.2f} ns, {judged}")
+    return [verdict for verdict in verdicts if verdict is not None]
 
 
 def output_clocks(data, vdd, start, stop):
@@ -701,7 +891,7 @@ def main():
 
     try:
         netlist_text = spice.read_netlist(env["netlist"])
-        texts = [(ROOT / "circuits/ostiq.spice").read_text(), clock_loads(),
+        texts = [(ROOT / "circuits/ostiq.spice").read_text(), clock_loads(), CLOCK_PIN_LOAD.read_text(),
                  logic_inputs({"x": [(0.0, 0)]})]
         texts += [(ROOT / "benches" / name).read_text() for name in ("loop_fit.sp", "loop_settle.sp",
                                                                      "loop_cycles.sp")]
@@ -734,8 +924,8 @@ def main():
         settle = analyse_settle(settle_data, point, env["vdd"])
         icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"])
         cycles = analyse_cycles(cycles_data, cycles_log, env["vdd"], icp, workdir)
-        faults = checks.lock_faults([settle["phase_ok"], settle["freq_ok"], *cycles["count_ok"],
-                                     cycles["pump_ok"]])
+        faults = checks.lock_faults([settle["phase_ok"], settle["freq_ok"], settle["in_time"],
+                                     *cycles["count_ok"], cycles["pump_ok"], *cycles["late_ok"]])
     except (RuntimeError, ValueError, KeyError) as failure:
         sys.exit(f"loop bench failed at {corner}: {failure}")
 

@@ -7,7 +7,7 @@ F_REF = 150e6
 
 # settling run, judged over its last microsecond
 WINDOW = 1e-6
-DRIFT_MAX = 25e-12
+DRIFT_RATE = 25e-12 / 1e-6
 SWING_MAX = 1.0e-9
 LAG_LOW = 0.0
 LAG_HIGH = 2.0e-9
@@ -18,6 +18,19 @@ SLOPE_LOW = 0.5
 SLOPE_HIGH = 2.0
 SPREAD_MIN = 100e-12
 MODULUS_BASE = 16
+
+# late flag in the ten-cycle run
+# pfd_late_both_ways holds late low below 1.5 ns and high beyond 2.2 ns of lag either way.
+LATE_CLEAR = 1.5e-9
+LATE_SET = 2.2e-9
+# The flag is registered at the samples 1.72 to 2.04 ns (3.5 to 4 prescaler periods) after each
+# edge, and its flip-flop and OR gate take up to about 0.4 ns more at slow. It is read 2.8 ns
+# after the later edge of the cycle, which must come before the next cycle's first sample.
+LATE_READ = 2.8e-9
+FIRST_SAMPLE = 1.7e-9
+SHORTEST_CYCLE = 23 / 4.08e9
+LEVEL_LOW = 0.3
+LEVEL_HIGH = 0.7
 
 
 def _edges(name, edges, least=1):
@@ -51,22 +64,34 @@ def pair_lags(ref_edges, div_edges, period=1 / F_REF):
 
 
 def settled_phase(times, lags, stop, window=WINDOW):
-    """The lag holds still on the UP side over the last window."""
+    """The lag holds still on the UP side over the last window.
+
+    The drift is the step between the means of the window's two halves, held to DRIFT_RATE.
+    """
     times = np.asarray(times, dtype=float)
     lags = np.asarray(lags, dtype=float)
     if times.shape != lags.shape or times.ndim != 1:
         raise ValueError("times and lags must be 1-D arrays of the same length")
-    last = lags[(times >= stop - window) & (times <= stop)]
-    before = lags[(times >= stop - 2 * window) & (times < stop - window)]
-    need = int(0.9 * window * F_REF)
-    if last.size < need or before.size < need:
+    middle = stop - window / 2
+    first = lags[(times >= stop - window) & (times < middle)]
+    second = lags[(times >= middle) & (times <= stop)]
+    need = int(0.9 * window / 2 * F_REF)
+    if first.size < need or second.size < need:
         raise ValueError(f"too few paired cycles to judge the phase "
-                         f"({last.size} and {before.size}, need {need})")
+                         f"({first.size} and {second.size} in the two halves, need {need})")
 
+    last = np.concatenate((first, second))
     mean = np.mean(last)
-    drift = abs(mean - np.mean(before))
+    drift = abs(np.mean(second) - np.mean(first))
     swing = np.max(np.abs(last - mean))
-    return bool(LAG_LOW <= mean <= LAG_HIGH and drift <= DRIFT_MAX and swing <= SWING_MAX)
+    return bool(LAG_LOW <= mean <= LAG_HIGH and drift <= DRIFT_RATE * window / 2 and swing <= SWING_MAX)
+
+
+def settled_in_time(settle, stop, window=WINDOW):
+    """The lag settled a whole judging window before the run stopped."""
+    if not np.isfinite(settle) or not np.isfinite(stop) or window <= 0:
+        raise ValueError(f"settling time {settle} or stop {stop} is not a usable number")
+    return bool(settle + window <= stop)
 
 
 def cycles_complete(times, stop, window=WINDOW):
@@ -130,6 +155,57 @@ def pump_correct(slope, icp=ICP):
     if not np.isfinite(slope) or icp <= 0:
         raise ValueError(f"slope {slope} or Icp {icp} is not a usable number")
     return bool(SLOPE_LOW * icp <= slope <= SLOPE_HIGH * icp)
+
+
+def late_read_times(ref_times, lags, period=1 / F_REF):
+    """Where late holds the verdict of each cycle, LATE_READ after its later edge."""
+    ref = np.asarray(ref_times, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if ref.ndim != 1 or ref.shape != lags.shape or ref.size == 0:
+        raise ValueError("need reference times and lags of the same length")
+    if not np.all(np.isfinite(ref)) or not np.all(np.isfinite(lags)):
+        raise ValueError("reference times or lags hold nan or inf")
+    read = ref + np.maximum(lags, 0.0) + LATE_READ
+
+    # the next cycle's first sample must not come before the read
+    next_edge = np.minimum(ref + period, ref + lags + SHORTEST_CYCLE)
+    if np.any(read >= next_edge + FIRST_SAMPLE):
+        raise ValueError("a lag is too large to read late before the next cycle's sample")
+    return read
+
+
+def late_expected(lag):
+    """True where late must be set, False where it must be clear, None between."""
+    if not np.isfinite(lag):
+        raise ValueError(f"lag {lag} is not a usable number")
+    if abs(lag) < LATE_CLEAR:
+        return False
+    if abs(lag) > LATE_SET:
+        return True
+    return None
+
+
+def late_verdicts(lags, levels, vdd):
+    """Pass or fail of late in each cycle against its lag, None for a lag not judged.
+
+    A level between the logic thresholds fails.
+    """
+    lags = np.asarray(lags, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if lags.ndim != 1 or lags.shape != levels.shape or lags.size == 0:
+        raise ValueError("need one late level for each lag")
+    if not np.all(np.isfinite(levels)) or not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError("late levels or vdd hold an unusable number")
+    verdicts = []
+    for lag, level in zip(lags, levels):
+        expected = late_expected(lag)
+        if expected is None:
+            verdicts.append(None)
+        elif expected:
+            verdicts.append(bool(level > LEVEL_HIGH * vdd))
+        else:
+            verdicts.append(bool(level < LEVEL_LOW * vdd))
+    return verdicts
 
 
 def lock_faults(results):

@@ -9,14 +9,12 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* bias, PFD, pump and filter as transistors
-xtop ref div pred late hold en vctrl vdd 0 ${subckt}
+* bias, PFD, pump and filter as transistors, the late sampler by its input loads
+xtop ${ports} ${subckt}
 
 * logic inputs
-* pred, the late sampler's clock, is held low, since no prescaler runs here. The pfd_quick
-* deck judges late.
 ${inputs}
-xlate latel late vbench 0 sg13g2_inv_1
+${loads}
 
 * behavioural oscillator at a sixteenth of the VCO frequency, with the varactor load
 cvar vctrl 0 ${cvar}

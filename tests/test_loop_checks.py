@@ -88,6 +88,24 @@ def test_settled_phase_needs_the_cycles():
     assert not checks.cycles_complete(times[::2], STOP)
 
 
+def test_settled_phase_holds_the_drift_rate_between_the_halves():
+    # 25 ps a microsecond is a 2.5e-5 frequency error; twice it fails, half of it passes
+    for drift, settled in ((5e-5, False), (1.25e-5, True)):
+        times, lags = checks.pair_lags(*locked_edges(swing=0.1e-9, drift=drift))
+        print(f"drift {drift:g}: settled {settled}")
+        assert checks.settled_phase(times, lags, STOP) == settled
+        times, lags = checks.pair_lags(*locked_edges(lag=1.5e-9, swing=0.1e-9, drift=-drift))
+        assert checks.settled_phase(times, lags, STOP) == settled
+
+
+def test_settled_in_time_needs_a_whole_window():
+    assert checks.settled_in_time(0.7e-6, 2.25e-6)
+    assert not checks.settled_in_time(1.3e-6, 2.25e-6)
+    assert checks.settled_in_time(1.25e-6, 2.25e-6)
+    with pytest.raises(ValueError):
+        checks.settled_in_time(float("nan"), 2.25e-6)
+
+
 def test_settled_frequency_in_both_directions():
     target = 4.0e9
     assert checks.settled_frequency(target + 0.5e6, target)
@@ -194,7 +212,106 @@ def test_cycle_counts_still_catch_an_extra_period():
     assert counts.tolist() == [26, 27, 26]
 
 
+# late flag
+
+def test_late_expected_both_ways():
+    assert checks.late_expected(0.7e-9) is False and checks.late_expected(-1.4e-9) is False
+    assert checks.late_expected(2.5e-9) is True and checks.late_expected(-2.5e-9) is True
+    assert checks.late_expected(1.8e-9) is None and checks.late_expected(-2.0e-9) is None
+    with pytest.raises(ValueError):
+        checks.late_expected(float("nan"))
+
+
+def test_late_verdicts_known_answer_and_swapped_levels():
+    vdd = 1.2
+    lags = np.array([0.7e-9, 2.5e-9, 1.8e-9, -2.5e-9, -0.3e-9])
+    right = np.array([0.0, 1.2, 0.0, 1.2, 0.05])
+    assert checks.late_verdicts(lags, right, vdd) == [True, True, None, True, True]
+    swapped = vdd - right
+    assert checks.late_verdicts(lags, swapped, vdd) == [False, False, None, False, False]
+
+    # a level between the thresholds fails either way
+    assert checks.late_verdicts(lags[:2], np.array([0.6, 0.6]), vdd) == [False, False]
+
+
+def test_late_verdicts_reject_missing_data():
+    with pytest.raises(ValueError):
+        checks.late_verdicts([0.7e-9, 0.8e-9], [0.0], 1.2)
+    with pytest.raises(ValueError):
+        checks.late_verdicts([], [], 1.2)
+    with pytest.raises(ValueError):
+        checks.late_verdicts([0.7e-9], [np.nan], 1.2)
+    with pytest.raises(ValueError):
+        checks.late_verdicts([0.7e-9], [0.0], 0.0)
+
+
+def test_late_read_times_follow_the_later_edge():
+    ref = np.array([0.0, PERIOD])
+    reads = checks.late_read_times(ref, np.array([0.5e-9, -0.5e-9]))
+    assert reads == pytest.approx([0.5e-9 + checks.LATE_READ, PERIOD + checks.LATE_READ], abs=1e-15)
+    for lag in (6e-9, -5e-9):
+        with pytest.raises(ValueError):
+            checks.late_read_times(ref, np.array([0.5e-9, lag]))
+    with pytest.raises(ValueError):
+        checks.late_read_times(ref, np.array([0.5e-9]))
+    with pytest.raises(ValueError):
+        checks.late_read_times(ref, np.array([0.5e-9, np.nan]))
+
+
+def late_waveform(lags, high):
+    """Reference cycles at the given lags with late registered 2.2 ns after each later edge."""
+    times = 10e-9 + np.arange(len(lags)) * PERIOD
+    t = np.linspace(0.0, times[-1] + PERIOD, 20000)
+    late = np.zeros_like(t)
+    for time, lag, level in zip(times, lags, high):
+        late[t >= time + max(lag, 0.0) + 2.2e-9] = 1.2 if level else 0.0
+    return t, late, times, np.asarray(lags)
+
+
+def test_judge_late_reads_each_cycle_and_the_forced_one(capsys):
+    lags = [0.7e-9, 0.9e-9, 2.6e-9, 0.1e-9, 0.8e-9]
+    words = np.array([10, 11, 15, 7, 10])
+    t, late, times, lags = late_waveform(lags, [False, False, True, False, False])
+    bounds = np.concatenate(([times[0] - PERIOD], times + lags))
+    assert loop.judge_late(t, late, times, lags, bounds, words, 1.2) == [True] * 5
+    assert "cycle 2, after the division by 31" in capsys.readouterr().err
+
+    # late still high in the cycle after the forced one, and never set in it
+    t, late, times, lags = late_waveform(lags, [False, False, False, True, False])
+    assert loop.judge_late(t, late, times, lags, bounds, words, 1.2) == [True, True, False, False, True]
+
+
+def test_judge_late_logs_a_cycle_it_does_not_judge(capsys):
+    lags = [0.7e-9, 0.9e-9, 1.9e-9, 0.1e-9]
+    t, late, times, lags = late_waveform(lags, [False, False, True, False])
+    bounds = np.concatenate(([times[0] - PERIOD], times + lags))
+    verdicts = loop.judge_late(t, late, times, lags, bounds, np.array([10, 11, 15, 7]), 1.2)
+    assert verdicts == [True, True, True]
+    assert "cycle 2, after the division by 31, lag 1900 ps" in capsys.readouterr().err
+
+
+def test_judge_late_needs_the_step_and_the_last_read():
+    lags = [0.7e-9, 0.9e-9, 1.0e-9]
+    t, late, times, lags = late_waveform(lags, [False] * 3)
+    bounds = np.concatenate(([times[0] - PERIOD], times + lags))
+    with pytest.raises(ValueError):
+        loop.judge_late(t, late, times, lags, bounds, np.array([10, 11, 10]), 1.2)
+    short = t < times[-1] + 3e-9
+    with pytest.raises(ValueError):
+        loop.judge_late(t[short], late[short], times, lags, bounds, np.array([15, 7, 10]), 1.2)
+
+
 # loop bench pieces
+
+def test_clock_loads_are_four_stand_ins_a_clock():
+    text = loop.clock_loads()
+    print(text)
+    assert "sg13g2_dfrbp_1" not in text
+    for clock in loop.CLOCKS:
+        assert len(re.findall(rf"^xf{clock}_\d {clock} vbench 0 clock_pin_load$", text, re.MULTILINE)) == 4
+    header, body = spice.subckt_body(loop.CLOCK_PIN_LOAD.read_text(), "clock_pin_load")
+    assert header.split()[2:] == ["clk", "vdd", "vss"] and len(body) == 2
+
 
 FILTER = """* filter
 .subckt loop_filter cp vctrl vss
