@@ -144,12 +144,6 @@ def top_instance(label):
     return None
 
 
-def sampler_path():
-    """Hierarchical name of the late sampler in the decks."""
-    # Before the sampler had its own instance it sat inside the PFD.
-    return f"xtop.{SAMPLER}" if top_instance(SAMPLER) else "xtop.xpfd"
-
-
 def cell_library(*texts):
     """Ports and body lines of every subcircuit in the texts, by lower-case name."""
     cells = {}
@@ -241,26 +235,15 @@ def kit_library():
 
 
 def settle_cut(library):
-    """Ports and text of the bias, PFD, pump and filter for the settling run.
-
-    With the sampler in its own instance, its input loads take its place. In a top whose PFD
-    still holds the sampler, its clock and flag become ports of the cut.
-    """
-    ports = LOOP_PORTS.split()
-    extra, definitions = [], ""
+    """Text of the bias, PFD, pump and filter for the settling run, the sampler by its input loads."""
     sampler = top_instance(SAMPLER)
-    if sampler:
-        nets, model = sampler
-        definitions = sampler_loads(library, model.lower())
-        pins = library[model.lower()][0]
-        wired = dict(zip(pins, nets))
-        extra.append(" ".join([SAMPLER, *(wired[pin] for pin in [*SAMPLER_INPUTS, *SUPPLIES]),
-                               "late_sampler_load"]))
-    else:
-        nets = top_instance("xpfd")[0]
-        ports += [net for net in ("pred", "late") if net in nets]
-    ports = " ".join(ports)
-    return ports, definitions + open_top(LOOP_BLOCKS, ports, "ostiq_loop", extra)
+    if sampler is None:
+        raise ValueError(f"the top has no {SAMPLER}")
+    nets, model = sampler
+    definitions = sampler_loads(library, model.lower())
+    wired = dict(zip(library[model.lower()][0], nets))
+    extra = [" ".join([SAMPLER, *(wired[pin] for pin in [*SAMPLER_INPUTS, *SUPPLIES]), "late_sampler_load"])]
+    return definitions + open_top(LOOP_BLOCKS, LOOP_PORTS, "ostiq_loop", extra)
 
 
 def sensed_top(name):
@@ -324,20 +307,6 @@ def static_inputs(band=None, word=None, hold=0, en=1):
     return levels
 
 
-def settle_inputs(ports):
-    """Static inputs of the settling run."""
-    # A sampler inside the PFD has its prescaler clock held low, because the dividers are
-    # behavioural there and no prescaler exists.
-    levels = static_inputs(hold=0)
-    if "pred" in ports.split():
-        levels["pred"] = [(0.0, 0)]
-    return levels
-
-
-def settle_loads(ports):
-    return "xlate latel late vbench 0 sg13g2_inv_1" if "late" in ports.split() else ""
-
-
 def clock_loads():
     """Four flip-flop clock pins on each output clock, and the logic's gate on div."""
     # A stand-in of two gates takes the place of each kit flip-flop, which cost about eight
@@ -387,7 +356,7 @@ def pfd_presets():
     # With the clock low a TSPC stage precharges b and holds qb; with it high b stays up on
     # its keeper while qb is 0. Left free, the toggles' feedback gives the operating point
     # no single answer, and at fast gmin and source stepping both failed (Design failures).
-    path = sampler_path()
+    path = f"xtop.{SAMPLER}"
     ic = [f"v({path}.{stage}.b)={{vdd}}" for stage in ("xtr", "xtr2", "xtf", "xtf2")]
     return ic + [f"v({path}.{node})=0" for node in ("cr", "cr2", "cf", "cf2", "osr", "osd")]
 
@@ -545,12 +514,11 @@ def settle_run(workdir, env, fit, point, netlist_text):
     lead = OFFSET_RATIO / F_REF + PHASE_ERROR
     ic = " ".join(f"v(xtop.{node})={vstart:.4f}" for node in ["vctrl", "cp"] +
                   [f"xfilter.{name}" for name in filter_nodes(netlist_text)])
-    ports, cut = settle_cut(cell_library(netlist_text, kit_library()))
     parent = workdir / "ostiq_loop.spice"
-    parent.write_text(cut)
+    parent.write_text(settle_cut(cell_library(netlist_text, kit_library())))
     deck = fill("loop_settle.sp", header=env["header"], netlist=env["netlist"], kit=env["kit"],
-                parent=parent, subckt="ostiq_loop", ports=ports.replace(" vss", " 0"),
-                inputs=logic_inputs(settle_inputs(ports)), loads=settle_loads(ports),
+                parent=parent, subckt="ostiq_loop",
+                inputs=logic_inputs(static_inputs(hold=0)),
                 cvar=f"{point['cvar']:.5g}", cntl=" ".join(f"{v:.3f}" for v in TABLE_VOLTS),
                 freq=" ".join(f"{f / (2 * TICK_STEP):.8e}" for f in table), vvp=vvp,
                 cosim_delay=f"{COSIM_DELAY:g}", ref_delay=f"{first_div - lead:.6g}",

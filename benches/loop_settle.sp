@@ -10,11 +10,10 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * bias, PFD, pump and filter as transistors, the late sampler by its input loads
-xtop ${ports} ${subckt}
+xtop ref div hold en vctrl vdd 0 ${subckt}
 
 * logic inputs
 ${inputs}
-${loads}
 
 * behavioural oscillator at a sixteenth of the VCO frequency, with the varactor load
 cvar vctrl 0 ${cvar}

@@ -75,25 +75,18 @@ def test_loads_refuse_a_missing_cell_port_or_load():
 
 def test_settle_cut_puts_the_loads_in_place_of_the_sampler(monkeypatch):
     monkeypatch.setattr(loop, "top_body", lambda: subckt_body(SPLIT_TOP, "ostiq"))
-    ports, text = loop.settle_cut(loop.cell_library(SYNTHETIC))
+    text = loop.settle_cut(loop.cell_library(SYNTHETIC))
     print(text)
-    assert ports == "ref div hold en vctrl vdd vss"
+    assert ".subckt ostiq_loop ref div hold en vctrl vdd vss" in text
     _, body = subckt_body(text, "ostiq_loop")
     labels = [instance(line)[0] for line in body]
     assert "xsampler ref div up dn vdd vss late_sampler_load" in body
     assert "xwpred" not in labels and "xwup" in labels
-    assert loop.sampler_path() == "xtop.xsampler"
-    assert loop.settle_inputs(ports).get("pred") is None and loop.settle_loads(ports) == ""
 
 
-def test_settle_cut_of_a_pfd_that_holds_the_sampler(monkeypatch):
-    top = SPLIT_TOP.replace("xpfd ref div up upb dn dnb vdd vss pfd",
-                            "xpfd ref div pred up upb dn dnb late vdd vss pfd")
-    top = top.replace("xsampler ref div up dn pred late vdd vss toy_sampler\n", "")
+def test_settle_cut_refuses_a_top_without_the_sampler(monkeypatch):
+    top = SPLIT_TOP.replace("xsampler ref div up dn pred late vdd vss toy_sampler\n", "")
+    assert top != SPLIT_TOP
     monkeypatch.setattr(loop, "top_body", lambda: subckt_body(top, "ostiq"))
-    ports, text = loop.settle_cut(loop.cell_library(SYNTHETIC))
-    print(f"ports {ports}")
-    assert ports.split()[-2:] == ["pred", "late"]
-    assert "late_sampler_load" not in text
-    assert loop.sampler_path() == "xtop.xpfd"
-    assert loop.settle_inputs(ports)["pred"] == [(0.0, 0)] and "late" in loop.settle_loads(ports)
+    with pytest.raises(ValueError):
+        loop.settle_cut(loop.cell_library(SYNTHETIC))
