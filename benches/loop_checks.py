@@ -23,11 +23,12 @@ MODULUS_BASE = 16
 # pfd_late_both_ways holds late low below 1.5 ns and high beyond 2.2 ns of lag either way.
 LATE_CLEAR = 1.5e-9
 LATE_SET = 2.2e-9
-# The flag is registered at the samples 1.72 to 2.04 ns (3.5 to 4 prescaler periods) after each
-# edge, and its flip-flop and OR gate take up to about 0.4 ns more at slow. It is read 2.8 ns
-# after the later edge of the cycle, which must come before the next cycle's first sample.
-LATE_READ = 2.8e-9
-FIRST_SAMPLE = 1.7e-9
+# The sample clocks fire 2.42, 2.83 and 3.14 ns after their edge at fast, typical and slow, and
+# the flip-flop and OR gate add up to about 0.5 ns (the sampler alone with a 2 GHz clock, and late
+# 3.21 ns after the divider edge in the ten-cycle run at typical). late is read 4.3 ns after the
+# later edge of the cycle, which must come before the next cycle's first sample clock.
+LATE_READ = 4.3e-9
+FIRST_SAMPLE = 2.4e-9
 SHORTEST_CYCLE = 23 / 4.08e9
 LEVEL_LOW = 0.3
 LEVEL_HIGH = 0.7

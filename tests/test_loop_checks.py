@@ -259,12 +259,12 @@ def test_late_read_times_follow_the_later_edge():
 
 
 def late_waveform(lags, high):
-    """Reference cycles at the given lags with late registered 2.2 ns after each later edge."""
+    """Reference cycles at the given lags with late registered 3.7 ns after each later edge, as at slow."""
     times = 10e-9 + np.arange(len(lags)) * PERIOD
     t = np.linspace(0.0, times[-1] + PERIOD, 20000)
     late = np.zeros_like(t)
     for time, lag, level in zip(times, lags, high):
-        late[t >= time + max(lag, 0.0) + 2.2e-9] = 1.2 if level else 0.0
+        late[t >= time + max(lag, 0.0) + 3.7e-9] = 1.2 if level else 0.0
     return t, late, times, np.asarray(lags)
 
 
