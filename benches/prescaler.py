@@ -14,21 +14,24 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 # Start at the specification's limit, so that a miss at the first step fails the row whatever
-# lies below it. Slow passed 4.7 GHz and missed 4.8 GHz, and typical and fast counted right to
-# 6.0 GHz, so 200 MHz steps reach the top in 8 runs, and stepping down from a miss at 4.8 GHz
-# finds the slow figure in 1 to 5 more.
+# lies below it. Slow counted right to 4.78 GHz and missed 4.8 GHz, and typical and fast counted
+# right to 6.0 GHz, so 200 MHz steps reach the top in 8 runs, and stepping down from a miss at
+# 4.8 GHz finds the slow figure in 1 to 5 more.
 START_MHZ = 4600
 COARSE_MHZ = 200
 FINE_MHZ = 20
 TOP_MHZ = 6000         # 1.6 GHz above the railed oscillator; a figure of 6.0 means at least that
-WORKERS = int(os.environ.get("PRESCALER_WORKERS", "3"))   # runs at once in one corner
+# One run at a time, so that no run is made whose answer the search does not use
+WORKERS = int(os.environ.get("PRESCALER_WORKERS", "1"))
 BASE = 16              # N = 16 + P
 WORDS = (15, 7, 8, 14)  # the deck's counter order, both prescaler moduli and every bit moving
-CYCLES = 8             # division cycles judged, each word twice
+CYCLES = 4             # division cycles judged, each word once
 TOLERANCE = 0.25       # input periods
 # times in input cycles: the word counter leaves reset, the chain settles, then the judged cycles
+# The first div edge from the preset comes 4.6 to 5.8 input cycles in, and the cycle it opens can
+# miss its word (24 for 31 at slow), so judging starts at the edge after it.
 RESET = 2
-SETTLE = 24
+SETTLE = 8
 STEPS_PER_CYCLE = 25   # the same counts as a run at 50 at slow, 4.6 GHz
 FIXTURES = ["tap_buffer", "mmd", "bias"]
 
@@ -41,10 +44,10 @@ def stop_cycles():
     return SETTLE + max(lengths) + longest + 2
 
 
-def values(env, mhz, kit, fixtures):
+def values(env, mhz, kit, fixtures, start):
     cycle = 1e-6 / mhz
     return {"header": env["header"], "netlist": env["netlist"], "kit": kit, "fixtures": fixtures,
-            "freq": f"{mhz * 1e6:.6g}", "name": f"step_{mhz}",
+            "freq": f"{mhz * 1e6:.6g}", "name": f"step_{mhz}", "start": start,
             "tstep": f"{cycle / STEPS_PER_CYCLE:.6g}", "tstop": f"{stop_cycles() * cycle:.6g}",
             "t_reset": f"{RESET * cycle:.6g}", "t_reset_up": f"{RESET * cycle + 40e-12:.6g}",
             "tap_wire": f"{spice.top_wire('tip'):.6g}", "out_wire": f"{spice.top_wire('pre'):.6g}",
@@ -60,6 +63,67 @@ def render(fields):
             raise KeyError(f"prescaler_step.sp needs a value for {match.group(1)}")
         return str(fields[match.group(1)])
     return re.sub(r"\$\{(\w+)\}", field, text)
+
+
+# Starting state
+
+# The preset run holds the clock amplifier's gates at the rails, so that the masters are open and
+# the slaves hold, and stops after its operating point. It picks the state m1 = 1, m2 = q1 = q2 = 0
+# by holding the off side of each latch at vdd, the level its load gives without current, and the
+# prescaler output and the CMOS nodes that store the MMD's state at their rails. Every other level
+# carried into the steps, the CML low levels among them, is the corner's own solution.
+HOLD = """.ic v(xpre.gp)={vdd} v(xpre.gn)=0
+.ic v(xpre.m1p)={vdd} v(xpre.q1n)={vdd} v(xpre.m2n)={vdd} v(xpre.q2n)={vdd} v(xpre.nb)={vdd} v(out)=0
+.ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}"""
+LATCHES = ["m1p", "m1n", "q1p", "q1n", "m2p", "m2n", "q2p", "q2n", "na", "nb"]
+
+
+def operating_point(text):
+    """Node voltages of the initial transient solution in an ngspice log."""
+    lines = text.splitlines()
+    try:
+        first = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise ValueError("the log holds no initial transient solution") from None
+    nodes = {}
+    for line in lines[first + 1:]:
+        words = line.split()
+        if not words or set(line.strip()) <= {"-", " "} or words[:2] == ["Node", "Voltage"]:
+            if nodes and not words:
+                break
+            continue
+        if len(words) != 2:
+            raise ValueError(f"cannot read the operating point line {line.strip()!r}")
+        nodes[words[0].lower()] = float(words[1])
+    if not nodes:
+        raise ValueError("the initial transient solution is empty")
+    return nodes
+
+
+def preset_lines(nodes):
+    """.ic lines for the prescaler's latches and output converter, and every node of the MMD."""
+    chosen = {}
+    for name in LATCHES:
+        if f"xpre.{name}" not in nodes:
+            raise ValueError(f"the operating point has no prescaler node {name}")
+        chosen[f"xpre.{name}"] = nodes[f"xpre.{name}"]
+    divider = {name: value for name, value in nodes.items()
+               if name.startswith("xmmd.") and "#" not in name}
+    if not divider:
+        raise ValueError("the operating point has no MMD node")
+    chosen.update(divider)
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in chosen.items())
+
+
+def preset(env, kit, fixtures):
+    """The starting state of every step, from the corner's operating point with the clock held."""
+    fields = values(env, START_MHZ, kit, fixtures, HOLD)
+    fields.update(name="preset", tstop=fields["tstep"])
+    log = spice.run("preset", render(fields), env["workdir"])
+    lines = preset_lines(operating_point(log))
+    (env["workdir"] / "preset.ic").write_text(lines + "\n")
+    spice.say(f"preset: {len(lines.splitlines())} divider nodes from the operating point with the clock held")
+    return lines
 
 
 def judge(path, half, mhz):
@@ -84,9 +148,9 @@ def judge(path, half, mhz):
     return ok, words, ratios
 
 
-def step(env, mhz, kit, fixtures):
+def step(env, mhz, kit, fixtures, start):
     name = f"step_{mhz}"
-    log = spice.run(name, render(values(env, mhz, kit, fixtures)), env["workdir"])
+    log = spice.run(name, render(values(env, mhz, kit, fixtures, start)), env["workdir"])
     half = spice.measured(log, ["half"])["half"]
     ok, words, ratios = judge(env["workdir"] / f"{name}.txt", half, mhz)
     if len(words):
@@ -205,7 +269,8 @@ def main():
               f"{stop_cycles()} input cycles a run, {STEPS_PER_CYCLE} steps a cycle, "
               f"{WORKERS} runs at once")
 
-    report(lambda mhz: step(env, mhz, kit, fixtures))
+    start = preset(env, kit, fixtures)
+    report(lambda mhz: step(env, mhz, kit, fixtures, start))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * ostiq divider chain at one input frequency, modulus loop closed through the MMD
-* Filled in by benches/prescaler.py: the input frequency and the times, which are counted in input
-* cycles so that every step runs the same number of them.
+* Filled in by benches/prescaler.py: the input frequency, the times, which are counted in input
+* cycles so that every step runs the same number of them, and the divider's starting state.
 .include ${header}
 .include ${netlist}
 .include ${fixtures}
@@ -29,8 +29,10 @@ xw_ipre ipre 0 cparasitic c=${ipre_wire}
 xw_itap itap 0 cparasitic c=30f
 
 * drive the tap buffer like a tank, 0.5 V differential peak through 200 ohm a side
-vsp sp 0 sin(0.6 0.25 {fin} 0 0 90)
-vsn sn 0 sin(0.6 0.25 {fin} 0 0 270)
+* The drive starts at its mean, so the operating point charges the coupling caps of the tap
+* buffer and the prescaler to their driven mean and the chain counts right from the first cycles.
+vsp sp 0 sin(0.6 0.25 {fin} 0 0 0)
+vsn sn 0 sin(0.6 0.25 {fin} 0 0 180)
 rsp sp tkp 200
 rsn sn tkn 200
 xw_tkp tkp 0 cparasitic c=20f
@@ -64,13 +66,11 @@ xw_p1 p1 0 cparasitic c=20f
 xw_p2 p2 0 cparasitic c=20f
 xw_p3 p3 0 cparasitic c=20f
 
-* start from q1 = q2 = 0 with the clock high
-* The operating point does not converge with the CML latches balanced and the
-* prescaler output at mid-rail in front of the TSPC cells, so both get a state.
-.ic v(xpre.ckp)={vdd-0.1} v(xpre.ckn)={vdd-0.5} v(xpre.nb)={vdd}
-.ic v(xpre.q1p)={vdd-0.5} v(xpre.q1n)={vdd} v(xpre.q2p)={vdd-0.5} v(xpre.q2n)={vdd}
-.ic v(xpre.m1p)={vdd} v(xpre.m1n)={vdd-0.5} v(xpre.m2p)={vdd-0.5} v(xpre.m2n)={vdd}
-.ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
+* start the latches and the MMD from the corner's preset
+${start}
+
+* keep what the judge reads
+.save v(div) v(p0) v(p1) v(p2) v(p3) i(vpre) v(vdd)
 
 .control
 set num_threads=1

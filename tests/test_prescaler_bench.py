@@ -14,6 +14,7 @@ import prescaler  # noqa: E402
 MHZ = 4600
 PERIOD = 1e-6 / MHZ
 DECK = ROOT / "benches" / "prescaler_step.sp"
+PRESET_LOG = ROOT / "tests" / "cases" / "spice_logs" / "prescaler_preset.log"
 
 
 def trace(lengths, words, step=2e-12):
@@ -43,7 +44,7 @@ def cycle(count):
 
 
 def test_judge_passes_a_right_chain(tmp_path):
-    print("eight cycles of the counter's words, each as long as 16 + P")
+    print(f"{prescaler.CYCLES} cycles of the counter's words, each as long as 16 + P")
     words, lengths = cycle(prescaler.CYCLES + 1)
     ok, seen, ratios = prescaler.judge(write(tmp_path, trace(lengths, words)), 0.6, MHZ)
     print(f"words {seen.tolist()}, lengths {np.round(ratios, 2).tolist()}")
@@ -154,6 +155,98 @@ def test_deck_gets_every_field():
     fields.pop("t_reset")
     with pytest.raises(KeyError, match="t_reset"):
         prescaler.render(fields)
+
+
+def test_judged_cycles_hold_both_moduli_and_every_word():
+    print(f"{prescaler.CYCLES} judged cycles from each place in the counter's order")
+    for first in range(len(prescaler.WORDS)):
+        words = [prescaler.WORDS[(first + k) % len(prescaler.WORDS)] for k in range(prescaler.CYCLES)]
+        assert set(words) == set(prescaler.WORDS)
+        assert {word & 1 for word in words} == {0, 1}
+        assert {15, 7} <= set(words)
+
+
+# Starting state
+
+def test_operating_point_reads_the_log():
+    print("node voltages from a preset run's log")
+    nodes = prescaler.operating_point(PRESET_LOG.read_text())
+    assert nodes["xpre.q1p"] == pytest.approx(0.441532)
+    assert nodes["xpre.q1n"] == pytest.approx(1.14)
+    assert nodes["xmmd.f1"] == pytest.approx(0.783787)
+    assert nodes["vdd#branch"] == pytest.approx(-0.00212322)
+    assert "no." not in nodes and "half" not in nodes
+
+
+def test_operating_point_refuses_a_missing_or_garbled_table():
+    text = PRESET_LOG.read_text()
+    print("no table, an empty table and a line without a number")
+    with pytest.raises(ValueError, match="no initial transient solution"):
+        prescaler.operating_point(text.replace("Initial Transient Solution", "Transient op failed"))
+    with pytest.raises(ValueError, match="empty"):
+        prescaler.operating_point("Initial Transient Solution\n---\n\nNode Voltage\n---- ----\n\n")
+    with pytest.raises(ValueError):
+        prescaler.operating_point(text.replace("0.441532", "0.44 V"))
+    with pytest.raises(ValueError):
+        prescaler.operating_point(text.replace("0.441532", "nan?"))
+
+
+def test_preset_carries_the_latches_and_the_mmd():
+    print("the latch levels and MMD nodes carried, the held clock path and the bias left to each step")
+    lines = prescaler.preset_lines(prescaler.operating_point(PRESET_LOG.read_text())).splitlines()
+    carried = dict(re.fullmatch(r"\.ic v\(([\w.]+)\)=(\S+)", line).groups() for line in lines)
+    assert float(carried["xpre.q1p"]) == pytest.approx(0.441532)
+    assert float(carried["xpre.m1n"]) == pytest.approx(0.466021)
+    assert float(carried["xmmd.xc2.xfa.a"]) == pytest.approx(0.341542)
+    assert len(carried) == len(prescaler.LATCHES) + 4
+    for name in ("xpre.gp", "xpre.gn", "xpre.ckp", "xpre.ckn", "xpre.vin", "xbias.pbias", "vdd", "out"):
+        assert name not in carried
+    assert not any("#" in name for name in carried)
+
+
+def test_preset_refuses_a_missing_latch_or_divider():
+    nodes = prescaler.operating_point(PRESET_LOG.read_text())
+    print("an operating point without q2n, and one without the MMD")
+    with pytest.raises(ValueError, match="q2n"):
+        prescaler.preset_lines({name: value for name, value in nodes.items() if name != "xpre.q2n"})
+    with pytest.raises(ValueError, match="MMD"):
+        prescaler.preset_lines({name: value for name, value in nodes.items() if not name.startswith("xmmd.")})
+
+
+def test_drive_starts_at_its_mean_towards_the_held_clock():
+    print("sp rises from 0.6 V at t = 0, sn falls, and the preset holds the side that sp drives high")
+    sources = {}
+    for line in DECK.read_text().splitlines():
+        match = re.match(r"(vs[pn]) \w+ 0 sin\(([^)]*)\)", line)
+        if match:
+            sources[match.group(1)] = [float(value) for value in match.group(2).replace("{fin}", "0").split()]
+    assert sources["vsp"][5] == 0 and sources["vsn"][5] == 180
+    assert sources["vsp"][0] == sources["vsn"][0] == pytest.approx(0.6)
+    assert "v(xpre.gp)={vdd}" in prescaler.HOLD and "v(xpre.gn)=0" in prescaler.HOLD
+    assert re.search(r"^xtap tkp tkn inp inn ", DECK.read_text(), re.MULTILINE)
+    assert re.search(r"^xpre inp inn ", DECK.read_text(), re.MULTILINE)
+
+
+def test_preset_holds_nodes_only_at_the_rails():
+    print(f"the preset run's held nodes: {prescaler.HOLD}")
+    held = re.findall(r"v\(([\w.]+)\)=(\S+)", prescaler.HOLD)
+    assert len(held) == 12
+    assert all(value in ("{vdd}", "0") for _, value in held)
+    assert not re.search(r"\.nodeset", prescaler.HOLD)
+    held = dict(held)
+    assert held["xpre.gp"] == "{vdd}" and held["xpre.gn"] == "0"
+    assert held["xpre.q1n"] == held["xpre.q2n"] == held["xpre.m1p"] == held["xpre.m2n"] == "{vdd}"
+    for low in ("xpre.q1p", "xpre.q2p", "xpre.m1n", "xpre.m2p"):
+        assert low not in held
+
+
+def test_deck_starts_only_from_the_preset():
+    print("the deck forces no node of its own, and a step's deck holds the preset it is given")
+    text = DECK.read_text()
+    assert not re.search(r"^\.(ic|nodeset)\b", text, re.MULTILINE | re.IGNORECASE)
+    fields = {name: "1" for name in re.findall(r"\$\{(\w+)\}", text)}
+    fields["start"] = ".ic v(xpre.q1p)=0.44"
+    assert "\n.ic v(xpre.q1p)=0.44\n" in prescaler.render(fields)
 
 
 # Frequency search
