@@ -6,7 +6,7 @@ CONFIGS := signoff/prescaler.toml $(filter-out signoff/prescaler.toml %.limits.t
 CORNER ?= typical
 JOBS ?= $(shell nproc)
 # Configurations whose corners run one after another in `make signoff` (see that target)
-SERIAL_CONFIGS ?= signoff/prescaler.toml
+SERIAL_CONFIGS ?=
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -46,9 +46,8 @@ pytest: rtl
 
 # Run every sign-off configuration at once, each line marked with its configuration, then give
 # the CPU minutes of each bench run, each verdict and the pending list; SIGNOFF OPEN passes
-# The corners of each configuration in SERIAL_CONFIGS (the prescaler's; each corner runs three
-# steps at once) run one after another, so that they do not crowd the loop bench's corners,
-# which set the end.
+# The corners of each configuration in SERIAL_CONFIGS run one after another, so that they do not
+# crowd the loop bench's corners, which set the end. None needs it at present.
 signoff: rtl layout
 	@mkdir -p build/signoff; rm -f build/signoff/cpu.csv; \
 	$(PYTHON) benches/cpu_minutes.py watch build/signoff/cpu.csv & watcher=$$!; pids=""; \
