@@ -2,6 +2,7 @@
 .include circuits/qvco.spice
 .include benches/qvco_harness.inc
 .include benches/prescaler_stand_in.inc
+.include benches/qvco_preset.inc
 .option method=trap
 
 .control
@@ -56,31 +57,111 @@ set worst_at = none
 
 * run band 0 with every switch on, then band 15 with every switch off
 foreach band 0 15
-  if $band = 15
-    alter vnb0 dc = 0
-    alter vnb1 dc = 0
-    alter vnb2 dc = 0
-    alter vnb3 dc = 0
-  end
-
   * kick Q a quarter of the band's nominal period after I
   if $band = 0
-    alter @ikq[pulse] = [ 0 1m 0.3676n 20p 20p 40p 1 ]
+    set qkick = 0.3676n
   else
-    alter @ikq[pulse] = [ 0 1m 0.3575n 20p 20p 40p 1 ]
+    set qkick = 0.3575n
+  end
+
+  * solve the operating point of the band
+  echo "tank_voltages: band $band, operating point"
+  reset
+  if $band = 15
+    foreach bit 0 1 2 3
+      alter vnb{$bit} dc = 0
+    end
+  end
+  op
+  foreach core i q
+    foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+      let value = v(xqvco.xcore{$core}.{$node})
+      alterparam preset_{$core}_{$node} = $&value
+    end
+  end
+  destroy all
+
+  * start the oscillator from the operating point and take the step of each bias node
+  echo "tank_voltages: band $band, start-up probe to 2.4 ns"
+  reset
+  if $band = 15
+    foreach bit 0 1 2 3
+      alter vnb{$bit} dc = 0
+    end
   end
   alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
-
-  echo "tank_voltages: band $band, transient to 16 ns"
-  tran 5p 16n 0 4.348p
-
-  * read over the settled cycles from 14 ns
-  let window = time ge 14n
+  alter @ikq[pulse] = [ 0 1m $qkick 20p 20p 40p 1 ]
+  save v(ip) v(in)
+  foreach core i q
+    foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+      save v(xqvco.xcore{$core}.{$node})
+    end
+  end
+  tran 5p 2.4n 0 4.348p
   let vi = v(ip) - v(in)
-  meas tran tfirst when vi=0 rise=1 td=14n
-  meas tran tlast when vi=0 rise=7 td=14n
+  let ta = -1
+  let tb = -1
+  meas tran ta when vi=0 rise=1 td=1.3n
+  meas tran tb when vi=0 rise=3 td=1.3n
+  if tb <= ta
+    echo "tank_voltages: ERROR, no oscillation in the start-up probe of band $band"
+    quit 1
+  end
+  foreach core i q
+    foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+      meas tran started avg v(xqvco.xcore{$core}.{$node}) from=$&ta to=$&tb
+      let step = started - v(xqvco.xcore{$core}.{$node})[0]
+      let value = v(xqvco.xcore{$core}.{$node})[0] - step
+      alterparam preset_{$core}_{$node} = $&value
+    end
+  end
+  destroy all
+
+  * run from the presets
+  echo "tank_voltages: band $band, transient to 6.5 ns"
+  reset
+  if $band = 15
+    foreach bit 0 1 2 3
+      alter vnb{$bit} dc = 0
+    end
+  end
+  alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
+  alter @ikq[pulse] = [ 0 1m $qkick 20p 20p 40p 1 ]
+  save all
+  tran 5p 6.5n 0 4.348p
+
+  * read over the settled cycles from 4 ns
+  let window = time ge 4n
+  let vi = v(ip) - v(in)
+  meas tran tfirst when vi=0 rise=1 td=4n
+  meas tran tlast when vi=0 rise=7 td=4n
+  if tlast <= tfirst
+    echo "tank_voltages: ERROR, no oscillation in band $band"
+    quit 1
+  end
   let freq_ghz = 6e-9/(tlast - tfirst)
   echo "band{$band}_freq_ghz = $&freq_ghz"
+
+  * fail the run unless the amplitude and each bias filter have settled
+  * No DC current flows into vn or vb, so once settled they sit at the divider taps behind the 100k.
+  meas tran ampcheck max vi from=3n to=4n
+  meas tran ampread max vi from=$&tfirst to=$&tlast
+  let growth = abs(ampread/ampcheck - 1)
+  if growth > 0.02
+    echo "tank_voltages: ERROR, amplitude moved by a fraction $&growth from 3 ns to the read in band $band"
+    quit 1
+  end
+  foreach core i q
+    foreach node n b
+      let across = v(xqvco.xcore{$core}.v{$node}) - v(xqvco.xcore{$core}.v{$node}r)
+      meas tran settled avg across from=$&tfirst to=$&tlast
+      let offset = abs(settled)
+      if offset > 2m
+        echo "tank_voltages: ERROR, v$node of core $core is $&offset V off its divider tap in band $band"
+        quit 1
+      end
+    end
+  end
 
   * take the largest magnitude of each terminal pair
   let rows = $#devices/5

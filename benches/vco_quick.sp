@@ -2,6 +2,7 @@
 .include circuits/qvco.spice
 .include benches/qvco_harness.inc
 .include benches/prescaler_loads.inc
+.include benches/qvco_preset.inc
 .option method=trap
 
 .control
@@ -30,6 +31,14 @@ set gm_coupling = $&gmc
 set gds_sum = $&gds
 set core_dc = $&idc
 set coupling = $&ratio
+
+* hold the AC-coupled biases at the operating point for the start-up probe
+foreach core i q
+  foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+    let value = v(xqvco.xcore{$core}.{$node})
+    alterparam preset_{$core}_{$node} = $&value
+  end
+end
 
 * read the passive tank loss with the bias off, at band 0, 8 and 15
 * The bits only open or close bank switches, so the core bias point holds for every band.
@@ -61,24 +70,58 @@ foreach band 0 8 15
   set g_passive_$band = $&gpassive
   destroy all
 end
-alter venb dc = 0
-alter vnb0 dc = $supply
-alter vnb1 dc = $supply
-alter vnb2 dc = $supply
-alter vnb3 dc = 0
-alter @iki[acmag] = 0
+destroy all
 
-* run the start-up with vtune held
-echo "vco_quick: transient to 18 ns"
+* start band 8 from the operating point and take the step of each bias node
+echo "vco_quick: start-up probe to 2.4 ns"
+reset
+alter vnb3 dc = 0
+alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
+alter @ikq[pulse] = [ 0 1m 0.3625n 20p 20p 40p 1 ]
+save v(ip) v(in)
+foreach core i q
+  foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+    save v(xqvco.xcore{$core}.{$node})
+  end
+end
+tran 5p 2.4n 0 4.348p
+let vi = v(ip) - v(in)
+let ta = -1
+let tb = -1
+meas tran ta when vi=0 rise=1 td=1.3n
+meas tran tb when vi=0 rise=3 td=1.3n
+if tb <= ta
+  echo "vco_quick: ERROR, no oscillation in the start-up probe"
+  quit 1
+end
+foreach core i q
+  foreach node vn vb gpl gnl gp1 gn1 vgp vgn
+    meas tran started avg v(xqvco.xcore{$core}.{$node}) from=$&ta to=$&tb
+    let step = started - v(xqvco.xcore{$core}.{$node})[0]
+    let value = v(xqvco.xcore{$core}.{$node})[0] - step
+    alterparam preset_{$core}_{$node} = $&value
+  end
+end
+destroy all
+
+* run the start-up from the presets with vtune held
+echo "vco_quick: transient to 9 ns"
+reset
+alter vnb3 dc = 0
+alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
+alter @ikq[pulse] = [ 0 1m 0.3625n 20p 20p 40p 1 ]
 save v(ip) v(in) v(qp) v(qn) i(vcore)
 save v(xqvco.xcorei.gp1) v(xqvco.xcorei.gn1) v(xqvco.xcorei.gpl) v(xqvco.xcorei.gnl)
-tran 5p 18n 0 4.348p
+foreach core i q
+  save v(xqvco.xcore{$core}.vn) v(xqvco.xcore{$core}.vnr) v(xqvco.xcore{$core}.vb) v(xqvco.xcore{$core}.vbr)
+end
+tran 5p 9n 0 4.348p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 
-* frequency over 12 cycles from 14 ns, once the coupling-gate bias has settled
-meas tran tfirst when vi=0 rise=1 td=14n
-meas tran tlast when vi=0 rise=13 td=14n
+* frequency over 12 cycles from 5 ns, once the biases have settled
+meas tran tfirst when vi=0 rise=1 td=5n
+meas tran tlast when vi=0 rise=13 td=5n
 if tlast <= tfirst
   echo "vco_quick: ERROR, no oscillation"
   quit 1
@@ -86,39 +129,66 @@ end
 let period = (tlast - tfirst)/12
 let freq_ghz = 1e-9/period
 
-* lag of Q behind I at the differential crossings, averaged over 8 cycles
-let lagsum = 0
-let k = 1
-while k <= 8
-  meas tran tik when vi=0 rise=$&k td=14n
-  let tstart = tik
-  meas tran tqk when vq=0 rise=1 td=$&tstart
-  let lag = 360*(tqk - tik)/period
-  if lag > 180
-    let lag = lag - 360
+* fail the run unless each bias filter has settled
+* No DC current flows into vn or vb, so once settled they sit at the divider taps behind the 100k.
+foreach core i q
+  foreach node n b
+    let across = v(xqvco.xcore{$core}.v{$node}) - v(xqvco.xcore{$core}.v{$node}r)
+    meas tran settled avg across from=$&tfirst to=$&tlast
+    let offset = abs(settled)
+    if offset > 2m
+      echo "vco_quick: ERROR, v$node of core $core is $&offset V off its divider tap"
+      quit 1
+    end
   end
-  let lagsum = lagsum + lag
-  let k = k + 1
 end
-let lag_deg = lagsum/8
+
+* lag of Q behind I at the differential crossings, averaged over 8 cycles from 3 ns and from 5 ns
+* The two must agree, so that a read on a drifting start fails. From 2 ns the lag still moved
+* 0.07 deg (typical).
+foreach from 3n 5n
+  let lagsum = 0
+  let k = 1
+  while k <= 8
+    meas tran tik when vi=0 rise=$&k td=$from
+    let tstart = tik
+    meas tran tqk when vq=0 rise=1 td=$&tstart
+    let lag = 360*(tqk - tik)/period
+    if lag > 180
+      let lag = lag - 360
+    end
+    let lagsum = lagsum + lag
+    let k = k + 1
+  end
+  let lag_deg = lagsum/8
+  echo "vco_quick: lag $&lag_deg deg from $from"
+  if $from = 3n
+    let lag_check = lag_deg
+  end
+end
+let lag_drift = abs(lag_deg - lag_check)
+if lag_drift > 0.05
+  echo "vco_quick: ERROR, lag moved $&lag_drift deg between 3 ns and 5 ns"
+  quit 1
+end
 let quadrature_error_deg = abs(lag_deg - 90)
 
 * amplitude, gate drive of the two NMOS pairs, core current and start-up
-meas tran ampi max vi from=14n to=17n
-meas tran ampq max vq from=14n to=17n
+meas tran ampi max vi from=5n to=8n
+meas tran ampq max vq from=5n to=8n
 let vgate = v(xqvco.xcorei.gp1) - v(xqvco.xcorei.gn1)
 let vcouple = v(xqvco.xcorei.gpl) - v(xqvco.xcorei.gnl)
-meas tran ampgate max vgate from=14n to=17n
-meas tran ampcouple max vcouple from=14n to=17n
+meas tran ampgate max vgate from=5n to=8n
+meas tran ampcouple max vcouple from=5n to=8n
 let drive_nmos = ampgate/ampi
 let drive_coupling = ampcouple/ampq
 
 * lag of the coupling gates behind the Q tank that drives them
-meas tran tqdrive when vq=0 rise=1 td=14n
+meas tran tqdrive when vq=0 rise=1 td=5n
 let tstart = tqdrive
 meas tran tgate when vcouple=0 rise=1 td=$&tstart
 let coupling_lag_deg = 360*(tgate - tqdrive)/period
-meas tran icore avg i(vcore) from=14n to=17n
+meas tran icore avg i(vcore) from=5n to=8n
 let core_ma = -icore/2*1e3
 let threshold = 0.9*ampi
 meas tran tup when vi=$&threshold rise=1

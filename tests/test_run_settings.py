@@ -75,28 +75,88 @@ def test_schedule_without_tolerance_fails():
         vco.commands("band05", schedule, 1.2)
 
 
-# quadrature deck
+# decks started from the bias presets
+
+PRESET = ROOT / "benches" / "qvco_preset.inc"
+PRESET_DECKS = ("quadrature.sp", "vco_quick.sp", "tank_voltages.sp")
+NODES = ["vn", "vb", "gpl", "gnl", "gp1", "gn1", "vgp", "vgn"]
+
+
+def control(name):
+    text = (ROOT / "benches" / name).read_text()
+    return text, text.split(".control")[1].split(".endc")[0]
+
+
+def transients(text):
+    return [float(value) * 1e-9 for value in re.findall(r"^\s*tran 5p ([0-9.]+)n ", text, re.MULTILINE)]
+
+
+def test_preset_covers_every_coupled_node_of_both_cores():
+    text = PRESET.read_text()
+    for core in "iq":
+        for node in NODES:
+            assert re.search(rf"\.ic .*v\(xqvco\.xcore{core}\.{node}\)=\{{preset_{core}_{node}\}}", text), node
+            assert re.search(rf"\.param .*\bpreset_{core}_{node}=", text), node
+
+
+@pytest.mark.parametrize("name", PRESET_DECKS)
+def test_deck_presets_before_each_read(name):
+    text, commands = control(name)
+    assert ".include benches/qvco_preset.inc" in text.splitlines()
+    # both node loops name the same nodes as the include
+    loops = re.findall(r"foreach node ((?:\w+ ?)+)$", commands, re.MULTILINE)
+    full = [loop.split() for loop in loops if len(loop.split()) > 2]
+    assert full and all(nodes == NODES for nodes in full), full
+    # operating point, then a probe, then the run, each after a reset
+    order = [line.strip().split()[0] for line in commands.splitlines()
+             if line.strip().split()[:1] in (["op"], ["reset"], ["tran"], ["alterparam"])]
+    compact = [word for index, word in enumerate(order) if index == 0 or word != order[index - 1]]
+    print(f"{name}: {' '.join(compact)}")
+    assert re.search(r"op alterparam (op )*reset tran alterparam reset tran", " ".join(compact))
+    # the probe starts at the operating point and gives the step, which the preset takes off
+    assert "let step = started - v(xqvco.xcore{$core}.{$node})[0]" in commands
+    assert "let value = v(xqvco.xcore{$core}.{$node})[0] - step" in commands
+
+
+@pytest.mark.parametrize("name", PRESET_DECKS)
+def test_deck_fails_on_unsettled_filters(name):
+    _, commands = control(name)
+    assert "let across = v(xqvco.xcore{$core}.v{$node}) - v(xqvco.xcore{$core}.v{$node}r)" in commands
+    bound = re.search(r"if offset > ([0-9.]+)m\s*\n\s*echo \"\w+: ERROR, v\$node", commands)
+    assert bound and float(bound.group(1)) <= 2
+    assert re.search(r"foreach node n b\b", commands)
+
 
 def quadrature_times():
-    text = QUADRATURE.read_text()
+    text, commands = control("quadrature.sp")
     read = re.findall(r"^\s*let tread = ([0-9.]+)n\s*$", text, re.MULTILINE)
-    stops = re.findall(r"^\s*tran 5p ([0-9.]+)n ", text, re.MULTILINE)
-    assert len(read) == 1 and len(stops) == 1, "quadrature.sp must set one read start and one stop"
-    return text, float(read[0]) * 1e-9, float(stops[0]) * 1e-9
+    check = re.findall(r"^\s*let tcheck = ([0-9.]+)n\s*$", text, re.MULTILINE)
+    assert len(read) == 1 and len(check) == 1, "quadrature.sp must set one read start and one check span"
+    return commands, float(read[0]) * 1e-9, float(check[0]) * 1e-9, transients(commands)
 
 
-def test_quadrature_reads_after_the_bias_settles():
-    _, read, stop = quadrature_times()
-    print(f"quadrature.sp reads from {read * 1e9:g} ns to {stop * 1e9:g} ns")
-    # coupling-gate bias, 2k with about 1.1 pF, four time constants after the kick at 0.3 ns
-    assert read - 0.3e-9 >= 4 * 2e3 * 1.1e-12
-    # eight rising edges after the read start at 3.5 GHz, below band 0 at every corner
+def test_quadrature_reads_after_the_check_window():
+    _, read, check, stops = quadrature_times()
+    assert len(stops) == 2, stops
+    probe, stop = stops
+    print(f"quadrature.sp probes to {probe * 1e9:g} ns, checks from {(read - check) * 1e9:g} ns, "
+          f"reads from {read * 1e9:g} ns to {stop * 1e9:g} ns")
+    # eight rising edges in the check span and in the read at 3.5 GHz, below band 0 at every corner
+    assert check >= 7 / 3.5e9
     assert stop - read >= 8 / 3.5e9
+    assert read - check > probe - 1e-9
+
+
+def test_quadrature_fails_on_a_drifting_lag():
+    commands, _, _, _ = quadrature_times()
+    bound = re.search(r"if drift > ([0-9.]+)\s*\n\s*echo \"quadrature: ERROR, lag moved", commands)
+    assert bound and float(bound.group(1)) <= 0.05
+    assert "let drift = abs(lag - lagcheck)" in commands
 
 
 def test_quadrature_measures_from_the_read_start():
-    text, _, _ = quadrature_times()
-    starts = re.findall(r"meas tran \w+ when v[iq]=0 rise=\S+ td=(\S+)", text)
-    assert len(starts) == 5
-    assert set(starts) == {"$&tread", "$&ta"}
-    assert not re.search(r"td=[0-9]", text)
+    commands, _, _, _ = quadrature_times()
+    starts = re.findall(r"meas tran \w+ when v[iq]=0 rise=\S+ td=(\S+)", commands)
+    print(f"crossing starts: {starts}")
+    assert set(starts) == {"$&tprobe", "$&tread", "$&from", "$&ta"}
+    assert not re.search(r"td=[0-9]", commands)
