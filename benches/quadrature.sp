@@ -11,11 +11,16 @@
 set num_threads=1
 let cycles = 8
 let runs = 0
-let tprobe = 1.3n
+
+* take the start-up step over two cycles from 1.8 ns
+* Taken from 1.3 ns, it left vn 2.3 mV off its tap at the read, against 0.6 mV from 1.8 ns (slow,
+* band 0).
+let tprobe = 1.8n
 
 * read from 4 ns and check the lag over the 2 ns before
-* From the presets the lag read at 4 ns was within 0.007 deg of the reads from 8 to 12 ns (typical,
-* sample 1, band 0). Without them vn and vb sat 30 mV high at 10 ns and the lag 0.03 deg off.
+* With presets from a probe at 1.3 ns the lag read at 4 ns was within 0.007 deg of the reads from 8
+* to 12 ns (typical, sample 1, band 0). Without presets vn sat 30 mV high at 10 ns and the lag read
+* 0.03 deg off.
 let tread = 4n
 let tcheck = 2n
 
@@ -63,7 +68,7 @@ while runs < 2
         save v(xqvco.xcore{$core}.{$node})
       end
     end
-    tran 5p 2.4n 0 4.348p
+    tran 5p 2.9n 0 4.348p
     let vi = v(ip) - v(in)
     let ta = -1
     let tb = -1

@@ -82,7 +82,7 @@ foreach band 0 15
   destroy all
 
   * start the oscillator from the operating point and take the step of each bias node
-  echo "tank_voltages: band $band, start-up probe to 2.4 ns"
+  echo "tank_voltages: band $band, start-up probe to 2.9 ns"
   reset
   if $band = 15
     foreach bit 0 1 2 3
@@ -97,12 +97,12 @@ foreach band 0 15
       save v(xqvco.xcore{$core}.{$node})
     end
   end
-  tran 5p 2.4n 0 4.348p
+  tran 5p 2.9n 0 4.348p
   let vi = v(ip) - v(in)
   let ta = -1
   let tb = -1
-  meas tran ta when vi=0 rise=1 td=1.3n
-  meas tran tb when vi=0 rise=3 td=1.3n
+  meas tran ta when vi=0 rise=1 td=1.8n
+  meas tran tb when vi=0 rise=3 td=1.8n
   if tb <= ta
     echo "tank_voltages: ERROR, no oscillation in the start-up probe of band $band"
     quit 1

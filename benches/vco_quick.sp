@@ -73,7 +73,7 @@ end
 destroy all
 
 * start band 8 from the operating point and take the step of each bias node
-echo "vco_quick: start-up probe to 2.4 ns"
+echo "vco_quick: start-up probe to 2.9 ns"
 reset
 alter vnb3 dc = 0
 alter @iki[pulse] = [ 0 1m 0.3n 20p 20p 40p 1 ]
@@ -84,12 +84,12 @@ foreach core i q
     save v(xqvco.xcore{$core}.{$node})
   end
 end
-tran 5p 2.4n 0 4.348p
+tran 5p 2.9n 0 4.348p
 let vi = v(ip) - v(in)
 let ta = -1
 let tb = -1
-meas tran ta when vi=0 rise=1 td=1.3n
-meas tran tb when vi=0 rise=3 td=1.3n
+meas tran ta when vi=0 rise=1 td=1.8n
+meas tran tb when vi=0 rise=3 td=1.8n
 if tb <= ta
   echo "vco_quick: ERROR, no oscillation in the start-up probe"
   quit 1
