@@ -11,7 +11,7 @@ SERIAL_CONFIGS ?= signoff/prescaler.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all deps rtl layout test pytest signoff pending loop loop-full quick crossings flow clean
+.PHONY: all deps rtl layout test pytest signoff pending loop loop-full quick crossings chain-margin flow clean
 
 all: rtl layout
 
@@ -114,6 +114,16 @@ loop: rtl layout
 CROSSING_JOBS ?= 1
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
+
+# Divider chain above the railed oscillator at ss, 1.14 V, 125 C with bcs passives, outside CI
+# The prescaler is extracted with wire resistance and the run takes about an hour on one core.
+chain-margin: rtl layout
+	@mkdir -p build
+	@echo "== chain-margin: started $$(date -u '+%Y-%m-%d %H:%M:%S')"
+	signoff sim benches/chain_margin.toml chain_margin --corner slow_passives_fast -j 1 \
+	  --out build/chain-margin 2>&1 | tee build/chain-margin.txt
+	@echo "== chain-margin: finished $$(date -u '+%Y-%m-%d %H:%M:%S')"
+	@grep -q "margin_pct" build/chain-margin.txt
 
 # One block deck at one corner: make quick BENCH=pfd_quick CORNER=slow
 quick: rtl layout
