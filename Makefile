@@ -116,7 +116,8 @@ crossings: rtl layout
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
 
 # Divider chain above the railed oscillator at ss, 1.14 V, 125 C with bcs passives, outside CI
-# The prescaler is extracted with wire resistance and the run takes about an hour on one core.
+# The prescaler is extracted with wire resistance. The railed oscillator takes about 12 CPU-minutes
+# and each 20 MHz step about 3, and the run stops at the first miss.
 chain-margin: rtl layout
 	@mkdir -p build
 	@echo "== chain-margin: started $$(date -u '+%Y-%m-%d %H:%M:%S')"

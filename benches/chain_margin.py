@@ -15,7 +15,7 @@ STEP_DECK = ROOT / "benches/chain_margin_step.sp"
 FIRST_MHZ = 4400
 LAST_MHZ = 4800
 STEP_MHZ = 20
-# 50 time steps a cycle, as for a frequency; the prescaler bench's 25 serve 100 MHz steps
+# 50 time steps a cycle, since a 20 MHz step moves the input period by about 1 ps
 STEPS_PER_CYCLE = 50
 # the drive is set at the sweep's middle and must hold within this share at every step
 CALIBRATION_MHZ = 4600
