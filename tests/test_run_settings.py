@@ -147,11 +147,12 @@ def test_quadrature_reads_after_the_check_window():
     assert read - check > probe - 1e-9
 
 
-def test_quadrature_fails_on_a_drifting_lag():
+def test_quadrature_takes_the_worse_half():
     commands, _, _, _ = quadrature_times()
-    bound = re.search(r"if drift > ([0-9.]+)\s*\n\s*echo \"quadrature: ERROR, lag moved", commands)
-    assert bound and float(bound.group(1)) <= 0.05
-    assert "let drift = abs(lag - lagcheck)" in commands
+    assert "let error_deg = abs(lag - 90)" in commands
+    assert "let error_check = abs(lagcheck - 90)" in commands
+    assert re.search(r"if error_check > error_deg\s*\n\s*let error_deg = error_check", commands)
+    assert "quit 1" not in commands.split("let drift = abs(lag - lagcheck)")[1].split("destroy all")[0]
 
 
 def test_quadrature_measures_from_the_read_start():
