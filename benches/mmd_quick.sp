@@ -3,6 +3,7 @@
 * the default Sparse solver and solves under KLU (Design failures).
 .option method=trap klu
 .param fin=4.08e9 ta=1 tb=2 tc=3
+.csparam vddc = {vdd}
 
 * feed the supplies, prescaler and MMD on their own sources for their currents
 vdd vdd 0 {vdd}
@@ -40,6 +41,7 @@ xw_inn inn 0 cparasitic c=15f
 * step the word through kit buffers
 * It starts at 15, goes to 7 three VCO periods before a div edge, to 8 three
 * periods after one (the latch is closed then) and to 14 three periods before one.
+* The times here lie beyond the run and are replaced once the first edge is known.
 vb0 b0 0 pwl(0 {vdd} {tb} {vdd} {tb+40p} 0)
 vb1 b1 0 pwl(0 {vdd} {tb} {vdd} {tb+40p} 0 {tc} 0 {tc+40p} {vdd})
 vb2 b2 0 pwl(0 {vdd} {tb} {vdd} {tb+40p} 0 {tc} 0 {tc+40p} {vdd})
@@ -72,6 +74,10 @@ xw_div div 0 cparasitic c=30f
 .ic v(xpre.m1p)={vdd} v(xpre.m1n)={vdd-0.5} v(xpre.m2p)={vdd-0.5} v(xpre.m2n)={vdd}
 .ic v(xmmd.mod2)=0 v(xmmd.xc1.q2b)={vdd} v(xmmd.xc2.q2b)={vdd} v(xmmd.xc3.q2b)={vdd}
 
+* keep only the traces that the measurements read
+.save v(vdd) v(div) v(out) v(xmmd.f1) v(xmmd.f2) v(inp) v(inn) i(vpre) i(vmmd)
+.save v(xpre.m1p) v(xpre.m1n) v(xpre.ckp) v(xpre.ckn)
+
 .control
 set num_threads=1
 * The third frequency is the top band's with vctrl at vdd at slow (4.36 GHz) plus 5 %.
@@ -81,18 +87,28 @@ set nerr = 0
 set ncyc = 0
 
 foreach f 3.92e9 4.08e9 4.58e9
-  echo "mmd_quick: $f Hz, finding the first division edge"
+  echo "mmd_quick: $f Hz, running to the first division edge after 8 ns"
   alterparam fin = $f
-  alterparam ta = 1
-  alterparam tb = 2
-  alterparam tc = 3
   reset
   let tin = 1/$f
   let tstep = tin/50
-  tran $&tstep 17n 0 $&tstep
+  let tlimit = 8n + 164*tin + 2n
+  let half = vddc/2
+
+  * pause at the first division edge after 8 ns
+  * The word steps are placed from that edge in the same run, which then resumes, so the
+  * start-up is simulated once a frequency.
+  stop when time > 8n
+  tran $&tstep $&tlimit 0 $&tstep
+  delete all
+  stop when v(div) < $&half
+  resume
+  delete all
+  stop when v(div) > $&half
+  resume
+  delete all
   let tin = 1/$f
-  let tstep = tin/50
-  let half = vecmax(v(vdd))/2
+  let half = vddc/2
   let e0 = -1
   meas tran e0 when v(div)=$&half rise=1 from=8n
   if e0 < 0
@@ -101,35 +117,34 @@ foreach f 3.92e9 4.08e9 4.58e9
   end
 
   * place the word steps relative to that edge
-  let sa = e0 + 59*tin
-  let sb = e0 + 88*tin
-  let sc = e0 + 129*tin
-  let stop = e0 + 192*tin + 1e-9
-  echo "mmd_quick: $f Hz, word steps and 7 division cycles"
-  alterparam ta = $&sa
-  alterparam tb = $&sb
-  alterparam tc = $&sc
-  reset
-  tran $&tstep $&stop 0 $&tstep
-
-  * find the same first edge again, the start is the same
+  let sa = e0 + 28*tin
+  let sb = e0 + 57*tin
+  let sc = e0 + 98*tin
+  let sa2 = sa + 40p
+  let sb2 = sb + 40p
+  let sc2 = sc + 40p
+  let tend = e0 + 131*tin + 1n
+  alter @vb0[pwl] = [ 0 $&vddc $&sb $&vddc $&sb2 0 ]
+  alter @vb1[pwl] = [ 0 $&vddc $&sb $&vddc $&sb2 0 $&sc 0 $&sc2 $&vddc ]
+  alter @vb2[pwl] = [ 0 $&vddc $&sb $&vddc $&sb2 0 $&sc 0 $&sc2 $&vddc ]
+  alter @vb3[pwl] = [ 0 $&vddc $&sa $&vddc $&sa2 0 $&sb 0 $&sb2 $&vddc ]
+  echo "mmd_quick: $f Hz, word steps and 5 division cycles"
+  stop when time > $&tend
+  resume
+  delete all
   let tin = 1/$f
-  let half = vecmax(v(vdd))/2
-  let e0 = -1
-  meas tran e0 when v(div)=$&half rise=1 from=8n
-  if e0 < 0
-    echo "mmd_quick: ERROR, no division edge in the second run at $f Hz"
+  let half = vddc/2
+  let tlast = time[length(time) - 1]
+  if tlast < tend
+    echo "mmd_quick: ERROR, transient stopped early at $f Hz"
     quit 1
   end
-  let sa = e0 + 59*tin
-  let sb = e0 + 88*tin
-  let sc = e0 + 129*tin
 
   * count VCO periods in each division cycle
   * The input is a fixed sine, so a cycle holds its length over one input period.
   let ek = e0
   let k = 1
-  dowhile k <= 7
+  dowhile k <= 5
     let from = ek + 10*tin
     let enext = -1
     meas tran enext when v(div)=$&half rise=1 from=$&from
