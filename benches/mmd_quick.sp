@@ -28,8 +28,10 @@ xw_ipre ipre 0 cparasitic c=30f
 xw_itap itap 0 cparasitic c=30f
 
 * drive the tap buffer like a tank, 0.5 V differential peak through 200 ohm a side
-vsp sp 0 sin(0.6 0.25 {fin} 0 0 90)
-vsn sn 0 sin(0.6 0.25 {fin} 0 0 270)
+* Both sines start at their mean, so the operating point charges the coupling caps as in
+* a running divider and the first division edge after 3 ns is settled.
+vsp sp 0 sin(0.6 0.25 {fin} 0 0 0)
+vsn sn 0 sin(0.6 0.25 {fin} 0 0 180)
 rsp sp tkp 200
 rsn sn tkn 200
 xw_tkp tkp 0 cparasitic c=20f
@@ -87,18 +89,18 @@ set nerr = 0
 set ncyc = 0
 
 foreach f 3.92e9 4.08e9 4.58e9
-  echo "mmd_quick: $f Hz, running to the first division edge after 8 ns"
+  echo "mmd_quick: $f Hz, running to the first division edge after 3 ns"
   alterparam fin = $f
   reset
   let tin = 1/$f
   let tstep = tin/50
-  let tlimit = 8n + 164*tin + 2n
+  let tlimit = 3n + 164*tin + 2n
   let half = vddc/2
 
-  * pause at the first division edge after 8 ns
+  * pause at the first division edge after 3 ns
   * The word steps are placed from that edge in the same run, which then resumes, so the
   * start-up is simulated once a frequency.
-  stop when time > 8n
+  stop when time > 3n
   tran $&tstep $&tlimit 0 $&tstep
   delete all
   stop when v(div) < $&half
@@ -110,7 +112,7 @@ foreach f 3.92e9 4.08e9 4.58e9
   let tin = 1/$f
   let half = vddc/2
   let e0 = -1
-  meas tran e0 when v(div)=$&half rise=1 from=8n
+  meas tran e0 when v(div)=$&half rise=1 from=3n
   if e0 < 0
     echo "mmd_quick: ERROR, no division edge at $f Hz"
     quit 1
