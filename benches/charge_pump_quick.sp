@@ -32,8 +32,23 @@ vstout sout 0 0.55
 
 * Drive two pumps from one PFD
 * One pump works into a held output, the other into the loop filter.
-vref refs 0 pulse(0 {vdd} 4n 40p 40p 3.3n 6.6667n)
-vdiv divs 0 pulse(0 {vdd} 4n 40p 40p 2n 6.6667n)
+vref refs 0 pulse(0 {vdd} 4n 40p 40p 3.3n {tref})
+* The divider edge takes its own offset in each cycle, o0 to o11, set from the control section.
+.param tref = 6.6667n
+.param o0=0 o1=0 o2=0 o3=0 o4=0 o5=0 o6=0 o7=0 o8=0 o9=0 o10=0 o11=0
+vdiv divs 0 pwl(
++ {4n+0*tref+o0} 0 {4n+0*tref+o0+40p} {vdd} {4n+0*tref+o0+2.04n} {vdd} {4n+0*tref+o0+2.08n} 0
++ {4n+1*tref+o1} 0 {4n+1*tref+o1+40p} {vdd} {4n+1*tref+o1+2.04n} {vdd} {4n+1*tref+o1+2.08n} 0
++ {4n+2*tref+o2} 0 {4n+2*tref+o2+40p} {vdd} {4n+2*tref+o2+2.04n} {vdd} {4n+2*tref+o2+2.08n} 0
++ {4n+3*tref+o3} 0 {4n+3*tref+o3+40p} {vdd} {4n+3*tref+o3+2.04n} {vdd} {4n+3*tref+o3+2.08n} 0
++ {4n+4*tref+o4} 0 {4n+4*tref+o4+40p} {vdd} {4n+4*tref+o4+2.04n} {vdd} {4n+4*tref+o4+2.08n} 0
++ {4n+5*tref+o5} 0 {4n+5*tref+o5+40p} {vdd} {4n+5*tref+o5+2.04n} {vdd} {4n+5*tref+o5+2.08n} 0
++ {4n+6*tref+o6} 0 {4n+6*tref+o6+40p} {vdd} {4n+6*tref+o6+2.04n} {vdd} {4n+6*tref+o6+2.08n} 0
++ {4n+7*tref+o7} 0 {4n+7*tref+o7+40p} {vdd} {4n+7*tref+o7+2.04n} {vdd} {4n+7*tref+o7+2.08n} 0
++ {4n+8*tref+o8} 0 {4n+8*tref+o8+40p} {vdd} {4n+8*tref+o8+2.04n} {vdd} {4n+8*tref+o8+2.08n} 0
++ {4n+9*tref+o9} 0 {4n+9*tref+o9+40p} {vdd} {4n+9*tref+o9+2.04n} {vdd} {4n+9*tref+o9+2.08n} 0
++ {4n+10*tref+o10} 0 {4n+10*tref+o10+40p} {vdd} {4n+10*tref+o10+2.04n} {vdd} {4n+10*tref+o10+2.08n} 0
++ {4n+11*tref+o11} 0 {4n+11*tref+o11+40p} {vdd} {4n+11*tref+o11+2.04n} {vdd} {4n+11*tref+o11+2.08n} 0)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
@@ -66,43 +81,62 @@ xw9 sout 0 cparasitic c=20f
 xw10 icp 0 cparasitic c=30f
 xw11 vmid 0 cparasitic c=30f
 
+* keep only the traces that the measurements read
+.save i(vstout) i(vib) v(vmid) i(vout) i(vsense) v(cp) v(vctrl)
+
 .control
 set num_threads=1
 set failures = 0
 
 * Measure static currents across the window
+* Each state is a DC sweep of the output, which starts every point from the last one and
+* so solves the operating point cold once a state.
+echo "running static pump idle, up and dn at out = 0.30, 0.55 and 0.80 V"
+dc vstout 0.30 0.80 0.25
+if length(v(vmid)) <> 3
+  echo "pump error: the idle sweep holds no three points"
+  quit 1
+end
+let a = -i(vstout)*1e6
+set ioffs = ( $&a )
+let a = i(vib)*1e6
+set ibs = ( $&a )
+let a = v(vmid)
+set vms = ( $&a )
+alter vstup dc = $&vddc
+alter vstupb dc = 0
+dc vstout 0.30 0.80 0.25
+if length(v(vmid)) <> 3
+  echo "pump error: the up sweep holds no three points"
+  quit 1
+end
+let a = i(vstout)*1e6
+set ions = ( $&a )
+alter vstup dc = 0
+alter vstupb dc = $&vddc
+alter vstdn dc = $&vddc
+alter vstdnb dc = 0
+dc vstout 0.30 0.80 0.25
+if length(v(vmid)) <> 3
+  echo "pump error: the dn sweep holds no three points"
+  quit 1
+end
+let a = -i(vstout)*1e6
+set isinks = ( $&a )
+alter vstdn dc = 0
+alter vstdnb dc = $&vddc
+
 set tags = ( v0p30 v0p55 v0p80 )
+set volts = ( 0.30 0.55 0.80 )
 set k = 1
-foreach vo 0.30 0.55 0.80
+while $k <= 3
   set tag = $tags[$k]
-  echo "running static pump at out = $vo V"
-  alter vstout dc = $vo
-
-  * Step through idle, up and dn
-  op
-  let a = -i(vstout)*1e6
-  set ioff = "$&a"
-  let a = i(vib)*1e6
-  set ib = "$&a"
-  let a = v(vmid)
-  set vm = "$&a"
-  alter vstup dc = $&vddc
-  alter vstupb dc = 0
-  op
-  let a = i(vstout)*1e6
-  set ion = "$&a"
-  alter vstup dc = 0
-  alter vstupb dc = $&vddc
-  alter vstdn dc = $&vddc
-  alter vstdnb dc = 0
-  op
-  let a = -i(vstout)*1e6
-  set isink = "$&a"
-  alter vstdn dc = 0
-  alter vstdnb dc = $&vddc
-
-  let iup = $ion + $ioff
-  let idn = $isink - $ioff
+  set vo = $volts[$k]
+  set ioff = $ioffs[$k]
+  set ib = $ibs[$k]
+  set vm = $vms[$k]
+  let iup = $ions[$k] + $ioff
+  let idn = $isinks[$k] - $ioff
   let mm = 200*(iup - idn)/(iup + idn)
   let ratio = iup/$ib
   echo "icp_up_ua_$tag = $&iup"
@@ -138,11 +172,16 @@ echo "vmid_v = $vm"
 * Check hold
 * The tie resistance includes the vmid divider of the bias block (about 0.5 kOhm).
 echo "running static pump held"
-alter vstout dc = 0.55
 alter vsthold dc = $&vddc
-op
+dc vstout 0.50 0.55 0.05
+if length(v(vmid)) <> 2
+  echo "pump error: the held sweep holds no two points"
+  quit 1
+end
 let a = i(vstout)*1e6
-set ih0 = "$&a"
+set iheld = ( $&a )
+set ih0 = $iheld[2]
+alter vstout dc = 0.55
 alter vstup dc = $&vddc
 alter vstupb dc = 0
 op
@@ -150,12 +189,9 @@ let ih = i(vstout)*1e6 - $ih0
 echo "hold_pump_ua = $&ih"
 alter vstup dc = 0
 alter vstupb dc = $&vddc
-alter vstout dc = 0.50
-op
-let ron = 0.05/(i(vstout) - $ih0*1e-6)
+let ron = 0.05/(($iheld[1] - $ih0)*1e-6)
 echo "hold_tie_ohm = $&ron"
 alter vsthold dc = 0
-alter vstout dc = 0.55
 
 * Measure charge per cycle against offset
 * Charge into out counts positive.
@@ -175,15 +211,34 @@ set dxy = 0
 set qprev = 0
 set oprev = 0
 set lockoff = 99
+
+* Run every offset in one transient
+* The first offset holds for three cycles from the operating point and each later one for a
+* single cycle, since the held pump and the PFD start every cycle from the same state.
+let ov = $offs[1]*1e-9
+alterparam o0 = $&ov
+alterparam o1 = $&ov
+set c = 2
+foreach off $offs
+  let ov = $off*1e-9
+  alterparam o$c = $&ov
+  let cn = $c + 1
+  set c = "$&cn"
+end
+reset
+echo "running pfd and pump, one offset a cycle from -2 to 2 ns"
+tran 2p 80.8n 0 10p
+let tend = time[length(time) - 1]
+if tend < 80.7n
+  echo "pump error: the offset run stopped early"
+  quit 1
+end
+
 foreach off $offs
   set lab = $labs[$k]
-  echo "running pfd and pump at offset $off ns"
-  let tdiv = 4e-9 + $off*1e-9
-  alter @vdiv[pulse] = [ 0 $&vddc $&tdiv 40p 40p 2n 6.6667n ]
-  tran 2p 21n 0 10p
 
-  * Integrate over the third reference cycle
-  let t1 = 4e-9 + 2*6.6667e-9 - 3.3333e-9
+  * Integrate over the offset's own reference cycle
+  let t1 = 4e-9 + ($k + 1)*6.6667e-9 - 3.3333e-9
   let t2 = t1 + 6.6667e-9
   meas tran q_$lab integ i(vout) from=$&t1 to=$&t2
   let qfc = q_$lab*1e15
@@ -250,9 +305,15 @@ end
 * Measure ripple in lock with the loop filter
 if $lockoff < 90
   echo "running pfd and pump into the loop filter at the lock offset"
-  let tdiv = 4e-9 + $lockoff*1e-9
-  alter @vdiv[pulse] = [ 0 $&vddc $&tdiv 40p 40p 2n 6.6667n ]
-  tran 2p 44n 0 10p
+  let ov = $lockoff*1e-9
+  set c = 0
+  while $c < 12
+    alterparam o$c = $&ov
+    let cn = $c + 1
+    set c = "$&cn"
+  end
+  reset
+  tran 2p 40.8n 0 10p
   let t1 = 4e-9 + 5*6.6667e-9 - 3.3333e-9
   let t2 = t1 + 6.6667e-9
   meas tran cpmax max v(cp) from=$&t1 to=$&t2
