@@ -94,7 +94,7 @@ foreach f 3.92e9 4.08e9 4.58e9
   reset
   let tin = 1/$f
   let tstep = tin/50
-  let tlimit = 3n + 164*tin + 2n
+  let tlimit = 3n + 200*tin + 2n
   let half = vddc/2
 
   * pause at the first division edge after 3 ns
