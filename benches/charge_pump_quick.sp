@@ -89,9 +89,15 @@ set num_threads=1
 set failures = 0
 
 * Measure static currents across the window
-* Each state is a DC sweep of the output, which starts every point from the last one and
-* so solves the operating point cold once a state.
+* Each state is a DC sweep of the output, which starts every point from the last one.
 echo "running static pump idle, up and dn at out = 0.30, 0.55 and 0.80 V"
+
+* Solve the first point alone
+* Run cold, the idle sweep's first point failed at slow (ss, 1.14 V, 125 C), and it
+* converged once this operating point had been solved.
+alter vstout dc = 0.30
+op
+alter vstout dc = 0.55
 dc vstout 0.30 0.80 0.25
 if length(v(vmid)) <> 3
   echo "pump error: the idle sweep holds no three points"
