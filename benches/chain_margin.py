@@ -20,6 +20,10 @@ STEPS_PER_CYCLE = 50
 # the drive is set at the sweep's middle and must hold within this share at every step
 CALIBRATION_MHZ = 4600
 CALIBRATION_CYCLES = 40
+# The step deck starts at the sine's peak from fixed levels, as the recorded run did, so it waits
+# 24 input cycles for the coupling capacitors and judges eight division cycles (each word twice).
+SETTLE = 24
+CYCLES = 8
 SWING_TOLERANCE = 0.03
 RAIL_FIGURES = ["prescaler_rail_avg", "prescaler_rail_min", "mmd_rail_avg", "mmd_rail_min",
                 "divider_ma"]
@@ -76,9 +80,9 @@ def render(fields):
 
 def fields(env, mhz, kit, drive, cycles=None):
     cycle = 1e-6 / mhz
-    values = prescaler.values(env, mhz, kit, "")
-    stop = (cycles or prescaler.stop_cycles()) * cycle
-    start = (cycles // 2 if cycles else prescaler.SETTLE) * cycle
+    values = prescaler.values(env, mhz, kit, "", "")
+    stop = (cycles or prescaler.stop_cycles(SETTLE, CYCLES)) * cycle
+    start = (cycles // 2 if cycles else SETTLE) * cycle
     values.update({"tstep": f"{cycle / STEPS_PER_CYCLE:.6g}", "tstop": f"{stop:.6g}",
                    "drive": f"{drive:.6g}", "window_from": f"{start:.6g}", "window_to": f"{stop:.6g}"})
     return values
@@ -102,10 +106,10 @@ def run_step(env, mhz, kit, drive, target):
     if not swing_holds(read["drive_swing_v"], target):
         raise RuntimeError(f"drive at {mhz} MHz reached {read['drive_swing_v']:.3f} V against "
                            f"{target:.3f} V, outside {100 * SWING_TOLERANCE:.0f} %")
-    ok, words, ratios = prescaler.judge(env["workdir"] / f"{values['name']}.txt", read["half"], mhz)
+    ok, words, ratios = prescaler.judge(env["workdir"] / f"{values['name']}.txt", read["half"], mhz, SETTLE, CYCLES)
     cycles = " ".join(f"{ratio:.2f}/{prescaler.BASE + word}" for word, ratio in zip(words, ratios))
     spice.say(f"{mhz / 1000:.2f} GHz: {'counts right' if ok else 'fails'}; {len(ratios)} of "
-              f"{prescaler.CYCLES} cycles, counted/expected {cycles}; drive {read['drive_swing_v']:.3f} V, "
+              f"{CYCLES} cycles, counted/expected {cycles}; drive {read['drive_swing_v']:.3f} V, "
               f"rails {read['prescaler_rail_avg']:.4f} and {read['mmd_rail_avg']:.4f} V")
     return ok, read
 
@@ -146,7 +150,7 @@ def main():
     # step up from the bottom of the grid to the first failure
     steps = grid()
     spice.say(f"{len(steps)} steps of {STEP_MHZ} MHz from {FIRST_MHZ / 1000:.1f} to {LAST_MHZ / 1000:.1f} GHz, "
-              f"{prescaler.CYCLES} judged cycles each, {prescaler.stop_cycles()} input cycles a step")
+              f"{CYCLES} judged cycles each, {prescaler.stop_cycles(SETTLE, CYCLES)} input cycles a step")
     rails = {}
 
     def passes(mhz):

@@ -36,12 +36,12 @@ STEPS_PER_CYCLE = 25   # the same counts as a run at 50 at slow, 4.6 GHz
 FIXTURES = ["tap_buffer", "mmd", "bias"]
 
 
-def stop_cycles():
-    """Input cycles that always hold CYCLES whole division cycles after the settling time."""
+def stop_cycles(settle=SETTLE, cycles=CYCLES):
+    """Input cycles that always hold the judged division cycles after the settling time."""
     lengths = [BASE + word for word in WORDS]
-    longest = max(sum(lengths[(first + k) % len(lengths)] for k in range(CYCLES))
+    longest = max(sum(lengths[(first + k) % len(lengths)] for k in range(cycles))
                   for first in range(len(lengths)))
-    return SETTLE + max(lengths) + longest + 2
+    return settle + max(lengths) + longest + 2
 
 
 def values(env, mhz, kit, fixtures, start):
@@ -126,12 +126,12 @@ def preset(env, kit, fixtures):
     return lines
 
 
-def judge(path, half, mhz):
+def judge(path, half, mhz, settle=SETTLE, cycles=CYCLES):
     """Whether every judged division cycle lasted 16 + P input periods, with the words and lengths."""
     data = measure.read_wrdata(str(path), ["div", "p0", "p1", "p2", "p3", "ipre"])
     period = 1e-6 / mhz
-    start = SETTLE * period
-    ratios = measure.division_ratios(data["time"], data["div"], half, period, start, CYCLES)
+    start = settle * period
+    ratios = measure.division_ratios(data["time"], data["div"], half, period, start, cycles)
     edges = measure.crossings(data["time"], data["div"], half, "rise")
     edges = edges[edges >= start][:len(ratios)]
 
@@ -144,7 +144,7 @@ def judge(path, half, mhz):
         return False, np.zeros(0, dtype=int), ratios
     words = measure.words_at(data["time"], bits, low, high, edges)
     errors = measure.count_errors(ratios, words, BASE, TOLERANCE)
-    ok = len(ratios) == CYCLES and errors == 0 and set(WORDS) <= set(words.tolist())
+    ok = len(ratios) == cycles and errors == 0 and set(WORDS) <= set(words.tolist())
     return ok, words, ratios
 
 

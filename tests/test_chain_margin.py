@@ -93,8 +93,8 @@ def test_step_deck_is_filled_in_whole():
     cycle = 1e-6 / 4600
     print(f"time step {fields['tstep']}, stop {fields['tstop']}, window from {fields['window_from']}")
     assert float(fields["tstep"]) == pytest.approx(cycle / 50, rel=1e-5)
-    assert float(fields["tstop"]) == pytest.approx(prescaler.stop_cycles() * cycle, rel=1e-5)
-    assert float(fields["window_from"]) == pytest.approx(prescaler.SETTLE * cycle, rel=1e-5)
+    assert float(fields["tstop"]) == pytest.approx(prescaler.stop_cycles(chain_margin.SETTLE, chain_margin.CYCLES) * cycle, rel=1e-5)
+    assert float(fields["window_from"]) == pytest.approx(chain_margin.SETTLE * cycle, rel=1e-5)
     deck = chain_margin.render(fields)
     assert "${" not in deck and "$&half" in deck
     assert "drive=0.85" in deck and ".include kit.spice" in deck
@@ -116,8 +116,8 @@ def chain_trace(mhz, lengths):
     """The six columns of the step deck for a chain whose cycles last the given lengths."""
     period = 1e-6 / mhz
     words = [prescaler.WORDS[k % len(prescaler.WORDS)] for k in range(len(lengths) + 1)]
-    edges = (prescaler.SETTLE + 3) * period + period * np.concatenate(([0], np.cumsum(lengths)))
-    t = np.arange(0, prescaler.stop_cycles() * period, 2e-12)
+    edges = (chain_margin.SETTLE + 3) * period + period * np.concatenate(([0], np.cumsum(lengths)))
+    t = np.arange(0, prescaler.stop_cycles(chain_margin.SETTLE, chain_margin.CYCLES) * period, 2e-12)
     div = np.zeros_like(t)
     for edge in edges:
         div[(t >= edge) & (t < edge + 8 * period)] = 1.14
@@ -131,7 +131,7 @@ def chain_trace(mhz, lengths):
 @pytest.mark.parametrize("extra, expected", [(0, True), (1, False)])
 def test_step_judges_the_chain(tmp_path, monkeypatch, extra, expected):
     mhz = 4600
-    lengths = [prescaler.BASE + prescaler.WORDS[k % 4] for k in range(prescaler.CYCLES + 1)]
+    lengths = [prescaler.BASE + prescaler.WORDS[k % 4] for k in range(chain_margin.CYCLES + 1)]
     lengths[3] += extra
     print(f"cycle 3 {extra} input period long, the drive on target")
 
