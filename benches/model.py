@@ -26,6 +26,7 @@ import spice  # noqa: E402
 NINT = 26
 FRAC = round(2**24 * (4.0e9 / blocks.F_REF - NINT))
 NOISE_OFFSETS = np.logspace(3, 9, 61)
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))   # ngspice runs at once in one corner
 
 
 def top_wire(net):
@@ -64,10 +65,10 @@ def pump_with_noise(env, vlock):
 
 
 def block_parameters(env):
-    """Every block figure of the corner, four ngspice processes at a time."""
+    """Every block figure of the corner, WORKERS ngspice processes at a time."""
     bias = blocks.measure_bias(env)
     vmid = bias["vmid_v"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # band table from the scale runs and the bank's steps, the divider in the gap between them
         plans = blocks.scale_plans()
         jobs = {name: pool.submit(blocks.run_vco, env, name, plan, blocks.PRESCALERS)

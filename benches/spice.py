@@ -135,8 +135,7 @@ def run(name, deck, workdir):
     workdir = Path(workdir)
     (workdir / f"{name}.sp").write_text(deck)
     say(f"{name}: ngspice started")
-    done = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=workdir,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    done, cpu = _run_timed(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], workdir)
     log = workdir / f"{name}.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     lines = text.splitlines()
@@ -146,8 +145,22 @@ def run(name, deck, workdir):
     if done.returncode or bad:
         reason = bad[0] if bad else done.stderr.strip()[-300:]
         raise RuntimeError(f"{name}: ngspice failed ({reason}), see {log}")
-    say(f"{name}: ngspice done" + (f", {reversals} co-simulation time reversals" if reversals else ""))
+    say(f"{name}: ngspice done, {cpu / 60:.2f} CPU minutes"
+        + (f", {reversals} co-simulation time reversals" if reversals else ""))
     return text
+
+
+def _run_timed(command, workdir):
+    """Run one process to its end; its completed state and its own CPU seconds."""
+    process = subprocess.Popen(command, cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                               text=True)
+    stderr = process.stderr.read()
+    process.stderr.close()
+
+    # Reap the child here rather than in wait(), since only wait4 returns the child's own usage.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return subprocess.CompletedProcess(command, process.returncode, None, stderr), usage.ru_utime + usage.ru_stime
 
 
 def log_failures(lines):
