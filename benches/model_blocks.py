@@ -183,6 +183,14 @@ def hold_tie_ohm(current, current_high, step):
     return step / drop
 
 
+def sampler_loads(env):
+    """The late sampler's instances on ref, div, UP and DN as a subcircuit, with the rest tied."""
+    # The loop bench imports this module, so it is taken here rather than at the top.
+    import loop
+    library = loop.cell_library(spice.read_netlist(env["netlist"]), loop.kit_library())
+    return loop.sampler_loads(library)
+
+
 def measure_pump(env, vlock):
     """Pump and PFD figures of this corner with the pump output near the lock voltage."""
     spice.say(f"model: pump states at {vlock:.3f} V")
@@ -196,7 +204,8 @@ def measure_pump(env, vlock):
     spice.say("model: PFD and pump into the filter, lag sweep and lock cycle")
     lock_stop = FIRST_EDGE + 3.75 * PERIOD
     log = simulate(env, "pump", {
-        "vlock": f"{vlock:.4f}", "lags": " ".join(f"{lag:g}" for lag in LAGS_NS),
+        "vlock": f"{vlock:.4f}", "sampler": sampler_loads(env),
+        "lags": " ".join(f"{lag:g}" for lag in LAGS_NS),
         "sweep": sweep_source(LAGS_NS, env["vdd"]), "first_edge": f"{FIRST_EDGE:g}",
         "sweep_stop": f"{FIRST_EDGE + (LAG_CYCLES * len(LAGS_NS) + 0.6) * PERIOD:.6g}",
         "repeat": LAG_CYCLES,

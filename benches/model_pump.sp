@@ -3,7 +3,7 @@
 .include ${netlist}
 .include ${kit}
 .csparam vddc = {vdd}
-.option method=trap
+.option method=trap klu
 
 vsup vdd 0 {vdd}
 
@@ -29,10 +29,13 @@ vdiv dl 0 pulse(0 0 4n 40p 40p 2n 6.6667n)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
-* Hold the late sampler's clock low
-* The sampler only loads ref, div, UP and DN here, and it is defined with its clock stopped.
+* Stand in for the late sampler by its input loads
+* With its clock stopped the sampler only loads ref, div, UP and DN, and its own devices took
+* about half of the run's time. The loads are the loop's settling run's own.
+${sampler}
 xpfd ref div up upb dn dnb vdd 0 pfd
-xsampler ref div up dn 0 late vdd 0 late_sampler
+xsampler ref div up dn vdd 0 late_sampler_load
+vlate late 0 0
 xcp up upb dn dnb out 0 vmid icp vdd 0 charge_pump
 vsense out cp 0
 xlf cp vctrl 0 loop_filter
