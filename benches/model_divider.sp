@@ -2,7 +2,7 @@
 .include ${header}
 .include ${netlist}
 .include ${kit}
-.option method=trap
+.option method=trap klu
 
 * supplies
 vdd vdd 0 {vdd}
