@@ -354,7 +354,7 @@ def run_vco(env, name, plan, prescalers=STAND_IN):
     """Run one plan as its own ngspice process and read its waveforms."""
     (env["workdir"] / f"{name}.txt").unlink(missing_ok=True)
     simulate(env, "vco", {"control": vco_commands(name, plan, env["vdd"]), "forcing": "",
-                          "prescalers": prescalers}, run=f"vco_{name}")
+                          "prescalers": prescalers, "solver": "klu"}, run=f"vco_{name}")
     data = measure.read_wrdata(str(env["workdir"] / f"{name}.txt"), VCO_VECTORS)
     if data["time"][-1] < plan["stop"] * (1 - 1e-6):
         raise RuntimeError(f"{name}: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
@@ -639,8 +639,8 @@ def measure_vco_noise(env, isf, offsets):
             lines.append(f"alter vf{node} dc = {isf['tanks'][node][point]:.5f}")
         lines += ["noise v(sensed) vfip dec 10 1k 10g", "setplot previous",
                   f"wrdata noise_tank{point}.txt onoise_spectrum", "destroy all"]
-    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING, "prescalers": PRESCALERS},
-             run="vco_noise")
+    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING, "prescalers": PRESCALERS,
+                          "solver": ""}, run="vco_noise")
     spectra = [spectrum(env["workdir"] / f"noise_tank{point}.txt") for point in range(BIAS_POINTS)]
     freq = spectra[0][0]
     densities = np.array([density ** 2 for _, density in spectra])

@@ -3,7 +3,8 @@
 .include ${netlist}
 .include ${kit}
 .include ${root}/circuits/qvco.spice
-.option method=trap
+* KLU in the transients, Sparse for the tank noise, since KLU breaks .noise
+.option method=trap ${solver}
 
 * supplies, the QVCO on its own source
 vdd vdd 0 {vdd}

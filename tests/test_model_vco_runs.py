@@ -110,7 +110,7 @@ def test_isf_plans_differ_only_in_the_kicks():
 def test_vco_deck_needs_its_prescalers_field():
     print("rendering the QVCO deck with and without the prescaler field")
     values = {"header": "h.spice", "netlist": "n.spice", "kit": "k.spice", "root": "/r", "control": "",
-              "forcing": ""}
+              "forcing": "", "solver": "klu"}
     with pytest.raises(KeyError, match="prescalers"):
         blocks.render("vco", values)
     deck = blocks.render("vco", {**values, "prescalers": blocks.STAND_IN})
