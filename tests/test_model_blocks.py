@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import model_blocks as blocks  # noqa: E402
+import spice  # noqa: E402
 
 FILTER = {"r1_ohm": 5.2e3, "c1_f": 88e-12, "c2_f": 3.1e-12, "r3_ohm": 7.3e3, "c3_f": 0.8e-12}
 
@@ -308,3 +310,30 @@ def test_hold_tie_known_answer_and_sign():
         blocks.hold_tie_ohm(1e-6 - 0.05 / 500.0, 1e-6, 0.05)
     with pytest.raises(ValueError):
         blocks.hold_tie_ohm(float("nan"), 0.0, 0.05)
+
+
+# pump deck
+
+def test_pump_deck_takes_the_sampler_by_its_input_loads(tmp_path):
+    print("cutting the late sampler down to the loads on its inputs")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits/late_sampler.spice").read_text())
+    text = blocks.sampler_loads({"netlist": netlist})
+    header, body = spice.subckt_body(text, "late_sampler_load")
+    assert header.split()[2:] == ["ref", "div", "up", "dn", "vdd", "vss"]
+    assert body and all({"ref", "div", "up", "dn"} & set(spice.instance(line)[1]) for line in body)
+    assert not any("pclk" in spice.instance(line)[1] for line in body)
+
+    deck = blocks.render("pump", {key: "0" for key in ("header", "netlist", "kit", "vlock", "lags", "sweep",
+                                                        "first_edge", "sweep_stop", "repeat", "lock_stop",
+                                                        "tmax")} | {"sampler": text})
+    assert "xsampler ref div up dn vdd 0 late_sampler_load" in deck
+    assert " late_sampler\n" not in deck
+
+
+def test_pump_deck_refuses_a_netlist_without_the_sampler(tmp_path):
+    print("cutting the late sampler from a netlist that lacks it")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits/loop_filter.spice").read_text())
+    with pytest.raises(ValueError, match="late_sampler"):
+        blocks.sampler_loads({"netlist": netlist})

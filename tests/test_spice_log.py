@@ -35,3 +35,19 @@ def test_time_reversal_is_not_a_failure():
 
 def test_error_line_fails():
     assert spice.log_failures(["Error: unknown subckt: xtop"]) == ["Error: unknown subckt: xtop"]
+
+
+def test_timed_run_counts_the_child_cpu_and_keeps_its_code(tmp_path):
+    print("timing a child that spins for about 0.3 s of CPU")
+    spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+    done, cpu = spice._run_timed([sys.executable, "-c", spin], tmp_path)
+    assert done.returncode == 0
+    assert 0.25 < cpu < 1.0
+
+
+def test_timed_run_passes_a_failure_and_its_message(tmp_path):
+    print("timing a child that fails")
+    done, cpu = spice._run_timed([sys.executable, "-c", "import sys; sys.exit('broken deck')"], tmp_path)
+    assert done.returncode == 1
+    assert "broken deck" in done.stderr
+    assert 0 <= cpu < 0.5
