@@ -183,6 +183,14 @@ def hold_tie_ohm(current, current_high, step):
     return step / drop
 
 
+def sampler_loads(env):
+    """The late sampler's instances on ref, div, UP and DN as a subcircuit, with the rest tied."""
+    # The loop bench imports this module, so it is taken here rather than at the top.
+    import loop
+    library = loop.cell_library(spice.read_netlist(env["netlist"]), loop.kit_library())
+    return loop.sampler_loads(library)
+
+
 def measure_pump(env, vlock):
     """Pump and PFD figures of this corner with the pump output near the lock voltage."""
     spice.say(f"model: pump states at {vlock:.3f} V")
@@ -196,7 +204,8 @@ def measure_pump(env, vlock):
     spice.say("model: PFD and pump into the filter, lag sweep and lock cycle")
     lock_stop = FIRST_EDGE + 3.75 * PERIOD
     log = simulate(env, "pump", {
-        "vlock": f"{vlock:.4f}", "lags": " ".join(f"{lag:g}" for lag in LAGS_NS),
+        "vlock": f"{vlock:.4f}", "sampler": sampler_loads(env),
+        "lags": " ".join(f"{lag:g}" for lag in LAGS_NS),
         "sweep": sweep_source(LAGS_NS, env["vdd"]), "first_edge": f"{FIRST_EDGE:g}",
         "sweep_stop": f"{FIRST_EDGE + (LAG_CYCLES * len(LAGS_NS) + 0.6) * PERIOD:.6g}",
         "repeat": LAG_CYCLES,
@@ -345,7 +354,7 @@ def run_vco(env, name, plan, prescalers=STAND_IN):
     """Run one plan as its own ngspice process and read its waveforms."""
     (env["workdir"] / f"{name}.txt").unlink(missing_ok=True)
     simulate(env, "vco", {"control": vco_commands(name, plan, env["vdd"]), "forcing": "",
-                          "prescalers": prescalers}, run=f"vco_{name}")
+                          "prescalers": prescalers, "solver": "klu"}, run=f"vco_{name}")
     data = measure.read_wrdata(str(env["workdir"] / f"{name}.txt"), VCO_VECTORS)
     if data["time"][-1] < plan["stop"] * (1 - 1e-6):
         raise RuntimeError(f"{name}: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
@@ -630,8 +639,8 @@ def measure_vco_noise(env, isf, offsets):
             lines.append(f"alter vf{node} dc = {isf['tanks'][node][point]:.5f}")
         lines += ["noise v(sensed) vfip dec 10 1k 10g", "setplot previous",
                   f"wrdata noise_tank{point}.txt onoise_spectrum", "destroy all"]
-    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING, "prescalers": PRESCALERS},
-             run="vco_noise")
+    simulate(env, "vco", {"control": "\n".join(lines), "forcing": FORCING, "prescalers": PRESCALERS,
+                          "solver": ""}, run="vco_noise")
     spectra = [spectrum(env["workdir"] / f"noise_tank{point}.txt") for point in range(BIAS_POINTS)]
     freq = spectra[0][0]
     densities = np.array([density ** 2 for _, density in spectra])
