@@ -793,3 +793,15 @@ Operating points with the late sampler
 --------------------------------------
 
 75. **Whole-chip operating point at slow and fast.** In a CI run on commit f47fec4 (2026-12-24) the ``loop`` bench's ten-cycle run, which holds every block on transistors, stopped at its operating point. At fast gmin stepping, source stepping and the transient operating point all failed. At slow a singular matrix at a held-off PMOS of a halving flip-flop (``xtr2.xp3``) came before true gmin stepping failed, and the log check voids such a run even though source stepping then completed. Cause: the late sampler's TSPC flip-flops leave nodes with no DC path while their clock is static (``a`` and ``n1`` with the clock high and the input low), and the two toggles, whose input is their own output, have no single DC answer. In a run with no presets the toggles' outputs sat at 0.72 and 0.74 V. Fix: the ten-cycle and whole-transistor runs preset the four flip-flops' precharged nodes at vdd and their outputs and the two arm flip-flops at 0, a state that holds at either level of the prescaler clock. The deck also puts 1 TΩ from each node to ground (``rshunt``), which gives the floating nodes a DC path. Gmin stepping still fails at all three corners, and source stepping completes with no singular matrix. Runs: operating points of the CI run's decks at typical, slow and fast by hand with the presets alone (a singular matrix remained at fast), with ``rshunt`` alone (toggles mid-rail) and with both, and the ``loop`` bench at fast (``signoff sim``, 2026-12-24).
+
+Bench cost and the late sampler's own cell
+------------------------------------------
+
+These came up while each bench was brought towards its CPU budget (Architecture, Verification) and the late sampler was moved into a cell of its own. Runs named ``signoff sim`` ran one bench at one corner on one core.
+
+76. **late read before its own sample.** The first ten-cycle run with ``late`` judged (``loop`` at typical, 2026-12-25) failed cycle 0, where ``late`` read high at a lag of 495 ps. The read came 2.8 ns after the cycle's later edge, from the sample time of 1.72 to 2.04 ns that the sampler's comments gave. The sample clocks in fact fire 2.42, 2.83 and 3.14 ns after their edge at fast, typical and slow, because the flip-flops' clock-to-Q and the NAND4 come on top of the 3.5 to 4 prescaler periods, and the flag follows about 0.4 ns later (it fell 3.21 ns after the divider edge in that run). The read therefore took the flag that the pump's start-up pulse had set at 4.2 ns. Fix: ``late`` is read 4.3 ns after the later edge, and the next cycle's first sample clock is taken as 2.4 ns after its edge. The same waveform then reads low in all nine judged cycles. Runs: the sampler alone with a 2 GHz clock at the three corners (a scratch deck from the run's own netlist), and the ``loop`` bench's ten-cycle waveform judged again.
+77. **Prescaler steps from the drive's peak.** The ``prescaler`` bench at slow missed 4.78 GHz in its first judged pass (26.01 input periods for word 7, 23 expected) and counted right in its second, so it gave 4.76 GHz. The drive started at the sine's peak, so the coupling capacitors of the tap buffer and of the prescaler input (about 1 ns and 2.4 ns) started half a swing off their mean and had not settled after 24 input cycles. Fix: the drive starts at its mean and the divider starts from a preset run of the corner's own operating point. 4.78 GHz then counted right in all nine whole cycles of a 273-cycle run, and the figure is 4.78 GHz. Run: ``signoff sim signoff/prescaler.toml prescaler`` at slow (extracted, 2026-12-25).
+78. **Prescaler operating point from guesses alone.** With the drive at its mean the clock pairs are balanced, and at slow and 4.76 GHz the operating point failed from ``.nodeset`` guesses on the latches (gmin and source stepping, then a time step too small). Holding the clock amplifier's gates, each latch's off side, ``nb``, ``out`` and the MMD's stored nodes at the rails in a preset run, whose solution every step then starts from, solved it. Slow converges by dynamic gmin stepping, and fast still needs source stepping as before. Runs: the same bench at slow and fast.
+79. **Oscillator reads on unsettled bias filters.** When the oscillation starts, the tank common mode steps and charges the AC-coupled gate nodes, and through their resistors the 100 kΩ vn and vb filters, which take about 0.8 µs to return. Reads at 10 to 14 ns had vn 25 to 30 mV above its tap. ``vco_quick`` read 3.97222 GHz at band 8 against 3.97496 GHz from presets, and the ``quadrature`` lags were 0.010 to 0.027° off. Fix: ``quadrature``, ``vco_quick`` and ``tank_voltages`` preset those nodes from each run's own operating point less the step that a 2.9 ns start-up probe measures, read from 4 to 5 ns, and fail when vn or vb is more than 2 mV off its tap over the read. Runs: the three decks at typical and slow (schematic, 2026-12-25).
+80. **Quick deck voided the coupling fault.** With the lag of ``vco_quick`` compared between 3 ns and 5 ns and the run stopped when it moved more than 0.05°, the patched copy of the coupling fault stopped with an error, which is no catch. The reversed coupling leaves the lag wandering (−89.97° from 5 ns, 179.96° from 7 ns). Fix: the deck reads the lag from 5 ns and from 7 ns and gives the worse error of the two, and ``quadrature`` does the same with its two halves in place of voiding a sample. The patched copy then read 179.97° and the design 0.0035° at typical. Runs: ``signoff sim`` of ``vco_quick`` on the project and on a patched copy at typical, and ``quadrature`` with two samples at typical (0.05 to 0.61°), 2026-12-25.
+81. **Wire resistance and the prescaler's rail take the chain's margin (R5-4).** At ss, 1.14 V, 125 °C with bcs passives, with the prescaler extracted with wire resistance, the prescaler and MMD fed through a modelled rail and the tap buffer driven at the railed tank's 0.735 V, the chain counted right to 4.44 GHz and missed at 4.46 GHz (word 14 counted 32 for 30). That is 0.4 % above the railed oscillator's 4.422 GHz. With ideal supplies the same extraction counts right to 4.50 GHz and misses at 4.54 GHz, where the capacitance-only extraction counts right at 4.6 GHz, so the wire resistance of the clock net (60 to 100 Ω from the input stage to the latch gates) and of the tail nodes takes most of it. The prescaler's own rail takes the rest, with an average drop of about 6.2 mV at 3.96 mA: the MMD's rail alone leaves 4.46 GHz right and the prescaler's alone does not, and a damped 19 pF more on that rail does not bring it back. Not repaired yet. The options are wider or doubled clock, latch and tail tracks (which gives back some of the coupling that note 71 took out), a stiffer prescaler rail with decoupling in the top (at most about 1.8 % back), more current in the CML stages of both prescalers, or a lower top band, which fast cannot spare (its railed top is 4.165 GHz, 2.1 % above 4.08 GHz). Runs: ``make chain-margin`` (2026-12-25, 26.5 CPU-minutes) and its step deck by hand at 4.46, 4.50, 4.54 and 4.60 GHz.
