@@ -805,3 +805,6 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 79. **Oscillator reads on unsettled bias filters.** When the oscillation starts, the tank common mode steps and charges the AC-coupled gate nodes, and through their resistors the 100 kΩ vn and vb filters, which take about 0.8 µs to return. Reads at 10 to 14 ns had vn 25 to 30 mV above its tap. ``vco_quick`` read 3.97222 GHz at band 8 against 3.97496 GHz from presets, and the ``quadrature`` lags were 0.010 to 0.027° off. Fix: ``quadrature``, ``vco_quick`` and ``tank_voltages`` preset those nodes from each run's own operating point less the step that a 2.9 ns start-up probe measures, read from 4 to 5 ns, and fail when vn or vb is more than 2 mV off its tap over the read. Runs: the three decks at typical and slow (schematic, 2026-12-25).
 80. **Quick deck voided the coupling fault.** With the lag of ``vco_quick`` compared between 3 ns and 5 ns and the run stopped when it moved more than 0.05°, the patched copy of the coupling fault stopped with an error, which is no catch. The reversed coupling leaves the lag wandering (−89.97° from 5 ns, 179.96° from 7 ns). Fix: the deck reads the lag from 5 ns and from 7 ns and gives the worse error of the two, and ``quadrature`` does the same with its two halves in place of voiding a sample. The patched copy then read 179.97° and the design 0.0035° at typical. Runs: ``signoff sim`` of ``vco_quick`` on the project and on a patched copy at typical, and ``quadrature`` with two samples at typical (0.05 to 0.61°), 2026-12-25.
 81. **Wire resistance and the prescaler's rail take the chain's margin (R5-4).** At ss, 1.14 V, 125 °C with bcs passives, with the prescaler extracted with wire resistance, the prescaler and MMD fed through a modelled rail and the tap buffer driven at the railed tank's 0.735 V, the chain counted right to 4.44 GHz and missed at 4.46 GHz (word 14 counted 32 for 30). That is 0.4 % above the railed oscillator's 4.422 GHz. With ideal supplies the same extraction counts right to 4.50 GHz and misses at 4.54 GHz, where the capacitance-only extraction counts right at 4.6 GHz, so the wire resistance of the clock net (60 to 100 Ω from the input stage to the latch gates) and of the tail nodes takes most of it. The prescaler's own rail takes the rest, with an average drop of about 6.2 mV at 3.96 mA: the MMD's rail alone leaves 4.46 GHz right and the prescaler's alone does not, and a damped 19 pF more on that rail does not bring it back. Not repaired yet. The options are wider or doubled clock, latch and tail tracks (which gives back some of the coupling that note 71 took out), a stiffer prescaler rail with decoupling in the top (at most about 1.8 % back), more current in the CML stages of both prescalers, or a lower top band, which fast cannot spare (its railed top is 4.165 GHz, 2.1 % above 4.08 GHz). Runs: ``make chain-margin`` (2026-12-25, 26.5 CPU-minutes) and its step deck by hand at 4.46, 4.50, 4.54 and 4.60 GHz.
+82. **Pump deck's static sweep first at slow.** With the DC sweep of the pump output as the first analysis of ``charge_pump_quick``, its first point at 0.30 V did not converge at slow (gmin stepping, source stepping and the transient operating point failed, with trouble at the bias block's enable), and the static figures came out empty. Fix: the 0.30 V operating point is solved first, as the deck did before, and the sweep starts from it. The rerun at slow met the deck's checks (``signoff sim``, schematic, 2026-12-25). The deck now runs its ten divider offsets in one transient and took 6.6 CPU-minutes at typical and 7.0 at slow against 12.2 before, still over its budget of 2, because the PFD and the late sampler hold 884 transistors stepped every 10 ps through about 120 ns.
+83. **Model bench's pump deck carried an idle sampler.** The ``model`` bench took 18.3 CPU-minutes at typical and 19.1 at fast against a budget of 6. The pump deck took 3.9 of them, about three quarters of which went to the late sampler, whose clock is stopped there. Fix: the pump deck takes only the sampler's instances on ref, div, UP and DN, as the settling run does, and the pump, divider and QVCO transients use KLU (the tank noise analysis stays on the default solver, because KLU breaks ``.noise``). The pump deck then took 1.1 to 1.2 CPU-minutes with its charges within 0.8 fC, and the bench 12.3 at typical and 13.8 at fast, with the five model figures within 0.001 ps, 0.02 dB, 0.01°, 0 µs and 0.03 dB. Runs: ``model`` at typical and fast (``signoff sim``, one ngspice run at a time, schematic, 2026-12-25).
+84. **Divider delay follows the word edges.** The divider deck of the ``model`` bench starts its drive at the sine's peak, so the AC-coupled inputs still settle at the first edges it reads, and P = 15 comes out 0.4 ps below the other words. A start at the mean settles from the first edge, but then word edges 0.6 to 0.7 ns before a ``div`` edge move it by up to 1.2 ps, so the table carries about ±0.5 ps from where the deck puts its word edges. Not changed. Changing the word on ``div``'s own clock, as the loop does, would cure both and shorten the run. Run: the divider deck by hand at typical (2026-12-25).
