@@ -113,9 +113,16 @@ foreach run 1 2
     let k = k + 1
   end
   let mean = $dsum/$periods
-  echo "duty_${name}_mean_pct = $&mean"
-  echo "duty_${name}_min_pct = $dmin"
-  echo "duty_${name}_max_pct = $dmax"
+  if $run = 1
+    echo "duty_fast_mean_pct = $&mean"
+    echo "duty_fast_min_pct = $dmin"
+    echo "duty_fast_max_pct = $dmax"
+  else
+    echo "duty_slow_mean_pct = $&mean"
+    echo "duty_slow_min_pct = $dmin"
+    echo "duty_slow_max_pct = $dmax"
+  end
+
   if $dmin < $lowest
     set lowest = $dmin
   end
