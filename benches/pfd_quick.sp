@@ -67,9 +67,10 @@ option klu
 * offset share, the MASH swing and the pump's static lag at the window's top), and the row's
 * bounds are 1.5 and 2.2 ns. The fast prescaler clock gives the earliest sample, so it runs
 * the offsets that must leave late low, and the slow clock runs those that must set it. The
-* bounds run 8 cycles, so that the clock takes 8 phases spread over its period.
-set offs1 = ( -1.5 0.1 0.7 1.0 1.3 1.4 1.5 )
-set reps1 = ( 8 1 1 1 1 1 8 )
+* bounds run 8 cycles, so that the clock takes 8 phases spread over its period. The reset
+* pulse and the powers are read in the zero-offset cycle, on the fast run's clock.
+set offs1 = ( -1.5 0 0.1 0.7 1.0 1.3 1.4 1.5 )
+set reps1 = ( 8 1 1 1 1 1 1 8 )
 set offs2 = ( -2.2 2.2 )
 set reps2 = ( 8 8 )
 let vh = $&vddc/2
@@ -94,31 +95,8 @@ set lagmax = 0
 set leadmin = 9
 set leadmax = 0
 
-* Run zero offset alone for two cycles at 4.000 GHz
-* The reset pulse and the powers are read in its second cycle.
 let vd = $&vddc
-alter @vdiv[pwl] = [ 0 0 4e-9 0 4.04e-9 $&vd 6.04e-9 $&vd 6.08e-9 0 10.6667e-9 0 10.7067e-9 $&vd 12.7067e-9 $&vd 12.7467e-9 0 ]
 let vh2 = $&vddc/2
-alter @vpck[sin] = [ $&vh2 $&vh2 2e9 0.1e-9 ]
-echo "running zero offset"
-tran 2p 14.1n 0 10p
-let t2 = 4e-9 + $period
-let tup = t2 - 1e-9
-meas tran tup0 trig v(up) val=$vhalf rise=1 td=$&tup targ v(up) val=$vhalf fall=1 td=$&tup
-meas tran tdn0 trig v(dn) val=$vhalf rise=1 td=$&tup targ v(dn) val=$vhalf fall=1 td=$&tup
-let rp = tup0*1e12
-if tdn0 < tup0
-  let rp = tdn0*1e12
-end
-set reset_ps = "$&rp"
-let t1 = t2 - 0.5*$period
-let t3 = t2 + 0.5*$period
-meas tran ipfd avg i(vpfd) from=$&t1 to=$&t3
-meas tran ipump avg i(vpump) from=$&t1 to=$&t3
-let pw = -ipfd*$&vddc*1e6
-set pfd_uw = "$&pw"
-let pw = -ipump*$&vddc*1e6
-set pump_uw = "$&pw"
 
 foreach run 1 2
   if $run = 1
@@ -158,13 +136,27 @@ foreach run 1 2
     set n = "$&nn"
   end
   alter @vdiv[pwl] = [ $pts ]
-  let tstop = 4e-9 + $k*$period + 6.5e-9
+
+  * Stop once the last flag is read
+  * The latest read comes 3.2 ns after a divider lagging by 2.2 ns.
+  let tstop = 4e-9 + ($k - 1)*$period + 5.8e-9
 
   * Run the sweep with the prescaler clock of this run
   let fpck = 1/$pck
   alter @vpck[sin] = [ $&vh2 $&vh2 $&fpck 0.1e-9 ]
   echo "running $k cycles with the $pname prescaler clock, period $pck s"
   tran 2p $&tstop 0 20p
+
+  * Read the clock's duty cycle at the sampler's pin
+  meas tran crise when v(pclk)=$vhalf rise=1 td=10n
+  meas tran cfall when v(pclk)=$vhalf fall=1 td=$&crise
+  meas tran cnext when v(pclk)=$vhalf rise=1 td=$&cfall
+  let duty = 100*(cfall - crise)/(cnext - crise)
+  if $run = 1
+    echo "clock_duty_fast_pct = $&duty"
+  else
+    echo "clock_duty_slow_pct = $&duty"
+  end
 
   * Read late after the later of the two edges of every cycle
   * Each cycle's threshold is its offset plus the time from the end of UP (DN for a leading
@@ -182,10 +174,10 @@ foreach run 1 2
       if $off > 0
         let tlate = tedge + 3.2e-9
         meas tran tfall when v(up)=$vhalf fall=1 td=$&t2
-        meas tran tsample when v(xdut.refd)=$vhalf rise=1 td=$&t2
+        meas tran tsample when v(xsampler.refd)=$vhalf rise=1 td=$&t2
       else
         meas tran tfall when v(dn)=$vhalf fall=1 td=$&tedge
-        meas tran tsample when v(xdut.divd)=$vhalf rise=1 td=$&tedge
+        meas tran tsample when v(xsampler.divd)=$vhalf rise=1 td=$&tedge
       end
       let thr = abs($off) + (tsample - tfall)*1e9
       meas tran vl find v(late) at=$&tlate
@@ -221,7 +213,8 @@ foreach run 1 2
             set lagmax = "$&thr"
           end
         end
-      else
+      end
+      if $off < 0
         if $run = 1
           if thr < $leadmin
             set leadmin = "$&thr"
@@ -242,6 +235,26 @@ foreach run 1 2
         let upps = tupw*1e12
         let dnps = tdnw*1e12
         echo "offset $off ns, $pname clock: up $&upps ps, dn $&dnps ps"
+      end
+
+      * Read the reset pulse and the powers at zero offset
+      if $off = 0
+        let tup = t2 - 1e-9
+        meas tran tup0 trig v(up) val=$vhalf rise=1 td=$&tup targ v(up) val=$vhalf fall=1 td=$&tup
+        meas tran tdn0 trig v(dn) val=$vhalf rise=1 td=$&tup targ v(dn) val=$vhalf fall=1 td=$&tup
+        let rp = tup0*1e12
+        if tdn0 < tup0
+          let rp = tdn0*1e12
+        end
+        set reset_ps = "$&rp"
+        let t1 = t2 - 0.5*$period
+        let t3 = t2 + 0.5*$period
+        meas tran ipfd avg i(vpfd) from=$&t1 to=$&t3
+        meas tran ipump avg i(vpump) from=$&t1 to=$&t3
+        let pw = -ipfd*$&vddc*1e6
+        set pfd_uw = "$&pw"
+        let pw = -ipump*$&vddc*1e6
+        set pump_uw = "$&pw"
       end
       let kn = $k + 1
       set k = "$&kn"
