@@ -11,9 +11,7 @@ vib icp ibias 0
 xl1 iv0 iv0 0 0 sg13_lv_nmos w=10u l=1u ng=2 ; 100 uA port
 xl2 iv1 iv1 0 0 sg13_lv_nmos w=10u l=1u ng=2 ; 100 uA port
 xl3 ip0 ip0 0 0 sg13_lv_nmos w=5u l=1u ; 50 uA port
-xl4 ip1 ip1 0 0 sg13_lv_nmos w=5u l=1u
 xl5 it0 it0 0 0 sg13_lv_nmos w=5u l=1u
-xl6 it1 it1 0 0 sg13_lv_nmos w=5u l=1u
 xl7 ib0 ib0 0 0 sg13_lv_nmos w=5u l=1u
 xl8 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u
 xl9 ib2 ib2 0 0 sg13_lv_nmos w=5u l=1u
@@ -26,12 +24,30 @@ vdiv divs 0 pwl(0 0 1 0)
 xbref ref refs vdd 0 sg13g2_buf_2
 xbdiv div divs vdd 0 sg13g2_buf_2
 
-* Drive the prescaler clock through kit buffers
-* A sine has no breakpoints, so the 2 GHz clock does not cut every time step short. Two
-* buffers square it, and the control block sets its frequency for each run.
-vpck pcks 0 sin({vdd/2} {vdd/2} 2e9 0.1n)
-xbpck1 pcka pcks vdd 0 sg13g2_buf_1
-xbpck pclk pcka vdd 0 sg13g2_buf_2
+* Clock the sampler from a dummy prescaler as in the top
+* The tap buffer takes core Q's swing, 0.5 V differential peak through 200 ohm a side, and the
+* prescaler's own output stage sets the duty cycle at the sampler's pin. The control block
+* sets the oscillator frequency of each run.
+vsp sp 0 sin(0.6 0.25 4e9 0 0 90)
+vsn sn 0 sin(0.6 0.25 4e9 0 0 270)
+rsp sp qp 200
+rsn sn qn 200
+xtapq qp qn tqp tqn it1 vdd 0 tap_buffer
+xtied dlo vdd 0 sg13g2_tielo
+xpred tqp tqn dlo dlo pclk ip1 vdd 0 prescaler
+
+* Load the prescaler's output with the MMD stand-in of the top
+xmmdla pclkb pclk vdd 0 sg13g2_inv_8
+xmmdlb pclkb pclk vdd 0 sg13g2_inv_1
+xmmdlc pclkb pclk vdd 0 sg13g2_inv_1
+xmmdld pclkb pclk vdd 0 sg13g2_inv_1
+xmmdle pclkb pclk vdd 0 sg13g2_inv_2
+
+* Start the latches from a set state
+* The operating point does not converge with the CML latches balanced.
+.ic v(xpred.ckp)={vdd-0.1} v(xpred.ckn)={vdd-0.5} v(xpred.nb)={vdd}
+.ic v(xpred.q1p)={vdd-0.5} v(xpred.q1n)={vdd} v(xpred.q2p)={vdd-0.5} v(xpred.q2n)={vdd}
+.ic v(xpred.m1p)={vdd} v(xpred.m1n)={vdd-0.5} v(xpred.m2p)={vdd-0.5} v(xpred.m2n)={vdd}
 
 * Supply the PFD and the pump separately
 * The pump output is held at mid-window.
@@ -57,6 +73,13 @@ xw8 out 0 cparasitic c=20f
 xw9 icp 0 cparasitic c=30f
 xw10 vmid 0 cparasitic c=30f
 xw11 pclk 0 cparasitic c=30f
+xw12 pclk 0 cparasitic c=15f ; pred beside the dummy prescaler
+xw13 pclkb 0 cparasitic c=10f
+xw14 qp 0 cparasitic c=15f
+xw15 qn 0 cparasitic c=15f
+xw16 tqp 0 cparasitic c=15f
+xw17 tqn 0 cparasitic c=15f
+xw18 dlo 0 cparasitic c=2f
 
 .control
 set num_threads=1
@@ -96,7 +119,6 @@ set leadmin = 9
 set leadmax = 0
 
 let vd = $&vddc
-let vh2 = $&vddc/2
 
 foreach run 1 2
   if $run = 1
@@ -141,11 +163,15 @@ foreach run 1 2
   * The latest read comes 3.2 ns after a divider lagging by 2.2 ns.
   let tstop = 4e-9 + ($k - 1)*$period + 5.8e-9
 
-  * Run the sweep with the prescaler clock of this run
-  let fpck = 1/$pck
-  alter @vpck[sin] = [ $&vh2 $&vh2 $&fpck 0.1e-9 ]
+  * Run the sweep with the oscillator of this run, twice the prescaler clock
+  let fvco = 2/$pck
+  alter @vsp[sin] = [ 0.6 0.25 $&fvco 0 0 90 ]
+  alter @vsn[sin] = [ 0.6 0.25 $&fvco 0 0 270 ]
   echo "running $k cycles with the $pname prescaler clock, period $pck s"
-  tran 2p $&tstop 0 20p
+
+  * Hold the step to 10 ps, about 25 a cycle of the oscillator
+  * At 20 ps the tap buffer's tail lost its time step at ss and -40 C within 0.2 ns.
+  tran 2p $&tstop 0 10p
 
   * Read the clock's duty cycle at the sampler's pin
   meas tran crise when v(pclk)=$vhalf rise=1 td=10n
