@@ -48,10 +48,12 @@ def schedule(text):
             raise ValueError(f"run {number} has {len(offsets)} offsets and {len(repeats)} counts")
         if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
             raise ValueError(f"the offsets of run {number} must rise through the list")
-        if 0 in offsets or any(count < 1 for count in repeats):
-            raise ValueError(f"run {number} holds zero offset or an empty count")
+        if any(count < 1 for count in repeats):
+            raise ValueError(f"run {number} holds an empty count")
+        if 0 in offsets and (number != 1 or dict(zip(offsets, repeats))[0] != 1):
+            raise ValueError(f"run {number} holds zero offset, which only the fast run reads once")
         runs.append((period, list(zip(offsets, repeats))))
-    if not re.search(r"^\s*let tstop = 4e-9 \+ \$k\*\$period \+ ([\d.e-]+)\s*$", text, re.MULTILINE):
+    if not re.search(r"^\s*let tstop = 4e-9 \+ \(\$k - 1\)\*\$period \+ ([\d.e-]+)\s*$", text, re.MULTILINE):
         raise ValueError("the deck gives no transient stop after the last cycle")
     return runs
 
@@ -134,3 +136,12 @@ def test_garbled_schedules_fail():
         schedule(re.sub(r"^set pcks = .*$", "", text, flags=re.MULTILINE))
     with pytest.raises(ValueError):
         schedule(re.sub(r"^\s*let tstop = .*$", "", text, flags=re.MULTILINE))
+    doubled = re.sub(r"^set reps1 = \( 8 1 ", "set reps1 = ( 8 2 ", text, flags=re.MULTILINE)
+    assert doubled != text
+    with pytest.raises(ValueError):
+        schedule(doubled)
+    zero_slow = re.sub(r"^set offs2 = \( -2.2 2.2 \)", "set offs2 = ( -2.2 0 2.2 )", text, flags=re.MULTILINE)
+    zero_slow = re.sub(r"^set reps2 = \( 8 8 \)", "set reps2 = ( 8 1 8 )", zero_slow, flags=re.MULTILINE)
+    assert zero_slow != text
+    with pytest.raises(ValueError):
+        schedule(zero_slow)
