@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, a reading of the first closed loop added R3-1 to R3-10, and a reading of the finished loop added R4-1 to R4-9. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, a reading of the first closed loop added R3-1 to R3-10, a reading of the finished loop added R4-1 to R4-9, and a reading of the crossings repair added R5-1 to R5-5. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,31 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - lesser
      - The pump's comments now give its currents at typical (38 µA unit, 300 µA sink and source, 30 µA offset) and the switch drops and dump levels from an operating point at typical, and the PFD's new devices carry their reasons.
      - Reading ``circuits/charge_pump.spice`` and ``circuits/pfd.spice`` against an operating point of the pump's static deck at typical (2026-12-24). The blocks of the divider chain are covered with R4-2.
+   * - R5-1
+     - R5-1-CASE
+     - serious
+     - R5-1-FIX
+     - R5-1-TEST
+   * - R5-2
+     - At the 1024-cycle timeout the sequencer steps one band towards the sign of the running count, which is only −1 to +1 in a loop that is locked but kept from lock by ``late``. In the logic bench's sparse-late case band 7, where 4.000 GHz lies, went to band 6, which tops out at 3984.7 MHz.
+     - serious
+     - Decide the step from the control voltage, with a window monitor on vctrl read at the timeout. Not built yet.
+     - The sparse-late case keeping its band, and the railed cases still stepping the right way. It stands in ``signoff/pending`` (``sequencer-timeout-band-step``).
+   * - R5-3
+     - In FAILED the loop is open with hold asserted, so the VCO sits about 11 MHz off on its kept band until CTRL is written, and four late cycles in 64 reopen a locked loop for a whole search.
+     - serious
+     - Keep the loop closed on the best band in FAILED with ``cal_fail`` as a status bit, and search again after a long timeout. Not built yet.
+     - Logic cases for a failed search that later locks and for sporadic late in LOCKED. It stands in ``signoff/pending`` (``sequencer-cal-fail-held``).
+   * - R5-4
+     - The 4.0 % margin of the divider chain above the railed oscillator at ss, 1.14 V, 125 °C with bcs passives came from a capacitance-only extraction, ideal supplies, a fixed 0.5 V drive and 100 MHz steps.
+     - serious
+     - The run was made with those conditions removed, and the margin is 0.4 % (4.44 GHz counted right against 4.422 GHz, first miss 4.46 GHz). Wire resistance takes the chain to 4.50 GHz with ideal supplies, and the prescaler's rail drop takes the rest (Design failures, note 81). A faster chain or a stiffer rail is not built yet.
+     - ``make chain-margin`` (2026-12-25): the prescaler extracted with wire resistance, a rail model on the prescaler and MMD supplies, the tap buffer driven at the swing that ``vco_railed`` measures at that crossing, and 20 MHz steps from 4.4 GHz to the first miss. It stands in ``signoff/pending`` (``prescaler-speed-margin``).
+   * - R5-5
+     - The late sampler draws about 1.3 mA at fvco/2 and fvco/4 on the PFD's supply, and with a fractional word the reference edge walks across the prescaler clock's phase, so a supply-borne change in the reference-to-UP delay becomes a timing error at the fractional offset. Every bench has ideal supplies.
+     - serious until measured
+     - Put the sampler on its own decoupled rail, or measure the reference-to-UP delay over eight prescaler phases with a rail model and carry it into the fractional spur. Not done yet.
+     - That measurement at slow and fast. It stands in ``signoff/pending`` (``review-R5-5``).
 
 Register staging
 ----------------
