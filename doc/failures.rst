@@ -808,3 +808,7 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 82. **Pump deck's static sweep first at slow.** With the DC sweep of the pump output as the first analysis of ``charge_pump_quick``, its first point at 0.30 V did not converge at slow (gmin stepping, source stepping and the transient operating point failed, with trouble at the bias block's enable), and the static figures came out empty. Fix: the 0.30 V operating point is solved first, as the deck did before, and the sweep starts from it. The rerun at slow met the deck's checks (``signoff sim``, schematic, 2026-12-25). The deck now runs its ten divider offsets in one transient and took 6.6 CPU-minutes at typical and 7.0 at slow against 12.2 before, still over its budget of 2, because the PFD and the late sampler hold 884 transistors stepped every 10 ps through about 120 ns.
 83. **Model bench's pump deck carried an idle sampler.** The ``model`` bench took 18.3 CPU-minutes at typical and 19.1 at fast against a budget of 6. The pump deck took 3.9 of them, about three quarters of which went to the late sampler, whose clock is stopped there. Fix: the pump deck takes only the sampler's instances on ref, div, UP and DN, as the settling run does, and the pump, divider and QVCO transients use KLU (the tank noise analysis stays on the default solver, because KLU breaks ``.noise``). The pump deck then took 1.1 to 1.2 CPU-minutes with its charges within 0.8 fC, and the bench 12.3 at typical and 13.8 at fast, with the five model figures within 0.001 ps, 0.02 dB, 0.01°, 0 µs and 0.03 dB. Runs: ``model`` at typical and fast (``signoff sim``, one ngspice run at a time, schematic, 2026-12-25).
 84. **Divider delay follows the word edges.** The divider deck of the ``model`` bench starts its drive at the sine's peak, so the AC-coupled inputs still settle at the first edges it reads, and P = 15 comes out 0.4 ps below the other words. A start at the mean settles from the first edge, but then word edges 0.6 to 0.7 ns before a ``div`` edge move it by up to 1.2 ps, so the table carries about ±0.5 ps from where the deck puts its word edges. Not changed. Changing the word on ``div``'s own clock, as the loop does, would cure both and shorten the run. Run: the divider deck by hand at typical (2026-12-25).
+85. **PFD deck read sample clocks that had moved.** ``pfd_quick`` read ``v(xdut.refd)`` and ``v(xdut.divd)`` after the sampler became a cell of its own, where those nets sit under ``xsampler``, and reading a missing vector voids a run. Fix: the deck reads them from the sampler's instance. Found by reading, and the old deck was not run.
+86. **Prescaler-clocked PFD deck lost its time step.** With the sampler clocked by the tap buffer and the dummy prescaler at a 20 ps maximum step, the fast sweep stopped at 4.03 ns at typical and −40 °C (``vpump#branch``), and both sweeps stopped near 0.15 ns at ss, 1.14 V, −40 °C (``xtapq.tail``). On the first nanosecond at that crossing 5 ps and 10 ps passed, Gear at 20 ps passed and a 1 TΩ shunt did not help. Fix: a 10 ps step. The deck then took 16.3 CPU-minutes at typical and 16.5 at that crossing, against 7.5 with the sine clock, and it is over its budget of 2 (``signoff sim``, schematic with the extracted prescaler, 2026-12-25).
+87. **Duty deck printed under an unexpanded name.** ``pred_duty`` printed its figures as ``duty_$name_…``, because ngspice's ``echo`` does not expand a control variable inside a word. Fix: one ``echo`` line for each run. The fix was not run again.
+88. **Late window past its bound with the prescaler's own duty.** With ``pred`` at 53.5 % duty at the sampler's pin at ss, 1.14 V, −40 °C, the window's top is 2.208 ns against the 2.2 ns bound (lag window 1.861 to 2.208 ns, lead 1.813 to 2.171 ns), where the sine clock gave 2.19 ns. Both PFD rows still pass there, because the flag at 2.2 ns was set in 8 of 8 cycles within the deck's setup allowance. Not repaired yet. The falling-edge clocks could come from a complementary prescaler output in place of the inverter ``xbckn``, or the pin could get a duty corrector. Runs: ``pred_duty`` at slow (56.5 and 55.4 %) and at that crossing (53.5 and 53.3 %), and ``pfd_quick`` at typical and at that crossing (``signoff sim``, 2026-12-25).
