@@ -211,17 +211,19 @@ CI runs `signoff run signoff/prescaler.toml` and `signoff run signoff/ostiq.toml
 | Bench | Kind | What it does | Figures |
 |---|---|---|---|
 | `vco` | command (`benches/vco.py`) | QVCO with the bias block, tap buffers and four output buffers on their clock wires (`benches/qvco_harness.inc`, shared with the `quadrature` deck). The four runs that give the quadrature rows also hold both extracted prescalers at divide by 2 with the MMD's first clock inputs as their load (`benches/prescaler_loads.inc`); the other runs keep only the prescalers' bias diodes (`benches/prescaler_stand_in.inc`). 16 bands at vtune 0.30, 0.55 and 0.80 V, each read 9 ns after the kick and 3 ns after each step, with a check that the last nanosecond before each read moved by less than 1 MHz. Bands 0 and 15 started in both rotations, the vtune load from settled 20 mV steps and from a 20 MHz sine, and the pushing from 30 mV of 10 MHz ripple on both supplies | band_low_ghz, band_high_ghz, band_overlap_mhz, quadrature_error_deg, vtune_cap_pf, kvco_mhz_per_v, startup_ns, core_current_ma, pushing_mhz_per_v |
-| `quadrature` | deck, 12 mismatch samples at typical | the `vco` bench's harness with both extracted prescalers; bands 0 and 15 at vtune 0.55 V, each started in both rotations, differential zero crossings after 30 ns, error against +90° | error_deg |
-| `vco_quick` | deck | band 8 at 0.55 V from one kick with both prescalers behind the tap buffers, tank loss, loop gain and quadrature | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
-| `loop` | command (`benches/loop.py`) | level runs of bands 7 to 10 at 0.55 V side by side, then of the band nearest 4.000 GHz at 0.30 and 0.80 V, a 70 ns load run at the fitted vctrl (vtune load by a 20 MHz sine, settled frequency), then in parallel the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias, MASH through `d_cosim`, 3 µs from a preset vctrl and a phase error) and the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7, the output clocks read at the flip-flop clock pins). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band, and the duty cycle, skew and 20 to 80 % edges of each output clock |
+| `quadrature` | deck, 12 mismatch samples at typical | the `vco` bench's harness with both extracted prescalers; bands 0 and 15 at vtune 0.55 V, each started in both rotations from bias nodes preset at the run's own operating point, differential zero crossings over two halves from 4 ns, the worse half's error against +90°, a run voided when vn or vb sits more than 2 mV off its tap | error_deg |
+| `vco_quick` | deck | band 8 at 0.55 V from one kick with both prescalers behind the tap buffers and the bias nodes preset, tank loss, loop gain, and quadrature as the worse of the reads from 5 and 7 ns | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
+| `loop` | command (`benches/loop.py`) | level runs of bands 7 to 10 at 0.55 V side by side, then of the band nearest 4.000 GHz at 0.30 and 0.80 V, a load run at the fitted vctrl (vtune load by a 50 MHz sine over 20 ns, settled frequency) beside the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7, `late` read after every cycle, the output clocks read at clock pins loaded by a two-gate stand-in for a kit flip-flop's clock pin), then the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias with the late sampler's input loads, MASH through `d_cosim`, from a preset vctrl and a phase error to 2.25 µs, which must hold the settling time and its 1 µs window). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band, and the duty cycle, skew and 20 to 80 % edges of each output clock |
 | `model` | command (`benches/model.py`) | block decks at the corner (bias start-up, band scale and bank steps, operating points at 3.92, 4.00 and 4.08 GHz, impulse sensitivity and device noise of the QVCO, pump states, lag sweep and lock cycle, pump noise by device, edge jitter, divider delay against P, filter fit), then the model and the cold start of `pll_ctrl` around the plant | jitter_ps, ref_spur_dbc, phase_margin_deg, lock_time_us, frac_spur_dbc and their parts |
 | `logic` | command (`benches/logic.py`), no corners | `pll_ctrl` in Icarus with cocotb around the plant of `model/plant.py`, 15 cases, every output checked for X and Z on every edge of both clocks | failures, cases, unknown_outputs |
 | `tank_voltages` | deck | the `vco` bench's harness in band 0 (every switch closed) and band 15 (every switch open) at vtune 0.55 V, the largest |Vgs|, |Vgd| and |Vds| of the 38 devices on the tanks over eight settled cycles | device_voltage_v (own row `tank_device_voltage`) and each device's figures |
 | `flow` | command (`flow/run.py`), no corners | `pll_ctrl` through the stock OpenROAD flow scripts for ihp-sg13g2 (`flow/pll_ctrl.sdc`: `clk_ref` at 6.667 ns, `clk_div` at 5.0 ns, asynchronous to each other), then OpenSTA on the routed netlist and its SPEF with the slow and then the fast library, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, derate_pct, area_um2, cell_count, power_mw |
 | `hold_quick` | deck, at −40 and 125 °C at every corner | bias, pump in hold and loop filter with the vtune load, started from 0.30 and 0.80 V | hold_error_mv (own row `hold_vmid_settle`) |
-| `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump | late_errors (own row `pfd_late_both_ways`) and pulse widths |
+| `pfd_quick` | deck | divider leading and lagging the reference by several offsets, PFD loaded by the pump, the late sampler clocked by the dummy prescaler behind a tap buffer as in the top | late_errors (own row `pfd_late_both_ways`) and pulse widths |
+| `sampler_stopped` | deck | the late sampler with its clock running, then stopped low and high, then running again; every net's level and `late` | stop_errors (own row `sampler_stopped_defined`) |
+| `clock_load` | deck | charge drawn from a 4 GHz clock by a kit flip-flop's clock pin and by the two-gate stand-in that loads the loop bench's clocks | clock_cap_ratio (own row `clock_load_match`) |
 | `mmd_quick` | deck | transistor prescaler and MMD with the top's loads at 3.92, 4.08 and 4.58 GHz (the top band with vctrl at vdd at slow, plus 5 %) with P stepped 15, 7, 8, 14 late in the cycle | mmd_count_errors (own row `mmd_word_latch`), delay |
-| `prescaler` | command (`benches/prescaler.py`), in `signoff/prescaler.toml` | extracted prescaler driven by the tap buffer, with the modulus loop closed through the MMD as in the top (both schematics, read by the bench as its fixtures), P stepped 15, 7, 8, 14 by a counter on `div`, input stepped by 100 MHz from 3.5 GHz to 6.0 GHz, each of eight division cycles judged against 16 + P input periods within a quarter period | fmax_ghz (row `prescaler_fmax`) |
+| `prescaler` | command (`benches/prescaler.py`), in `signoff/prescaler.toml` | extracted prescaler driven by the tap buffer, with the modulus loop closed through the MMD as in the top (both schematics, read by the bench as its fixtures), P stepped 15, 7, 8, 14 by a counter on `div`, every step started from a preset run of the corner's own operating point, input stepped from 4.6 GHz by 200 MHz to the first miss (or 6.0 GHz) and then down by 20 MHz, each of four division cycles judged against 16 + P input periods within a quarter period | fmax_ghz (row `prescaler_fmax`) |
 
 `lock_faults` counts the failed criteria of both loop runs, as defined in `benches/loop_checks.py`: the settled phase and the settled frequency of the settling run, the VCO period count of each of the ten transistor cycles against 16 + P of that cycle, and a pump correction of the right sign (the net charge per reference cycle, integrated by ngspice through a 0 V source in series with the pump output, must rise with the divider lag with a slope within a factor of two of the Icp measured in the same run).
 
