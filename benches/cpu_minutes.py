@@ -13,6 +13,7 @@ from pathlib import Path
 TICK = os.sysconf("SC_CLK_TCK")
 POLL_S = 0.5
 WRITE_EVERY = 60
+REPORT_EVERY = 600
 
 # CPU-minutes a run (architecture document, Verification); the quadrature figure is a sample
 BUDGETS = {"loop": 30, "vco": 8, "model": 6, "quadrature": 1.5, "prescaler": 8, "logic": 1, "flow": 10}
@@ -72,11 +73,23 @@ def sample(proc, seen):
             seen[key][1] = max(seen[key][1], ticks)
 
 
-def write(seen, path):
+def totals_by_run(seen):
     totals = defaultdict(int)
     for value in seen.values():
         if value is not None:
             totals[value[0]] += value[1]
+    return totals
+
+
+def progress(seen):
+    """One line on the bench runs seen so far and their CPU minutes."""
+    totals = totals_by_run(seen)
+    return (f"cpu minutes: {len(totals)} bench runs started so far, "
+            f"{sum(totals.values()) / TICK / 60:.1f} CPU-min in them")
+
+
+def write(seen, path):
+    totals = totals_by_run(seen)
     temporary = Path(f"{path}.part")
     with open(temporary, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -98,6 +111,8 @@ def watch(path, proc="/proc"):
         polls += 1
         if polls % WRITE_EVERY == 0:
             write(seen, path)
+        if polls % REPORT_EVERY == 0:
+            print(progress(seen), flush=True)
         time.sleep(POLL_S)
     sample(proc, seen)
     write(seen, path)

@@ -125,3 +125,15 @@ def test_table_gives_block_decks_their_budget_and_faults_none():
     assert deck.endswith("over") and " 2 " in deck
     assert not fault.endswith("over")
     assert "faults 50.0 CPU-min" in lines[-2]
+
+
+def test_progress_counts_runs_and_their_minutes():
+    tick = cpu_minutes.TICK
+    seen = {(1, 10): ["a/signoff/ostiq/spec/loop/typical", 90 * tick],
+            (2, 11): ["a/signoff/ostiq/spec/loop/typical", 30 * tick],
+            (3, 12): ["a/signoff/ostiq/spec/vco/slow", 60 * tick],
+            (4, 13): None}
+    line = cpu_minutes.progress(seen)
+    print(line)
+    assert line == "cpu minutes: 2 bench runs started so far, 3.0 CPU-min in them"
+    assert cpu_minutes.progress({}) == "cpu minutes: 0 bench runs started so far, 0.0 CPU-min in them"
