@@ -19,28 +19,28 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 7825d72 with an empty HOME, 8 cores, 5745 s; `signoff run` on both configurations), with the late sample counted in prescaler periods and the divider chain's faster masters, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 079e558 with an empty HOME, 8 cores, 3699 s; `signoff run` on both configurations), with the late sampler in a cell of its own and read in the ten-cycle run, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
 | Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 | 4.221 | schematic, `vco` |
 | Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 | 42.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.007 | 0.003 | 0.004 | schematic, extracted prescalers, `vco` |
-| Quadrature error, worst of 12 mismatch samples (quadrature_error) | ≤ 3° | 1.89 | | | schematic, extracted prescalers, `quadrature` |
-| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.04 | 1.35 | model, extracted prescaler, `model` |
-| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.5 | −58.0 | −52.1 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.8 | 55.1 | 58.2 | model, `model` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.001 | 0.003 | 0.003 | schematic, extracted prescalers, `vco` |
+| Quadrature error, worst of 12 mismatch samples, worse half of each read (quadrature_error) | ≤ 3° | 1.94 | | | schematic, extracted prescalers, `quadrature` |
+| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.05 | 1.36 | model, extracted prescaler, `model` |
+| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.6 | −58.0 | −52.1 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.0 | 58.2 | model, `model` |
 | Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.4 | −64.3 | −63.5 | model, extracted prescaler, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.5 | −64.3 | −63.5 | model, extracted prescaler, `model` |
 | Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 35.5 | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.53 | 3.36 | 5.29 | schematic and model, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 35.6 | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.99 | 3.56 | 4.78 | schematic and model, `loop` |
 | Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 | | | RTL and plant, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
 | Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
 | Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
-| Quadrature error of band 8 after one kick (own row quadrature_quick) | ≤ 3° | 0.0030 | 0.0003 | 0.0009 | schematic, extracted prescalers, `vco_quick` |
+| Quadrature error of band 8 after one kick, worse of the reads from 5 and 7 ns (own row quadrature_quick) | ≤ 3° | 0.0035 | 0.0035 | 0.0026 | schematic, extracted prescalers, `vco_quick` |
 | **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.9** | 5.9 | **134.7** | schematic, `vco` |
 | Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
 | Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
@@ -48,7 +48,9 @@ The figures below come from the CI run of 2026-12-24 (`.ci/run` on a clean clone
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
 | `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 | | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
-| Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.7 | 6.0 (sweep end) | extracted prescaler, `prescaler` (signoff run of 2026-12-24) |
+| Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.78 | 6.0 (sweep end) | extracted prescaler, `prescaler` |
+| `late` sampler defined with its clock stopped (own row sampler_stopped_defined) | 0 | 0 | 0 | 0 | schematic, `sampler_stopped` |
+| Flip-flop clock pin stand-in against the kit flip-flop (own row clock_load_match) | 0.95 to 1.05 | 1.004 | 0.984 | 1.001 | schematic, `clock_load` |
 
 Other figures of the same run:
 
@@ -57,11 +59,11 @@ Other figures of the same run:
 | Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9) | 181.4 (band 10) | schematic, `vco` |
 | vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
 | Spread of the divider delay over P = 7 to 15 (ps) | 0.48 | 0.93 | 0.24 | extracted prescaler, `model` divider deck |
-| Operating band, fitted Kvco (MHz/V), vtune load (pF) | 9, 188.8, 0.55 | 9, 196.3, 0.54 | 10, 186.8, 0.60 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.50, 687 | 0.70, 684 | 0.38, 662 | schematic, extracted prescaler, `loop` settling run |
-| Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 226 | 364 / 323 | schematic, `loop` ten-cycle run |
-| Power in lock (mW) | 35.5 | 27.4 | 45.2 | schematic, extracted prescalers, `loop` ten-cycle run |
-| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 49.99 to 50.00 %, 0.02 to 0.04 ps, 33.8 and 28.5 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
+| Operating band, fitted Kvco (MHz/V), vtune load at 50 MHz (pF) | 9, 188.6, 0.55 | 9, 195.7, 0.54 | 10, 187.6, 0.59 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.50, 694 | 0.70, 695 | 0.38, 672 | schematic, extracted prescaler, `loop` settling run |
+| Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 233 | 364 / 324 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 35.6 | 27.5 | 45.3 | schematic, extracted prescalers, `loop` ten-cycle run |
+| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 50.05 %, 0.02 to 0.04 ps, 34.1 and 28.7 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
 
 The tuning curves at typical (`doc/tuning_curves.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from the CI run of 2026-12-23, and the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) from the typical rerun of the `loop` bench. `make loop` draws the first and the last from its own typical runs.
 
