@@ -242,7 +242,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 8178ab2 with an empty HOME, 2026-12-24, from 18:03 UTC) took 91.5 minutes (5487 s for the whole `.ci/run`), over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 401 tests. The prescaler's configuration gave SIGNOFF PASS (its spec check 3516 s), and the PLL's gave SIGNOFF OPEN: 28 of 29 rows in 4679 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 786 s. Its `loop` corners took 63.1, 83.0 and 92.7 CPU-minutes of simulation at slow, typical and fast. The CI run before (`.ci/run` on a clean clone of commit 7825d72 with an empty HOME, 2026-12-24, from 08:17 UTC) took 95.8 minutes (5745 s for `make test`), and pytest passed 401 tests. The prescaler's configuration, its corners one after another, gave SIGNOFF PASS (its spec check 3523 s). The PLL's gave SIGNOFF OPEN: 28 of 29 rows in 4676 s with `vco_pushing` the one missed, and the three faults caught in 1042 s. The `loop` corners took 62.8, 82.4 and 92.6 CPU-minutes of simulation at slow, typical and fast, since the late sampler runs on the prescaler clock, and set the end. The release run of the PLL's configuration (`signoff run --release -j 8 signoff/ostiq.toml` alone on a clean clone of commit 00caa75, which holds the same circuits, benches and logic as 7825d72, 2026-12-24, from 14:34 UTC) printed `SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` after 89 minutes: the spec check met 28 of 29 rows in 4315 s with the same figures as the CI run, the one missed being `vco_pushing` (134.67 MHz/V at fast), and the faults check caught 3 of 3 in 1010 s. Its `loop` corners took 63.7, 87.4 and 100.9 CPU-minutes of simulation at slow, typical and fast. Before the late sampler, a CI run (`.ci/run` on a clean clone of commit f73a76e with an empty HOME, 2026-12-23, from 19:49 UTC) took 65.5 minutes (3930 s for `make test`). pytest passed 389 tests, the prescaler's configuration gave SIGNOFF PASS (its spec check 1153 s), and the PLL's gave SIGNOFF OPEN: 27 of 28 rows in 3426 s with `vco_pushing` the one missed, and the three faults caught in 479 s. The three `loop` corners started 14 to 17 minutes in, took 29 to 39 minutes each (40.1, 57.1 and 64.7 CPU-minutes of simulation at slow, typical and fast) and set the end. An earlier CI run of the same circuits (`.ci/run` on a clean clone of commit 9faca05 with an empty HOME, both configurations side by side with `signoff run -j 8` each, 2026-12-23, from 11:54 UTC) took 59.7 minutes (3581 s for `make test`). The prescaler's configuration gave SIGNOFF PASS in 17 minutes beside the other (its `prescaler` bench 1042 s). The PLL's spec check took 52 minutes (3140 s) and its planted faults 7 minutes (420 s), and it ended SIGNOFF OPEN with `vco_pushing` as the only failing row, which is on `signoff/pending`. The run before (2026-12-23, from 04:40 UTC) had taken 102 minutes. What cut it: KLU in the QVCO, quadrature and loop decks, the quadrature deck read from 10 ns in place of 30 ns, the PFD deck's offsets in one transient, half the time steps in the prescaler's sweep, the `model` bench's QVCO runs as separate processes four at a time, and source stepping in place of failing gmin stepping for the loop bench's level runs (Design failures, notes 48 to 53). In that run the three `loop` corners started 13 to 16 minutes in and took 26 to 31 minutes each, and they set the end of the spec check. Alone at typical the `loop` bench takes 25.3 minutes (51.3 CPU-minutes), the `vco` bench 5.9 minutes, a `quadrature` sample 2.9 minutes and the `model` bench about 7 minutes. `signoff run --release signoff/prescaler.toml` on the same clone (2026-12-23, 12:57 UTC) printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals`. Both configurations were then run with `--release` side by side on a clean clone of commit 160ab2d, which holds the same circuits, benches and logic as 9faca05 (2026-12-23, from 18:40 UTC, `signoff run --release -j 8` each). The prescaler's printed `SIGNOFF PASS prescaler: 6 passed; not applicable: lef, rebuilt, goals` after 17 minutes. The PLL's printed `SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` after 60 minutes: the spec check met 27 of 28 rows in 3282 s, the one missed being `vco_pushing` (134.67 MHz/V at fast), and the faults check caught 3 of 3 in 468 s. Its figures repeat the CI run's (jitter 1.04 ps at slow, phase margin 55.02°, worst quadrature error 1.89°, step agreement at most 4.86 %, power 33.36 mW). `vco_pushing` is a row of the project's own configuration with three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57), and it has no `out_of_reach` entry, so a release fails on it until that entry is given at review.
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 079e558 with an empty HOME, 2026-12-25, from 05:39 UTC) took 61.7 minutes (3699 s for the whole `.ci/run`) and 404.5 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 496 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3204 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 458 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 35.7, 48.3 and 55.5 CPU-minutes at slow, typical and fast, and the one at fast set the end. The run before (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
 
 ### Phase-domain model
 
