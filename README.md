@@ -104,7 +104,7 @@ Run the whole chip on transistors from the settling run's start at the typical c
 ```
 make loop-full
 ```
- To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI.
+ To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI. `make chain-margin` runs the divider chain at ss, 1.14 V, 125 °C with bcs passives with the prescaler extracted with wire resistance, a supply rail model and the railed tank's swing, in 20 MHz steps to the first miss (about 27 CPU-minutes, outside CI).
 
 ## Blocks
 
@@ -276,7 +276,7 @@ The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which C
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
-- The divider chain with the extracted prescaler counts right 4.0 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives, and 8.7 % above it at slow, against the schematic margin of about 25 % that finding R3-6 asks for (`vco_railed` and `mmd_railed` at the crossings and the `prescaler` bench, 2026-12-24; the table is in Design failures). The extraction is capacitance only, so wire resistance is not in these margins.
+- With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 0.4 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.44 GHz against 4.422 GHz, `make chain-margin`, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.78 GHz at slow, 10.5 % above the railed oscillator there (`prescaler` bench in 20 MHz steps, CI run of 2026-12-25). The repair is not built yet (Design failures, note 81).
 - Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
 - The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions. It was not rerun after the repairs.
 
