@@ -387,7 +387,7 @@ The blocks' shortest decks were run again at the four crossings of the specifica
 Sign-off
 --------
 
-The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit 079e558 with an empty HOME, 8 cores, 3699 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3204 s, the three faults were caught in 458 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0. The runs before it are described below.
+The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit 079e558 with an empty HOME, 8 cores, 3699 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3204 s, the three faults were caught in 458 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0. A second run on a clean clone of cc9f6de, which adds only the CI log's progress line (2026-12-25, from 06:50 UTC), took 3279 s, 54.7 minutes, and 356.6 CPU-minutes with the same verdicts (30 of 31 rows, 3 of 3 faults), its loop corners at 30.8, 41.9 and 48.1 CPU-minutes. The runs before it are described below.
 
 The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times. The CI run of commit 8178ab2, which holds the same circuits, benches and logic (2026-12-24, from 18:03 UTC, 5487 s), gave the same verdicts: ``SIGNOFF PASS`` for the prescaler, and ``SIGNOFF OPEN`` for the PLL with 28 of 29 rows met, ``vco_pushing`` at 134.67 MHz/V at fast the one missed, and 3 of 3 faults caught.
 

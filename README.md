@@ -242,7 +242,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 079e558 with an empty HOME, 2026-12-25, from 05:39 UTC) took 61.7 minutes (3699 s for the whole `.ci/run`) and 404.5 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 496 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3204 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 458 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 35.7, 48.3 and 55.5 CPU-minutes at slow, typical and fast, and the one at fast set the end. The run before (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 079e558 with an empty HOME, 2026-12-25, from 05:39 UTC) took 61.7 minutes (3699 s for the whole `.ci/run`) and 404.5 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 496 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3204 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 458 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 35.7, 48.3 and 55.5 CPU-minutes at slow, typical and fast, and the one at fast set the end. A second run on a clean clone of cc9f6de, which adds only the CI log's progress line (2026-12-25, from 06:50 UTC), took 3279 s, 54.7 minutes, and 356.6 CPU-minutes with the same verdicts (30 of 31 rows, 3 of 3 faults), its loop corners at 30.8, 41.9 and 48.1 CPU-minutes. The run before (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
 
 ### Phase-domain model
 
