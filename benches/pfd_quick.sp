@@ -186,7 +186,8 @@ foreach run 1 2
 
   * Read late after the later of the two edges of every cycle
   * Each cycle's threshold is its offset plus the time from the end of UP (DN for a leading
-  * divider) to the sample clock, so the thresholds come with the flags.
+  * divider) at the sample flip-flop's input to the sample clock, so the thresholds come with
+  * the flags.
   set k = 1
   set n = 1
   foreach off $offs
@@ -199,10 +200,10 @@ foreach run 1 2
       let tlate = t2 + 3.2e-9
       if $off > 0
         let tlate = tedge + 3.2e-9
-        meas tran tfall when v(up)=$vhalf fall=1 td=$&t2
+        meas tran tfall when v(xsampler.upd)=$vhalf fall=1 td=$&t2
         meas tran tsample when v(xsampler.refd)=$vhalf rise=1 td=$&t2
       else
-        meas tran tfall when v(dn)=$vhalf fall=1 td=$&tedge
+        meas tran tfall when v(xsampler.dnd)=$vhalf fall=1 td=$&tedge
         meas tran tsample when v(xsampler.divd)=$vhalf rise=1 td=$&tedge
       end
       let thr = abs($off) + (tsample - tfall)*1e9

@@ -179,7 +179,7 @@ foreach case 1 2
   set nets = ( hi pck pckn cr crn cr2 cr2l cf cfn cf2 cf2l ca cb cc cd )
   set nets = ( $nets osr osrn ra1 ra1n ra2 ra2n rb1 rb1n rb2 rb2n rc1 rc1n rc2 rc2n rd1 rd1n rd2 rd2n rn refd )
   set nets = ( $nets osd osdn da1 da1n da2 da2n db1 db1n db2 db2n dc1 dc1n dc2 dc2n dd1 dd1n dd2 dd2n dn4 divd )
-  set nets = ( $nets stop stopn lup lupn ldn ldnn )
+  set nets = ( $nets upd dnd stop stopn lup lupn ldn ldnn )
   set nets = ( $nets xtr.a xtr.b xtr.ak xtr.qk xtr2.a xtr2.b xtr2.ak xtr2.qk )
   set nets = ( $nets xtf.a xtf.b xtf.ak xtf.qk xtf2.a xtf2.b xtf2.ak xtf2.qk )
   foreach net $nets

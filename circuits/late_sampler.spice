@@ -77,7 +77,7 @@ xcd cd cf2 vdd vss sg13g2_buf_2 ; as xca
 * to 2.04 ns over 3.92 to 4.08 GHz). A single register would leave a whole period of spread.
 * The full registers reach the sample clock through a NAND and an inverter, which stand for
 * the reset path's own gates, so the flag reads the phase offset rather than UP's width, with
-* its window at 1.75 to 2.19 ns over the corners and crossings. The same NAND clears the
+* its window at 1.65 to 2.12 ns over the corners and crossings. The same NAND clears the
 * flip-flop for the next edge.
 xosr osr osrn ref hi rn vdd vss sg13g2_dfrbp_1 ; armed by the edge
 xra1 ra1 ra1n ca hi osr vdd vss sg13g2_dfrbp_1 ; held clear until armed
@@ -110,9 +110,16 @@ xid divd dn4 vdd vss sg13g2_inv_1 ; as xir
 * in place of keeping whatever it held when the clock stopped.
 xstop stop stopn ref osr hi vdd vss sg13g2_dfrbp_1 ; osr one reference period on
 
+* Delay UP and DN to the sample flip-flops
+* The buffer lowers the window by its own delay, about 90 ps at ss and -40 C, where the window's
+* top came nearest its 2.2 ns bound with the prescaler's own duty cycle. Two in series left the
+* bottom 63 ps above its 1.5 ns bound at slow, so one centres the window better.
+xbu upd up vdd vss sg13g2_buf_1 ; one kit input on UP, as the D pin was
+xbd dnd dn vdd vss sg13g2_buf_1 ; as xbu
+
 * Sample and flag
-xlup lup lupn refd up stopn vdd vss sg13g2_dfrbp_1 ; UP at the reference sample
-xldn ldn ldnn divd dn stopn vdd vss sg13g2_dfrbp_1 ; DN at the divider sample
+xlup lup lupn refd upd stopn vdd vss sg13g2_dfrbp_1 ; UP at the reference sample
+xldn ldn ldnn divd dnd stopn vdd vss sg13g2_dfrbp_1 ; DN at the divider sample
 xlate late lup ldn vdd vss sg13g2_or2_2 ; drives the logic block
 
 * Wire loads
@@ -154,4 +161,6 @@ xw41 divd vss cparasitic c=2f
 xw42 lup vss cparasitic c=2f
 xw43 ldn vss cparasitic c=2f
 xw44 stopn vss cparasitic c=3f ; to both sample flip-flops
+xw46 upd vss cparasitic c=1f
+xw48 dnd vss cparasitic c=1f
 .ends late_sampler

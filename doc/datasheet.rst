@@ -111,7 +111,7 @@ Operating modes
 
 **Loss of lock.** Four late cycles in 64, or a running count beyond ±2, clear STATUS.lock and start a new search. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count and tries twice before it sets cal_fail (state 6).
 
-**Late cycles.** ``late`` is set when UP or DN is still high 3.5 to 4 prescaler periods after its edge, which is a phase offset of 1.76 to 2.17 ns over the corners and above the in-lock range of 0.1 to 1.4 ns. Every late cycle restarts the 512-cycle lock count. So a loop whose ``late`` is set in 5 % of its cycles does not declare lock, and after three waits of 1024 cycles it ends in state 6 with cal_fail set and ``hold`` asserted, with the VCO about 11 MHz off the target. It stays in that state after ``late`` stops until you write CTRL with commit set, which starts a new search. If ``late`` stops before the third wait ends, lock follows on a later retry without a write. From a held lock, the same 5 % cleared lock after 247 cycles in the bench's case and started a new search (logic bench, case ``sparse_late``).
+**Late cycles.** ``late`` is set when UP or DN is still high 3.5 to 4 prescaler periods after its edge, which is a phase offset of 1.65 to 2.12 ns over the corners and crossings and above the in-lock range of 0.1 to 1.4 ns. Every late cycle restarts the 512-cycle lock count. So a loop whose ``late`` is set in 5 % of its cycles does not declare lock, and after three waits of 1024 cycles it ends in state 6 with cal_fail set and ``hold`` asserted, with the VCO about 11 MHz off the target. It stays in that state after ``late`` stops until you write CTRL with commit set, which starts a new search. If ``late`` stops before the third wait ends, lock follows on a later retry without a write. From a held lock, the same 5 % cleared lock after 247 cycles in the bench's case and started a new search (logic bench, case ``sparse_late``).
 
 **Hold.** ``hold`` is asserted by the sequencer during every search. The pump's output switches are then off and the filter is tied to vmid through about 35 Ω.
 
@@ -382,7 +382,7 @@ The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from th
 Crossings
 ---------
 
-The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC and the tap buffer, prescaler, MMD, QVCO, pump and PFD from 06:32 to 07:39 UTC), with every block and deck as it is now. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window lies within 1.75 to 2.19 ns with no late error at every crossing, and the slow and cold crossing, where it came nearest 2.2 ns, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
+The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC the tap buffer, prescaler, MMD, QVCO and pump from 06:32 to 07:39 UTC, and the PFD on 2026-12-25 from 10:01 to 10:45 UTC), with every block and deck as it is now. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window, with the sampler clocked by the dummy prescaler and the buffer on UP and DN, lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (``pfd_quick``, 2026-12-25, Design failures, note 91). The slow and cold crossing, where it came nearest 2.2 ns before that buffer, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
 
 Sign-off
 --------

@@ -811,6 +811,7 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 85. **PFD deck read sample clocks that had moved.** ``pfd_quick`` read ``v(xdut.refd)`` and ``v(xdut.divd)`` after the sampler became a cell of its own, where those nets sit under ``xsampler``, and reading a missing vector voids a run. Fix: the deck reads them from the sampler's instance. Found by reading, and the old deck was not run.
 86. **Prescaler-clocked PFD deck lost its time step.** With the sampler clocked by the tap buffer and the dummy prescaler at a 20 ps maximum step, the fast sweep stopped at 4.03 ns at typical and −40 °C (``vpump#branch``), and both sweeps stopped near 0.15 ns at ss, 1.14 V, −40 °C (``xtapq.tail``). On the first nanosecond at that crossing 5 ps and 10 ps passed, Gear at 20 ps passed and a 1 TΩ shunt did not help. Fix: a 10 ps step. The deck then took 16.3 CPU-minutes at typical and 16.5 at that crossing, against 7.5 with the sine clock, and it is over its budget of 2 (``signoff sim``, schematic with the extracted prescaler, 2026-12-25).
 87. **Duty deck printed under an unexpanded name.** ``pred_duty`` printed its figures as ``duty_$name_…``, because ngspice's ``echo`` does not expand a control variable inside a word. Fix: one ``echo`` line for each run. After it the deck printed ``duty_fast_mean_pct`` 56.46 and ``duty_slow_mean_pct`` 55.42 at slow (``signoff sim benches/crossings.toml pred_duty --corner slow``, 2026-12-25).
-88. **Late window past its bound with the prescaler's own duty.** With ``pred`` at 53.5 % duty at the sampler's pin at ss, 1.14 V, −40 °C, the window's top is 2.208 ns against the 2.2 ns bound (lag window 1.861 to 2.208 ns, lead 1.813 to 2.171 ns), where the sine clock gave 2.19 ns. Both PFD rows still pass there, because the flag at 2.2 ns was set in 8 of 8 cycles within the deck's setup allowance. Not repaired yet. The falling-edge clocks could come from a complementary prescaler output in place of the inverter ``xbckn``, or the pin could get a duty corrector. Runs: ``pred_duty`` at slow (56.5 and 55.4 %) and at that crossing (53.5 and 53.3 %), and ``pfd_quick`` at typical and at that crossing (``signoff sim``, 2026-12-25).
+88. **Late window past its bound with the prescaler's own duty.** With ``pred`` at 53.5 % duty at the sampler's pin at ss, 1.14 V, −40 °C, the window's top is 2.208 ns against the 2.2 ns bound (lag window 1.861 to 2.208 ns, lead 1.813 to 2.171 ns), where the sine clock gave 2.19 ns. Both PFD rows still pass there, because the flag at 2.2 ns was set in 8 of 8 cycles within the deck's setup allowance. Repaired as note 91 describes. Other repairs considered: the falling-edge clocks could come from a complementary prescaler output in place of the inverter ``xbckn``, or the pin could get a duty corrector. Runs: ``pred_duty`` at slow (56.5 and 55.4 %) and at that crossing (53.5 and 53.3 %), and ``pfd_quick`` at typical and at that crossing (``signoff sim``, 2026-12-25).
 89. **vco bench reads on unsettled bias filters.** The ``vco`` bench chains its three vtune levels in one run per band from an unpreset start, and its reads had vn 24 to 26 mV above its divider tap, while each vtune step moved vb by −9.2 mV (to 0.30 V) and +5.7 mV (to 0.80 V). A version that reads every band and level in its own run from presets of that level (bands 0 and 15 probed, the others interpolated) and fails a read with vn or vb more than 2 mV off its tap read every band 1.1 to 3.5 MHz higher (band_high 4.28874 against 4.28524 GHz, overlap 40.84 against 39.69 MHz, vtune capacitance 3 % lower), with no verdict changed. It cost 21.3 CPU-minutes at typical against 18.9, because vn still climbs for 1.5 to 4 ns after the kick and the reads must open at 5 ns, and its worst filter offset was 1.71 mV against the 2 mV check at typical, with slow and fast not run. It was not taken, so the bench's band table still reads a few MHz low. Presetting each gate node against vn, so that no charge flows into vn's 5.4 pF after the kick, is the next step. Runs: ``vco`` at typical before and after (``signoff sim``, one worker, schematic, 2026-12-25).
 90. **vtune load at 50 MHz.** The load run now drives vtune with one 50 MHz cycle over 20 ns in place of one 20 MHz cycle over 50 ns. At typical the same deck gave 0.5503 pF at 50 MHz and 0.5512 pF at 20 MHz, and the frequency shift from the early window to the load window was −1.93 MHz over 20 to 40 ns against −1.36 MHz over 20 to 70 ns, because the bias filters are still settling. The 0.57 MHz moves the fitted vctrl by about 3 mV. Runs: the ``loop`` bench's load run at typical (``signoff sim``, 2026-12-25) and a copy of its deck with the 20 MHz sine.
+91. **Late window lowered by a buffer on UP and DN.** The window of note 88 was moved down by putting one ``sg13g2_buf_1`` between UP (DN) and its sample flip-flop, so the flag now switches at the buffer's delay less of lag. ``pfd_quick`` now times each cycle's threshold from the end of UP or DN at the flip-flop's input, which is the point the flip-flop sees. At ss, 1.14 V, −40 °C the window moved from 1.813 to 2.208 ns to 1.719 to 2.115 ns. A first version with two buffers in series moved it by about 175 ps there (1.636 to 2.033 ns), but left the bottom at 1.563 ns at slow, 63 ps above the 1.5 ns below which ``late`` must stay low, and in-lock lags reach about 1.4 ns. One buffer was taken, because it leaves about 76 ps at the top and 147 ps at the bottom. With it, the window over the three corners (typical and slow also at −40 °C, which at slow is the slow and cold crossing) and the other three crossings lies within 1.647 to 2.124 ns, with ``late_errors`` 0 in every run. Runs: ``pfd_quick`` at typical, slow and fast and ``make crossings`` of ``pfd_quick`` at the fast and hot crossing and both passives crossings, first with two buffers and then with one, and ``sampler_stopped`` at typical with each (no floating node), all ``signoff sim``, schematic with the extracted prescaler, 2026-12-25. The ``loop`` bench was not rerun by hand with the buffer, so its ten-cycle run is first read in the CI run.

@@ -252,7 +252,7 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 
 ### Crossings
 
-`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, and the tap buffer, prescaler, MMD, QVCO, pump and PFD rows from 2026-12-24 06:32 to 07:39 UTC, with the blocks and decks as they are now.
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, the tap buffer, prescaler, MMD, QVCO and pump rows from 2026-12-24 06:32 to 07:39 UTC, and the PFD row from 2026-12-25 10:01 to 10:45 UTC, with the blocks and decks as they are now.
 
 | Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -260,13 +260,13 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 | Charge pump (`charge_pump_quick`) | up 259 µA, mismatch 1.9 %, met | up 332 µA, mismatch 3.2 %, met | up 309 µA, mismatch 2.9 %, met | up 302 µA, mismatch 2.1 %, met |
 | Loop filter (`loop_filter_quick`) | zero 295 kHz | zero 427 kHz | zero 427 kHz | zero 295 kHz |
 | Hold (`hold_quick`) | 8.8 mV, met | 3.1 mV, met | 3.9 mV, met | 6.2 mV, met |
-| PFD (`pfd_quick`) | window 1.81 to 2.19 ns, 0 errors, met | window 1.75 to 2.16 ns, 0 errors, met | window 1.80 to 2.17 ns, 0 errors, met | window 1.76 to 2.09 ns, 0 errors, met |
+| PFD (`pfd_quick`, 2026-12-25, the sampler on the dummy prescaler's clock) | window 1.72 to 2.11 ns, 0 errors, met | window 1.68 to 2.11 ns, 0 errors, met | window 1.66 to 2.12 ns, 0 errors, met | window 1.73 to 2.06 ns, 0 errors, met |
 | Output buffer | duty 49.2 % | duty 50.5 % | duty 49.9 % | duty 50.3 % |
 | Tap buffer and prescaler | divides by 2 and 3 at 4.5 GHz | same | same | same |
 | MMD (`mmd_quick`, with the keeper in its last cell) | 0 errors | 0 errors | 0 errors | 0 errors |
 | QVCO (`vco_quick`) | loop gain 2.83, quadrature 0.0003° | loop gain 2.68, 0.004° | loop gain 2.67, 0.001° | loop gain 3.11, 0.002° |
 
-The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which CI judges as the row `pfd_late_slow_cold`. The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The MMD, prescaler and pump decks' operating points at the slow and cold crossing needed KLU or a DC path for the late sampler's floating nodes (Design failures, notes 64, 73 and 75). The divider chain above the railed oscillator at every crossing is in Design failures (divider chain above the railed oscillator). The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
+The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which CI judges as the row `pfd_late_slow_cold`, until a buffer on UP and DN lowered it by about 90 ps there (Design failures, note 91). The MMD lost its weight-8 division at the fast and hot crossing (12 errors in 21 cycles) until a keeper was added to its last cell (Design failures, note 54), and it now counts right at all four. The MMD, prescaler and pump decks' operating points at the slow and cold crossing needed KLU or a DC path for the late sampler's floating nodes (Design failures, notes 64, 73 and 75). The divider chain above the railed oscillator at every crossing is in Design failures (divider chain above the railed oscillator). The QVCO starts within about 1 ns at every crossing, but its small-signal loop gain is below the plan's 3 at three of them.
 
 ### Known limitations
 
