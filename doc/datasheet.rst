@@ -138,103 +138,103 @@ Each row of the specification is given with its limit, its worst figure over the
      - 3.682 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of 079e558), ``vco``
+     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
    * - Highest band at 0.80 V (band_high)
      - ≥ 4.08 GHz
      - 4.221 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of 079e558), ``vco``
+     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
    * - Smallest overlap of adjacent bands (band_overlap)
      - ≥ 0 MHz
      - 33.1 MHz
      - slow
      - schematic
-     - CI run of 2026-12-25 (clean clone of 079e558), ``vco``
+     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
    * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
      - ≤ 3°
-     - 0.003°
-     - slow, fast
+     - 0.007°
+     - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of 079e558), ``vco``
+     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
    * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
      - ≤ 3°
      - 1.94°, worse half of each read
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of 079e558), ``quadrature``
+     - CI run of 2026-12-25 (clean clone of e947431), ``quadrature``
    * - Integrated jitter, 10 kHz to 100 MHz (jitter)
      - ≤ 1.5 ps at slow
      - 1.05 ps
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of 079e558), ``model``
+     - CI run of 2026-12-25 (clean clone of e947431), ``model``
    * - Reference spur (reference_spur)
      - ≤ −40 dBc at slow
      - −58.0 dBc
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of 079e558), ``model``
+     - CI run of 2026-12-25 (clean clone of e947431), ``model``
    * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
      - ≥ 50°
      - 55.0°
      - slow
      - model
-     - CI run of 2026-12-25 (clean clone of 079e558), ``model``
+     - CI run of 2026-12-25 (clean clone of e947431), ``model``
    * - Lock from cold start, band search included (lock_time)
      - ≤ 20 µs
      - 13.4 µs
      - slow
      - model and RTL
-     - CI run of 2026-12-25 (clean clone of 079e558), ``model``
+     - CI run of 2026-12-25 (clean clone of e947431), ``model``
    * - Fractional spur, word near an integer (fractional_spur, stretch)
      - ≤ −50 dBc
      - −63.5 dBc
      - fast
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of 079e558), ``model``
+     - CI run of 2026-12-25 (clean clone of e947431), ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
      - 35.6 mW
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of 079e558), ``loop``, with the late sampler in a cell of its own
+     - CI run of 2026-12-25 (clean clone of e947431), ``loop``, with the late sampler in a cell of its own
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
-     - 4.78 %
+     - 4.99 %
      - fast
      - schematic and model
-     - CI run of 2026-12-25 (clean clone of 079e558), ``loop``
+     - CI run of 2026-12-25 (clean clone of e947431), ``loop``
    * - Failed lock criteria (lock_typical, lock_corners)
      - 0
      - 0
      - every corner
      - schematic, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of 079e558), ``loop``
+     - CI run of 2026-12-25 (clean clone of e947431), ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
      - 0, 16, 0
      - no corner
      - RTL around the model's plant
-     - CI run of 2026-12-25 (clean clone of 079e558), ``logic``
+     - CI run of 2026-12-25 (clean clone of e947431), ``logic``
    * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
      - 0.432 ns setup, 0.077 ns hold
      - slow library
      - routed logic
-     - CI run of 2026-12-25 (clean clone of 079e558), ``flow``
+     - CI run of 2026-12-25 (clean clone of e947431), ``flow``
    * - Violations after detailed routing, derate (flow_violations, flow_derate)
      - 0, ≥ 5 %
      - 0, 5 %
      - no corner
      - routed logic
-     - CI run of 2026-12-25 (clean clone of 079e558), ``flow``
+     - CI run of 2026-12-25 (clean clone of e947431), ``flow``
    * - Divider chain range, modulus loop closed (prescaler_fmax)
      - ≥ 4.6 GHz
      - 4.78 GHz
      - slow
      - extracted
-     - CI run of 2026-12-25 (clean clone of 079e558), ``prescaler`` in 20 MHz steps
+     - CI run of 2026-12-25 (clean clone of e947431), ``prescaler`` in 20 MHz steps
 
 In the CI run of 2026-12-23 two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping, the ``vco`` bench at slow and the ``loop`` bench at typical. The check was mended, and those figures come from ``signoff sim`` runs of the same benches on the mended commit. The fractional spur is a stretch row and gates nothing.
 
@@ -387,7 +387,7 @@ The blocks' shortest decks were run again at the four crossings of the specifica
 Sign-off
 --------
 
-The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit 079e558 with an empty HOME, 8 cores, 3699 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3204 s, the three faults were caught in 458 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0. A second run on a clean clone of cc9f6de, which adds only the CI log's progress line (2026-12-25, from 06:50 UTC), took 3279 s, 54.7 minutes, and 356.6 CPU-minutes with the same verdicts (30 of 31 rows, 3 of 3 faults), its loop corners at 30.8, 41.9 and 48.1 CPU-minutes. The runs before it are described below.
+The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit e947431 with an empty HOME, 8 cores, from 11:52 UTC, 3636 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3187 s, the three faults were caught in 418 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. That commit holds the buffer on UP and DN before the late sampler (Design failures, note 91). The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0, and the cycle after the division by 31, not judged, lagged 1811, 1607 and 1576 ps at typical, slow and fast with ``late`` low. The runs on clean clones of 079e558 (from 05:39 UTC, 3699 s, 404.5 CPU-minutes) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC, 3279 s, 356.6 CPU-minutes), both before that buffer, gave the same verdicts (30 of 31 rows, 3 of 3 faults). The runs before them are described below.
 
 The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times. The CI run of commit 8178ab2, which holds the same circuits, benches and logic (2026-12-24, from 18:03 UTC, 5487 s), gave the same verdicts: ``SIGNOFF PASS`` for the prescaler, and ``SIGNOFF OPEN`` for the PLL with 28 of 29 rows met, ``vco_pushing`` at 134.67 MHz/V at fast the one missed, and 3 of 3 faults caught.
 
@@ -396,7 +396,7 @@ After the late flag was counted in prescaler periods and the masters were sped u
 Verification cost
 -----------------
 
-The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-25 (clean clone of 079e558) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical.
+The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-25 (clean clone of e947431, from 11:52 UTC) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical.
 
 .. list-table::
    :header-rows: 1
@@ -406,34 +406,34 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - Measured (CPU-min)
    * - ``loop``
      - 30
-     - 48.3, 35.7, 55.5
+     - 46.5, 33.9, 52.5
    * - ``vco``
      - 8
-     - 21.8, 14.6, 25.2
+     - 21.7, 14.6, 25.3
    * - ``model``
      - 6
-     - 15.4, 12.8, 14.5
+     - 15.0, 12.6, 15.9
    * - ``quadrature``
      - 1.5 a sample
-     - 1.4 to 1.6
+     - 1.3 to 1.6
    * - ``prescaler``
      - 8
-     - 6.7, 2.6, 7.2
+     - 6.4, 2.5, 6.9
    * - ``pfd_quick`` (with ss, 1.14 V, −40 °C)
      - 2
-     - 14.2, 13.8, 14.8, and 14.0
+     - 14.6, 13.9, 15.2, and 14.6
    * - ``mmd_quick``
      - 2
-     - 4.0, 3.8, 3.7
+     - 3.7, 3.6, 3.5
    * - ``vco_quick``
      - 2
-     - 1.5, 1.3, 1.9
+     - 1.7, 1.2, 1.6
    * - ``sampler_stopped``
      - 2
-     - 1.6, 1.5, 1.7
+     - 1.8, 1.4, 1.9
    * - ``tank_voltages``
      - 2
-     - 0.9, 0.6, 0.9
+     - 0.7, 0.5, 0.8
    * - ``hold_quick`` (−40 and 125 °C)
      - 2
      - 0.1 each
@@ -442,15 +442,15 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - under 0.1
    * - ``logic``
      - 1
-     - 1.2
+     - 0.8
    * - ``flow``
      - 10
-     - 7.0
+     - 7.7
    * - faults (``r1_short``, ``coupling_polarity``, ``band_neighbour``)
      - 15 in all
-     - 36.9 (31.9, 3.7, 1.3)
+     - 34.7 (29.6, 4.2, 0.9)
 
-The run took 404.5 CPU-minutes against about 220 for the budgets, and 61.7 minutes against the 30 that the specification aims at. The loop bench's ten-cycle run alone takes about 31 CPU-minutes a corner at 50 steps a VCO cycle, and the loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
+The run took 396.2 CPU-minutes against about 220 for the budgets, and 60.6 minutes against the 30 that the specification aims at. The loop bench's ten-cycle run alone took 32.3 CPU-minutes at fast at 50 steps a VCO cycle, and the loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
 
 Limitations
 -----------

@@ -176,7 +176,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - No loop run read ``late``. With the prescaler clock stopped the sampler's halving stages left ``cr`` and ``cr2`` undriven near 0.61 V and ``osr`` armed, so ``late`` kept its last value. ``pfd_quick`` judged the window with a sine squared by kit buffers, and its top at ss, 1.14 V, −40 °C was 2.19 ns against the 2.2 ns bound.
      - serious
      - The sampler is a cell of its own (``late_sampler``), wired to ref, div, UP, DN and the dummy prescaler's output. Every node of its TSPC stages has a weak keeper, and a flip-flop clocked by ref clears and holds the flag low when no sample came in a whole reference period. The ten-cycle run saves ``late`` and reads it 4.3 ns after each cycle's later edge. A cycle whose lag is under 1.5 ns must read low and one beyond 2.2 ns high, and each miss counts in ``lock_faults``. The cycle after the forced division by 31 lags about 1.8 ns, between the two bounds, so it is printed and not judged. The settling run holds the sampler's input loads, the pump decks hold its clock low, and the model's pump deck holds its input loads. ``pfd_quick`` clocks the sampler from the tap buffer and the dummy prescaler loaded as in the top, whose duty at the pin is 56.5 % at slow and 53.5 % at ss, 1.14 V, −40 °C. With that duty the window's top was 2.208 ns, 8 ps past its bound (Design failures, note 88). One ``sg13g2_buf_1`` between UP (DN) and its sample flip-flop moved the window down, and it now lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (Design failures, note 91).
-     - The ``loop`` bench's ten-cycle run at every corner, the own row ``sampler_stopped_defined`` (clock stopped low and high at every corner), and ``pfd_quick`` on the prescaler's own waveform (rows ``pfd_late_both_ways`` and ``pfd_late_slow_cold``). ``pfd_quick`` run by hand at typical, slow and fast, and at the other three crossings by ``make crossings`` (``signoff sim``, schematic with the extracted prescaler, 2026-12-25).
+     - The ``loop`` bench's ten-cycle run at every corner, the own row ``sampler_stopped_defined`` (clock stopped low and high at every corner), and ``pfd_quick`` on the prescaler's own waveform (rows ``pfd_late_both_ways`` and ``pfd_late_slow_cold``). ``pfd_quick`` run by hand at typical, slow and fast, and at the other three crossings by ``make crossings`` (``signoff sim``, schematic with the extracted prescaler, 2026-12-25). In the CI run on e947431 (2026-12-25) the ten-cycle run read ``late`` low in every judged cycle at the three corners with ``lock_faults`` 0, and the rows ``sampler_stopped_defined``, ``pfd_late_both_ways`` and ``pfd_late_slow_cold`` were met.
    * - R5-2
      - At the 1024-cycle timeout the sequencer steps one band towards the sign of the running count, which is only −1 to +1 in a loop that is locked but kept from lock by ``late``. In the logic bench's sparse-late case band 7, where 4.000 GHz lies, went to band 6, which tops out at 3984.7 MHz.
      - serious

@@ -814,6 +814,6 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 88. **Late window past its bound with the prescaler's own duty.** With ``pred`` at 53.5 % duty at the sampler's pin at ss, 1.14 V, −40 °C, the window's top is 2.208 ns against the 2.2 ns bound (lag window 1.861 to 2.208 ns, lead 1.813 to 2.171 ns), where the sine clock gave 2.19 ns. Both PFD rows still pass there, because the flag at 2.2 ns was set in 8 of 8 cycles within the deck's setup allowance. Repaired as note 91 describes. Other repairs considered: the falling-edge clocks could come from a complementary prescaler output in place of the inverter ``xbckn``, or the pin could get a duty corrector. Runs: ``pred_duty`` at slow (56.5 and 55.4 %) and at that crossing (53.5 and 53.3 %), and ``pfd_quick`` at typical and at that crossing (``signoff sim``, 2026-12-25).
 89. **vco bench reads on unsettled bias filters.** The ``vco`` bench chains its three vtune levels in one run per band from an unpreset start, and its reads had vn 24 to 26 mV above its divider tap, while each vtune step moved vb by −9.2 mV (to 0.30 V) and +5.7 mV (to 0.80 V). A version that reads every band and level in its own run from presets of that level (bands 0 and 15 probed, the others interpolated) and fails a read with vn or vb more than 2 mV off its tap read every band 1.1 to 3.5 MHz higher (band_high 4.28874 against 4.28524 GHz, overlap 40.84 against 39.69 MHz, vtune capacitance 3 % lower), with no verdict changed. It cost 21.3 CPU-minutes at typical against 18.9, because vn still climbs for 1.5 to 4 ns after the kick and the reads must open at 5 ns, and its worst filter offset was 1.71 mV against the 2 mV check at typical, with slow and fast not run. It was not taken, so the bench's band table still reads a few MHz low. Presetting each gate node against vn, so that no charge flows into vn's 5.4 pF after the kick, is the next step. Runs: ``vco`` at typical before and after (``signoff sim``, one worker, schematic, 2026-12-25).
 90. **vtune load at 50 MHz.** The load run now drives vtune with one 50 MHz cycle over 20 ns in place of one 20 MHz cycle over 50 ns. At typical the same deck gave 0.5503 pF at 50 MHz and 0.5512 pF at 20 MHz, and the frequency shift from the early window to the load window was −1.93 MHz over 20 to 40 ns against −1.36 MHz over 20 to 70 ns, because the bias filters are still settling. The 0.57 MHz moves the fitted vctrl by about 3 mV. Runs: the ``loop`` bench's load run at typical (``signoff sim``, 2026-12-25) and a copy of its deck with the 20 MHz sine.
-91. **Late window lowered by a buffer on UP and DN.** The window of note 88 was moved down by putting one ``sg13g2_buf_1`` between UP (DN) and its sample flip-flop, so the flag now switches at the buffer's delay less of lag. ``pfd_quick`` now times each cycle's threshold from the end of UP or DN at the flip-flop's input, which is the point the flip-flop sees. At ss, 1.14 V, −40 °C the window moved from 1.813 to 2.208 ns to 1.719 to 2.115 ns. A first version with two buffers in series moved it by about 175 ps there (1.636 to 2.033 ns), but left the bottom at 1.563 ns at slow, 63 ps above the 1.5 ns below which ``late`` must stay low, and in-lock lags reach about 1.4 ns. One buffer was taken, because it leaves about 76 ps at the top and 147 ps at the bottom. With it, the window over the three corners (typical and slow also at −40 °C, which at slow is the slow and cold crossing) and the other three crossings lies within 1.647 to 2.124 ns, with ``late_errors`` 0 in every run. Runs: ``pfd_quick`` at typical, slow and fast and ``make crossings`` of ``pfd_quick`` at the fast and hot crossing and both passives crossings, first with two buffers and then with one, and ``sampler_stopped`` at typical with each (no floating node), all ``signoff sim``, schematic with the extracted prescaler, 2026-12-25. The ``loop`` bench was not rerun by hand with the buffer, so its ten-cycle run is first read in the CI run.
+91. **Late window lowered by a buffer on UP and DN.** The window of note 88 was moved down by putting one ``sg13g2_buf_1`` between UP (DN) and its sample flip-flop, so the flag now switches at the buffer's delay less of lag. ``pfd_quick`` now times each cycle's threshold from the end of UP or DN at the flip-flop's input, which is the point the flip-flop sees. At ss, 1.14 V, −40 °C the window moved from 1.813 to 2.208 ns to 1.719 to 2.115 ns. A first version with two buffers in series moved it by about 175 ps there (1.636 to 2.033 ns), but left the bottom at 1.563 ns at slow, 63 ps above the 1.5 ns below which ``late`` must stay low, and in-lock lags reach about 1.4 ns. One buffer was taken, because it leaves about 76 ps at the top and 147 ps at the bottom. With it, the window over the three corners (typical and slow also at −40 °C, which at slow is the slow and cold crossing) and the other three crossings lies within 1.647 to 2.124 ns, with ``late_errors`` 0 in every run. Runs: ``pfd_quick`` at typical, slow and fast and ``make crossings`` of ``pfd_quick`` at the fast and hot crossing and both passives crossings, first with two buffers and then with one, and ``sampler_stopped`` at typical with each (no floating node), all ``signoff sim``, schematic with the extracted prescaler, 2026-12-25. The ``loop`` bench was not rerun by hand with the buffer. Its ten-cycle run was first read in the CI run on e947431 (2026-12-25), which read ``late`` low in every judged cycle at the three corners with ``lock_faults`` 0.
 
 92. **Doubled load stacks do not move the chain (R5-4).** The Via1 to Via3 stack under each load head of the prescaler was doubled, one more stack at 0.41 µm pitch, since a single stack put about 50 Ω in series with each load. The layout passed DRC and LVS (4145.1 µm²). At ss, 1.14 V, 125 °C with bcs passives, extracted with wire resistance and on the same rail model, the chain still counted right to 4.44 GHz and missed at 4.46 GHz, with word 14 again counting 32 for 30, and the rails read 1.1337 V at the prescaler and 1.1378 V at the MMD. Not taken. ``make chain-margin`` on that layout voided its drive calibration at 4.6 GHz, where dynamic and true gmin stepping met a singular matrix and source stepping then completed, so the drive was scaled from that run's own reading (0.716 V for 0.735 V) and the steps at 4.44, 4.46, 4.48 and 4.50 GHz were run by hand from the bench's step deck with gmin stepping off (3.3 CPU-minutes each). Two variants drawn before it, one with doubled drop cuts, doubled N1 gate contacts and straps stacked to Metal4 and Metal5, and then with both masters at 20 units and the converter at 24, have no figures on record, since the machine stopped before any were written down, so they do not count as attempts. Runs: ``signoff run signoff/prescaler.toml --only drc,lvs`` and ``make chain-margin`` on that layout, and the step deck by hand (2026-12-25).
