@@ -42,6 +42,9 @@ PORTS = ["inp", "inn", "p0", "mod", "out", "ibias", "vdd", "vss"]
 VSS_TOP = 1.6
 N2_BOTTOM = 2.2
 TRACK_PITCH = 0.6
+# Two cuts of 0.19 um at the 0.22 um spacing of Via1 to Via4, which halves a drop's 9 ohm cuts
+VIA_PITCH = 0.41
+DOUBLE_CUT_HEIGHT = 1.0
 B_FIRST = 7.4
 N1_TOP = 16.6
 A_FIRST = 17.8
@@ -116,17 +119,23 @@ class Sheet:
         half = 0.21 if layer == "topvia1" else 0.095
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def stack(self, x, y, low, high, inward=0):
-        """Cuts from metal low to metal high at (x, y); inner pads run 0.72 um along y, toward inward."""
+    def stack(self, x, y, low, high, inward=0, double=0):
+        """Cuts from metal low to metal high at (x, y); inner pads run 0.72 um along y, toward inward.
+
+        With double at +1 or -1 every level gets a second cut 0.41 um along y that way."""
         levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        spots = [y, y + VIA_PITCH * double] if double else [y]
         for metal in levels[:-1]:
-            self.cut(CUT_ABOVE[metal], x, y)
+            for spot in spots:
+                self.cut(CUT_ABOVE[metal], x, spot)
         for metal in (levels[0], levels[-1]):
             half = 0.105 if metal == "m1" else 0.1
-            self.rect(metal, x - half, y - 0.145, x + half, y + 0.145)
+            self.rect(metal, x - half, min(spots) - 0.145, x + half, max(spots) + 0.145)
         for metal in levels[1:-1]:
             start = y - 0.36 if inward == 0 else y - 0.145 * inward
             self.rect(metal, x - 0.1, start, x + 0.1, start + 0.72 * (inward or 1))
+            if double:
+                self.rect(metal, x - 0.1, min(spots) - 0.145, x + 0.1, max(spots) + 0.145)
 
     def vwire(self, layer, x, y1, y2, width=0.2):
         low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
@@ -134,6 +143,24 @@ class Sheet:
 
     def hwire(self, layer, y, x1, x2, width=0.3):
         self.rect(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+    def second_cut(self, x, y, layer, left, right):
+        """Add a cut beside a drop's landing along its track, where no other wire on the drop's metal is near."""
+        cut = "via2" if layer == "m2" else "via3"
+        index = self.layout.layer(*LAYERS[layer])
+        for side in sorted((1, -1), key=lambda side: abs(x + side * VIA_PITCH - (left + right) / 2)):
+            spot = x + side * VIA_PITCH
+            if not left + 0.1 <= spot <= right - 0.1:
+                continue
+            low, high = min(x, spot) - 0.1, max(x, spot) + 0.1
+            near = db.DBox(low - 0.21, y - 0.355, high + 0.21, y + 0.355)
+            others = [shape for shape in self.top.begin_shapes_rec_overlapping(index, near)
+                      if not shape.shape().dbox.transformed(shape.dtrans()).contains(db.DPoint(x, y))]
+            if others:
+                continue
+            self.cut(cut, spot, y)
+            self.rect(layer, low, y - 0.145, high, y + 0.145)
+            return
 
     def pin(self, channel, net, x, layer):
         """Land a stub of layer on the track of net, and return the track's y."""
@@ -153,6 +180,8 @@ class Sheet:
                 self.hwire("m3", y, left, right)
                 for x, layer in landings:
                     self.stack(x, y, "m3", layer) if layer != "m2" else self.cut("via2", x, y)
+                    if layer in ("m2", "m4"):
+                        self.second_cut(x, y, layer, left, right)
             for line in spans.values():
                 line.sort()
                 for (_, right, net), (left, _, other) in zip(line, line[1:]):
@@ -204,24 +233,32 @@ def mosfet(sheet, row, x, model, w, l, ng, drain, gate, source):
             raise SystemExit(f"prescaler layout: {net} has no route from its row")
         target = sheet.pin(channel, net, strip, row.layer)
         inward = -1 if y > (bottom + top) / 2 else 1
+        double = inward if height >= DOUBLE_CUT_HEIGHT else 0
         if row.layer == "m2":
-            sheet.stack(strip, y, "m1", "m2")
+            sheet.stack(strip, y, "m1", "m2", double=double)
         else:
-            sheet.stack(strip, y, "m1", "m4", inward)
+            sheet.stack(strip, y, "m1", "m4", inward, double)
         sheet.vwire(row.layer, strip, y, target)
 
     # Join the gates beside the channel side
     centre = (strips[0] + strips[-1]) / 2
     slot = min(free, key=lambda strip: abs(strip - centre)) if free else strips[-1] + 0.51
-    near, far = gate_edge + sign * 0.18, gate_edge + sign * 0.54
+    # Row N1 gates take a second row of contacts, which halves the 15 ohm of each finger's contact
+    rows = 2 if row.layer == "m2" else 1
+    near, far = gate_edge + sign * 0.18, gate_edge + sign * (0.54 + 0.34 * (rows - 1))
     sheet.rect("poly", fingers[0] - 0.15, near, fingers[-1] + 0.15, far)
     for finger in fingers:
-        sheet.rect("cont", finger - 0.08, gate_edge + sign * 0.28, finger + 0.08, gate_edge + sign * 0.44)
+        for level in range(rows):
+            low = 0.28 + 0.34 * level
+            sheet.rect("cont", finger - 0.08, gate_edge + sign * low, finger + 0.08, gate_edge + sign * (low + 0.16))
     left, right = min(fingers[0] - 0.08, slot - 0.145), max(fingers[-1] + 0.08, slot + 0.145)
-    sheet.rect("m1", left, gate_edge + sign * 0.23, right, gate_edge + sign * 0.49)
+    sheet.rect("m1", left, gate_edge + sign * 0.23, right, gate_edge + sign * (0.49 + 0.34 * (rows - 1)))
     y = gate_edge + sign * 0.36
     target = sheet.pin(row.toward, gate, slot, row.layer)
-    sheet.stack(slot, y, "m1", row.layer, -sign if row.layer != "m2" else 0)
+    # Double the row N1 gate cuts toward the channel, along their own drop. The gates of rows N2 and
+    # P are bias and slow nets, and a second cut there would crowd the channel's first track.
+    double = sign if row.layer == "m2" else 0
+    sheet.stack(slot, y, "m1", row.layer, -sign if row.layer != "m2" else 0, double)
     sheet.vwire(row.layer, slot, y, target)
     return max(strips[-1] + 0.15, right)
 
@@ -371,13 +408,17 @@ def draw(path, png=None):
     say("drawing straps, taps and wells")
     left_edge = -3.5
     right_edge += 0.5
-    for low, high in ((0.0, VSS_TOP), (VDD_BOTTOM, VDD_TOP)):
-        sheet.rect("m1", left_edge, low, right_edge, high)
-        sheet.rect("m2", left_edge, low, right_edge, high)
+    # Stack the straps up to Metal4, and vss to Metal5, to halve the drop along the row from the
+    # ports at the left end. The band's drops cross the vdd strap on Metal5.
+    for low, high, top in ((0.0, VSS_TOP, "m5"), (VDD_BOTTOM, VDD_TOP, "m4")):
+        levels = METALS[:METALS.index(top) + 1]
+        for metal in levels:
+            sheet.rect(metal, left_edge, low, right_edge, high)
         x = left_edge + 1.6
         while x < right_edge - 0.4:
             for y in (low + 0.35, low + 0.8, low + 1.25):
-                sheet.cut("via1", x, y)
+                for metal in levels[:-1]:
+                    sheet.cut(CUT_ABOVE[metal], x, y)
             x += 0.8
     sheet.pcell("ptap1", {"w": f"{right_edge - left_edge - 1.0:.2f}u", "l": "0.8u"},
                 db.DTrans(left_edge + 0.5, 0.4))
