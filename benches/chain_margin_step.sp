@@ -3,9 +3,9 @@
 .include ${netlist}
 .include ${kit}
 .option method=trap klu
-* From a failed direct solve go straight to source stepping: on the prescaler drawn with doubled
-* cuts, gmin stepping met a singular matrix in this deck's operating point, which voids the run,
-* while source stepping solved it (Design failures, note 93).
+* From a failed direct solve go straight to source stepping, as the prescaler bench does: on the
+* prescaler drawn with doubled cuts, gmin stepping met a singular matrix in this deck's operating
+* point, which voids the run, while source stepping solved it (Design failures, note 93).
 .option gminsteps=0
 .param fin=${freq} drive=${drive}
 

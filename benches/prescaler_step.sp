@@ -6,6 +6,10 @@
 .include ${fixtures}
 .include ${kit}
 .option method=trap klu
+* From a failed direct solve go straight to source stepping: with the prescaler's cuts doubled,
+* gmin stepping met a singular matrix in the preset's operating point at fast, which voids the
+* run, while source stepping solved it (Design failures, note 93).
+.option gminsteps=0
 .param fin=${freq}
 
 * feed the supplies, the prescaler on its own source for its current
