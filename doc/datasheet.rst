@@ -457,6 +457,6 @@ Limitations
 
 - The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
-- With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 0.4 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.44 GHz against 4.422 GHz, ``make chain-margin``, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.78 GHz at slow, 10.5 % above the railed oscillator there (``prescaler`` bench in 20 MHz steps, CI run of 2026-12-25). The repair is not built yet (Design failures, note 81).
+- With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 2.7 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.54 GHz against 4.422 GHz, ``make chain-margin``, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.76 GHz at slow, 10.1 % above the railed oscillator there (``prescaler`` bench in 20 MHz steps, ``signoff sim``, 2026-12-25). Doubled cuts and gate contacts in the prescaler brought the first figure up from 0.4 %, and the rest of the repair is not built yet (Design failures, notes 81 and 92 to 94).
 - ``CTRL.dither`` resets to 0, while the jitter and fractional spur figures above are taken with dither on. Set it with the first commit. With dither off the model gives about −54 to −56 dBc of fractional spur near an integer, against −62 to −67 dBc with it (figures of the design review of the finished loop, not rerun here).
 - Only the prescaler is drawn. Every other block is a schematic with estimated wire loads, and the coils are pi models with Q = 10 to 12.

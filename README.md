@@ -140,7 +140,7 @@ The feedback divider is a Vaucher chain of four ÷2/3 cells, N = 16 + 8·p3 + 4�
 
 ### Prescaler layout
 
-The prescaler is the one drawn block of ostiq. `layout/prescaler.py` draws it with `klayout.db` and the kit's own PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1 and ntap1) and the kit's inverters, and `make layout` writes `build/layout/prescaler.gds`. The NMOS stand in two rows: the mirror and the tail sources along the vss strap, and the latches, the clock amplifier, the converter and the modulus gate above them. The loads and the PMOS hang from the vdd strap. Between the rows run Metal3 channels with one track a net, and every strip drops straight onto its track. Each latch keeps its n side, its clock pair and its p side in that order, so its two signal paths mirror each other, and each load sits above its own half. The MIM capacitors (input coupling and the replica's decoupling) and the long rppd of the input bias lie above the vdd strap.
+The prescaler is the one drawn block of ostiq. `layout/prescaler.py` draws it with `klayout.db` and the kit's own PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1 and ntap1) and the kit's inverters, and `make layout` writes `build/layout/prescaler.gds`. The NMOS stand in two rows: the mirror and the tail sources along the vss strap, and the latches, the clock amplifier, the converter and the modulus gate above them. The loads and the PMOS hang from the vdd strap. Between the rows run Metal3 channels with one track a net, and every strip drops straight onto its track, with two cuts at each level where the strip is tall enough, and the gates of the upper row take two rows of poly contacts, since each cut and contact adds 9 to 15 Ω in the clock's path. The vdd strap is stacked to Metal4 and the vss strap to Metal5. Each latch keeps its n side, its clock pair and its p side in that order, so its two signal paths mirror each other, and each load sits above its own half. The MIM capacitors (input coupling and the replica's decoupling) and the long rppd of the input bias lie above the vdd strap.
 
 ![Prescaler layout](doc/prescaler_layout.png)
 
@@ -276,7 +276,7 @@ The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which C
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
 - The coil is assumed to keep Q = `{coil_q}` at 2.4 nH with 35 fF to ground at each end.
-- With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 0.4 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.44 GHz against 4.422 GHz, `make chain-margin`, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.78 GHz at slow, 10.5 % above the railed oscillator there (`prescaler` bench in 20 MHz steps, CI run of 2026-12-25). The repair is not built yet (Design failures, note 81).
+- With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 2.7 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.54 GHz against 4.422 GHz, `make chain-margin`, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.76 GHz at slow, 10.1 % above the railed oscillator there (`prescaler` bench in 20 MHz steps, `signoff sim`, 2026-12-25). Doubled cuts and gate contacts in the prescaler brought the first figure up from 0.4 %, and the rest of the repair is not built yet (Design failures, notes 81 and 92 to 94).
 - Lock is declared after 512 quiet reference cycles, so a loop railed less than about 2.3 MHz short can still be declared locked. The running count then loses it after two cycle slips.
 - The known-answer deck `benches/quadrature_detune.sp` gives 0.39° for a 0.1 % detune at typical, about a quarter of Q·ε/m² with the small-signal coupling ratio of 0.64. The sign is right in both directions. It was not rerun after the repairs.
 
