@@ -138,103 +138,103 @@ Each row of the specification is given with its limit, its worst figure over the
      - 3.682 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
    * - Highest band at 0.80 V (band_high)
      - ≥ 4.08 GHz
      - 4.221 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
    * - Smallest overlap of adjacent bands (band_overlap)
      - ≥ 0 MHz
      - 33.1 MHz
      - slow
      - schematic
-     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
    * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
      - ≤ 3°
-     - 0.007°
+     - 0.006°
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of e947431), ``vco``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
    * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
      - ≤ 3°
      - 1.94°, worse half of each read
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of e947431), ``quadrature``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``quadrature``
    * - Integrated jitter, 10 kHz to 100 MHz (jitter)
      - ≤ 1.5 ps at slow
      - 1.05 ps
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of e947431), ``model``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
    * - Reference spur (reference_spur)
      - ≤ −40 dBc at slow
      - −58.0 dBc
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of e947431), ``model``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
    * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
      - ≥ 50°
-     - 55.0°
+     - 55.1°
      - slow
      - model
-     - CI run of 2026-12-25 (clean clone of e947431), ``model``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
    * - Lock from cold start, band search included (lock_time)
      - ≤ 20 µs
      - 13.4 µs
      - slow
      - model and RTL
-     - CI run of 2026-12-25 (clean clone of e947431), ``model``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
    * - Fractional spur, word near an integer (fractional_spur, stretch)
      - ≤ −50 dBc
      - −63.5 dBc
      - fast
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of e947431), ``model``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
      - 35.6 mW
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of e947431), ``loop``, with the late sampler in a cell of its own
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``, with the late sampler in a cell of its own
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
      - 4.99 %
      - fast
      - schematic and model
-     - CI run of 2026-12-25 (clean clone of e947431), ``loop``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``
    * - Failed lock criteria (lock_typical, lock_corners)
      - 0
      - 0
      - every corner
      - schematic, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of e947431), ``loop``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
      - 0, 16, 0
      - no corner
      - RTL around the model's plant
-     - CI run of 2026-12-25 (clean clone of e947431), ``logic``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``logic``
    * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
      - 0.432 ns setup, 0.077 ns hold
      - slow library
      - routed logic
-     - CI run of 2026-12-25 (clean clone of e947431), ``flow``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``flow``
    * - Violations after detailed routing, derate (flow_violations, flow_derate)
      - 0, ≥ 5 %
      - 0, 5 %
      - no corner
      - routed logic
-     - CI run of 2026-12-25 (clean clone of e947431), ``flow``
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``flow``
    * - Divider chain range, modulus loop closed (prescaler_fmax)
      - ≥ 4.6 GHz
-     - 4.78 GHz
+     - 4.76 GHz
      - slow
      - extracted
-     - CI run of 2026-12-25 (clean clone of e947431), ``prescaler`` in 20 MHz steps
+     - CI run of 2026-12-25 (clean clone of eb1c560), ``prescaler`` in 20 MHz steps
 
 In the CI run of 2026-12-23 two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping, the ``vco`` bench at slow and the ``loop`` bench at typical. The check was mended, and those figures come from ``signoff sim`` runs of the same benches on the mended commit. The fractional spur is a stretch row and gates nothing.
 
@@ -382,12 +382,12 @@ The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from th
 Crossings
 ---------
 
-The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC the tap buffer, prescaler, MMD, QVCO and pump from 06:32 to 07:39 UTC, and the PFD on 2026-12-25 from 10:01 to 10:45 UTC), with every block and deck as it is now. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window, with the sampler clocked by the dummy prescaler and the buffer on UP and DN, lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (``pfd_quick``, 2026-12-25, Design failures, note 91). The slow and cold crossing, where it came nearest 2.2 ns before that buffer, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
+The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC the tap buffer, prescaler, MMD, QVCO and pump from 06:32 to 07:39 UTC, and the PFD on 2026-12-25 from 10:01 to 10:45 UTC), with every block and deck as it is now except the prescaler's doubled cuts and gate contacts (Design failures, note 93), which came after them and were not run at the crossings. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window, with the sampler clocked by the dummy prescaler and the buffer on UP and DN, lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (``pfd_quick``, 2026-12-25, Design failures, note 91). The slow and cold crossing, where it came nearest 2.2 ns before that buffer, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
 
 Sign-off
 --------
 
-The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit e947431 with an empty HOME, 8 cores, from 11:52 UTC, 3636 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3187 s, the three faults were caught in 418 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. That commit holds the buffer on UP and DN before the late sampler (Design failures, note 91). The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0, and the cycle after the division by 31, not judged, lagged 1811, 1607 and 1576 ps at typical, slow and fast with ``late`` low. The runs on clean clones of 079e558 (from 05:39 UTC, 3699 s, 404.5 CPU-minutes) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC, 3279 s, 356.6 CPU-minutes), both before that buffer, gave the same verdicts (30 of 31 rows, 3 of 3 faults). The runs before them are described below.
+The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit eb1c560 with an empty HOME, 8 cores, from 14:10 UTC, 3441 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3007 s, the three faults were caught in 408 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. That commit holds the buffer on UP and DN before the late sampler (Design failures, note 91) and the prescaler drawn with doubled cuts and gate contacts (note 93). The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0, and the cycle after the division by 31, not judged, lagged 1811, 1606 and 1576 ps at typical, slow and fast with ``late`` low. A run on e947431, before the cuts were doubled (from 11:52 UTC, 3636 s, 396.2 CPU-minutes), gave the same verdicts, and so did the runs on clean clones of 079e558 (from 05:39 UTC, 3699 s, 404.5 CPU-minutes) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC, 3279 s, 356.6 CPU-minutes), both before the buffer. A run on 60d2c81, with the doubled cuts but before the prescaler bench's solver path was changed, ended in ``SIGNOFF FAIL`` for the prescaler, whose preset at fast was voided by a singular matrix in gmin stepping, and was stopped (note 93). The runs before them are described below.
 
 The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times. The CI run of commit 8178ab2, which holds the same circuits, benches and logic (2026-12-24, from 18:03 UTC, 5487 s), gave the same verdicts: ``SIGNOFF PASS`` for the prescaler, and ``SIGNOFF OPEN`` for the PLL with 28 of 29 rows met, ``vco_pushing`` at 134.67 MHz/V at fast the one missed, and 3 of 3 faults caught.
 
@@ -396,7 +396,7 @@ After the late flag was counted in prescaler periods and the masters were sped u
 Verification cost
 -----------------
 
-The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-25 (clean clone of e947431, from 11:52 UTC) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical.
+The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-25 (clean clone of eb1c560, from 14:10 UTC, with ``make chain-margin`` on one core beside it for its first 37 minutes) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical.
 
 .. list-table::
    :header-rows: 1
@@ -406,34 +406,34 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - Measured (CPU-min)
    * - ``loop``
      - 30
-     - 46.5, 33.9, 52.5
+     - 42.6, 30.0, 48.7
    * - ``vco``
      - 8
-     - 21.7, 14.6, 25.3
+     - 19.5, 12.7, 22.4
    * - ``model``
      - 6
-     - 15.0, 12.6, 15.9
+     - 13.5, 11.1, 13.4
    * - ``quadrature``
      - 1.5 a sample
-     - 1.3 to 1.6
+     - 1.2 to 1.4
    * - ``prescaler``
      - 8
-     - 6.4, 2.5, 6.9
+     - 5.8, 2.8, 6.1
    * - ``pfd_quick`` (with ss, 1.14 V, −40 °C)
      - 2
-     - 14.6, 13.9, 15.2, and 14.6
+     - 13.9, 13.1, 14.4, and 13.6
    * - ``mmd_quick``
      - 2
-     - 3.7, 3.6, 3.5
+     - 3.5, 3.3, 3.5
    * - ``vco_quick``
      - 2
-     - 1.7, 1.2, 1.6
+     - 1.9, 1.3, 2.0
    * - ``sampler_stopped``
      - 2
-     - 1.8, 1.4, 1.9
+     - 1.7, 1.5, 2.0
    * - ``tank_voltages``
      - 2
-     - 0.7, 0.5, 0.8
+     - 0.7, 0.4, 0.7
    * - ``hold_quick`` (−40 and 125 °C)
      - 2
      - 0.1 each
@@ -442,15 +442,15 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - under 0.1
    * - ``logic``
      - 1
-     - 0.8
+     - 0.7
    * - ``flow``
      - 10
-     - 7.7
+     - 6.3
    * - faults (``r1_short``, ``coupling_polarity``, ``band_neighbour``)
      - 15 in all
-     - 34.7 (29.6, 4.2, 0.9)
+     - 34.4 (29.2, 4.3, 0.8)
 
-The run took 396.2 CPU-minutes against about 220 for the budgets, and 60.6 minutes against the 30 that the specification aims at. The loop bench's ten-cycle run alone took 32.3 CPU-minutes at fast at 50 steps a VCO cycle, and the loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
+The run took 362.9 CPU-minutes against about 220 for the budgets, and 57.4 minutes against the 30 that the specification aims at. The loop bench's ten-cycle run alone took 30.6 CPU-minutes at fast at 50 steps a VCO cycle, and the loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
 
 Limitations
 -----------

@@ -818,6 +818,6 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 
 92. **Doubled load stacks do not move the chain (R5-4).** The Via1 to Via3 stack under each load head of the prescaler was doubled, one more stack at 0.41 µm pitch, since a single stack put about 50 Ω in series with each load. The layout passed DRC and LVS (4145.1 µm²). At ss, 1.14 V, 125 °C with bcs passives, extracted with wire resistance and on the same rail model, the chain still counted right to 4.44 GHz and missed at 4.46 GHz, with word 14 again counting 32 for 30, and the rails read 1.1337 V at the prescaler and 1.1378 V at the MMD. Not taken. ``make chain-margin`` on that layout voided its drive calibration at 4.6 GHz, where dynamic and true gmin stepping met a singular matrix and source stepping then completed, so the drive was scaled from that run's own reading (0.716 V for 0.735 V) and the steps at 4.44, 4.46, 4.48 and 4.50 GHz were run by hand from the bench's step deck with gmin stepping off (3.3 CPU-minutes each). Two variants drawn before it were run after it, and notes 93 and 94 give them. Runs: ``signoff run signoff/prescaler.toml --only drc,lvs`` and ``make chain-margin`` on that layout, and the step deck by hand (2026-12-25).
 
-93. **Doubled cuts and gate contacts (R5-4).** Magic's extraction puts 9 Ω on each cut from Via1 to Via4 and 15 Ω on each poly contact, and from the clock amplifier's drains to the latch gates ``ckp`` read 46 to 58 Ω and ``ckn`` 48 to 59 Ω (a solve of the extracted resistor network), about 28 Ω of it in each latch's gate drop, 12 Ω in the amplifier's drain drops and 15 Ω along the Metal3 track. Every drop from a strip at least 1 µm tall now takes a second cut at each level, 0.41 µm along the drop, every landing on a Metal2 or Metal4 stub takes a second Via2 or Via3 along its track where no other wire is near, the gates of row N1 take a second row of poly contacts and a second cut to Metal2, and the straps are stacked to Metal4 (vdd) and Metal5 (vss). The clock then reads 30 to 42 Ω and 32 to 43 Ω. The area stays 4145.1 µm², and DRC and LVS pass. At ss, 1.14 V, 125 °C with bcs passives, on the same rail model and drive, the chain counts right to 4.54 GHz and misses at 4.56 GHz, where word 14 counts 32 for 30 and word 15 33 for 31: 2.7 % above the railed oscillator's 4.422 GHz, against 0.4 % before. Taken. With capacitance only, the ``prescaler`` bench at slow counts right to 4.76 GHz, against 4.78 GHz before, because the doubled cuts add capacitance. On this layout the chain margin deck's drive calibration, and in the CI run on 60d2c81 the ``prescaler`` bench's preset at fast, met a singular matrix in dynamic and in true gmin stepping, which voids the run, and source stepping then solved it. Both decks now go from a failed direct solve straight to source stepping (``gminsteps=0``), as the loop's fit deck already does, and the ``prescaler`` bench at fast then counted right to 6.0 GHz, the sweep's end. Runs: ``signoff run signoff/prescaler.toml --only drc,lvs``, the step deck by hand at 4.46 to 4.60 GHz with gmin stepping off (2.8 to 3.0 CPU-minutes a step), ``make chain-margin``, and ``signoff sim signoff/prescaler.toml prescaler`` at slow and, after the change of solver path, at fast (2026-12-25).
+93. **Doubled cuts and gate contacts (R5-4).** Magic's extraction puts 9 Ω on each cut from Via1 to Via4 and 15 Ω on each poly contact, and from the clock amplifier's drains to the latch gates ``ckp`` read 46 to 58 Ω and ``ckn`` 48 to 59 Ω (a solve of the extracted resistor network), about 28 Ω of it in each latch's gate drop, 12 Ω in the amplifier's drain drops and 15 Ω along the Metal3 track. Every drop from a strip at least 1 µm tall now takes a second cut at each level, 0.41 µm along the drop, every landing on a Metal2 or Metal4 stub takes a second Via2 or Via3 along its track where no other wire is near, the gates of row N1 take a second row of poly contacts and a second cut to Metal2, and the straps are stacked to Metal4 (vdd) and Metal5 (vss). The clock then reads 30 to 42 Ω and 32 to 43 Ω. The area stays 4145.1 µm², and DRC and LVS pass. At ss, 1.14 V, 125 °C with bcs passives, on the same rail model and drive, the chain counts right to 4.54 GHz and misses at 4.56 GHz, where word 14 counts 32 for 30 and word 15 33 for 31: 2.7 % above the railed oscillator's 4.422 GHz, against 0.4 % before. Taken. With capacitance only, the ``prescaler`` bench at slow counts right to 4.76 GHz, against 4.78 GHz before, because the doubled cuts add capacitance. On this layout the chain margin deck's drive calibration, and in the CI run on 60d2c81 the ``prescaler`` bench's preset at fast, met a singular matrix in dynamic and in true gmin stepping, which voids the run, and source stepping then solved it. Both decks now go from a failed direct solve straight to source stepping (``gminsteps=0``), as the loop's fit deck already does, and the ``prescaler`` bench at fast then counted right to 6.0 GHz, the sweep's end. Runs: ``signoff run signoff/prescaler.toml --only drc,lvs``, the step deck by hand at 4.46 to 4.60 GHz with gmin stepping off (2.8 to 3.0 CPU-minutes a step), ``make chain-margin`` (2026-12-25, 13:18 to 14:47 UTC beside a CI run, 50.9 CPU-minutes: ``margin_pct`` 2.66, the prescaler's rail at 1.1338 V on average and 1.1212 V at its lowest, the divider at 4.46 mA), and ``signoff sim signoff/prescaler.toml prescaler`` at slow and, after the change of solver path, at fast (2026-12-25).
 
 94. **Faster masters and converter miscount (R5-4).** On the layout of note 93, both masters were given 20 units (0.75 mA) into loads shortened to 1.47 µm to keep the swing, and the converter 24 units, so that master 2 flips sooner in the phase that takes ``en`` and the converter slews into the ``sg13g2_inv_8`` faster. The chain then miscounted at every step run, 4.40, 4.48, 4.56, 4.60, 4.64 and 4.68 GHz, with 31 to 72 input periods for division cycles of 23 to 31, and the area grew to 4421.7 µm². The cause was not analysed, and it was not taken. Runs: DRC and LVS as in note 93, and the step deck by hand with gmin stepping off (2026-12-25).

@@ -19,28 +19,28 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit e947431 with an empty HOME, 8 cores, from 11:52 UTC, 3636 s; `signoff run` on both configurations), with the late sampler in a cell of its own, a buffer on UP and DN before it, and `late` read in the ten-cycle run, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit eb1c560 with an empty HOME, 8 cores, from 14:10 UTC, 3441 s; `signoff run` on both configurations), with the late sampler in a cell of its own, a buffer on UP and DN before it, `late` read in the ten-cycle run and the prescaler drawn with doubled cuts, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
 | Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 | 4.221 | schematic, `vco` |
 | Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 | 42.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.007 | 0.003 | 0.004 | schematic, extracted prescalers, `vco` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.006 | 0.004 | 0.002 | schematic, extracted prescalers, `vco` |
 | Quadrature error, worst of 12 mismatch samples, worse half of each read (quadrature_error) | ≤ 3° | 1.94 | | | schematic, extracted prescalers, `quadrature` |
 | Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.05 | 1.36 | model, extracted prescaler, `model` |
 | Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.6 | −58.0 | −52.1 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.0 | 58.2 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.1 | 58.2 | model, `model` |
 | Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.5 | −64.3 | −63.5 | model, extracted prescaler, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.5 | −64.2 | −63.5 | model, extracted prescaler, `model` |
 | Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
 | Power in lock, buffers included (power) | ≤ 90 mW | 35.6 | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.47 | 3.47 | 4.99 | schematic and model, `loop` |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.05 | 3.47 | 4.99 | schematic and model, `loop` |
 | Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 | | | RTL and plant, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
 | Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
 | Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
-| Quadrature error of band 8 after one kick, worse of the reads from 5 and 7 ns (own row quadrature_quick) | ≤ 3° | 0.0035 | 0.0035 | 0.0026 | schematic, extracted prescalers, `vco_quick` |
+| Quadrature error of band 8 after one kick, worse of the reads from 5 and 7 ns (own row quadrature_quick) | ≤ 3° | 0.0023 | 0.0039 | 0.0022 | schematic, extracted prescalers, `vco_quick` |
 | **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.9** | 5.9 | **134.7** | schematic, `vco` |
 | Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
 | Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
@@ -48,7 +48,7 @@ The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
 | `late` errors at ss, 1.14 V, −40 °C (own row pfd_late_slow_cold) | 0 | | 0 | | schematic, `pfd_quick` |
 | Count errors with P stepped late in the cycle (own row mmd_word_latch) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `mmd_quick` |
-| Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.78 | 6.0 (sweep end) | extracted prescaler, `prescaler` |
+| Divider chain range, modulus loop closed (row prescaler_fmax, own configuration) | ≥ 4.6 GHz | 6.0 (sweep end) | 4.76 | 6.0 (sweep end) | extracted prescaler, `prescaler` |
 | `late` sampler defined with its clock stopped (own row sampler_stopped_defined) | 0 | 0 | 0 | 0 | schematic, `sampler_stopped` |
 | Flip-flop clock pin stand-in against the kit flip-flop (own row clock_load_match) | 0.95 to 1.05 | 1.004 | 0.984 | 1.001 | schematic, `clock_load` |
 
@@ -58,9 +58,9 @@ Other figures of the same run:
 |---|---|---|---|---|
 | Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9) | 181.4 (band 10) | schematic, `vco` |
 | vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
-| Spread of the divider delay over P = 7 to 15 (ps) | 0.48 | 0.93 | 0.24 | extracted prescaler, `model` divider deck |
-| Operating band, fitted Kvco (MHz/V), vtune load at 50 MHz (pF) | 9, 188.6, 0.55 | 9, 195.7, 0.54 | 10, 187.6, 0.59 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.50, 701 | 0.70, 701 | 0.38, 676 | schematic, extracted prescaler, `loop` settling run |
+| Spread of the divider delay over P = 7 to 15 (ps) | 0.52 | 0.91 | 0.29 | extracted prescaler, `model` divider deck |
+| Operating band, fitted Kvco (MHz/V), vtune load at 50 MHz (pF) | 9, 188.7, 0.55 | 9, 195.9, 0.54 | 10, 187.6, 0.59 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.50, 701 | 0.70, 700 | 0.38, 676 | schematic, extracted prescaler, `loop` settling run |
 | Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 233 | 364 / 324 | schematic, `loop` ten-cycle run |
 | Power in lock (mW) | 35.6 | 27.5 | 45.3 | schematic, extracted prescalers, `loop` ten-cycle run |
 | Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 50.05 %, 0.02 to 0.04 ps, 34.1 and 28.7 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
@@ -148,9 +148,9 @@ The picture was drawn by `make doc/prescaler_layout.png` (`layout/prescaler.py -
 
 | Figure | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|
-| Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` in the CI runs of 2026-12-22 and 2026-12-23 |
-| DRC errors (kit KLayout deck), LVS | 0, 67 devices and 8 ports match | | | layout, same run |
-| Highest input frequency at which the chain counts every cycle right (row `prescaler_fmax`, at least 4.6 GHz) | 6.0 GHz (sweep end) | 4.7 GHz | 6.0 GHz (sweep end) | extracted layout, `prescaler` bench, `signoff run -j 1 signoff/prescaler.toml` of 2026-12-24 |
+| Area, bounding box (`prescaler.area_um2`) | 4145.1 µm² | | | layout, `signoff run signoff/prescaler.toml` in the CI run of 2026-12-25 on eb1c560 |
+| DRC errors (kit KLayout deck), LVS | 0, devices and ports match | | | layout, same run |
+| Highest input frequency at which the chain counts every cycle right (row `prescaler_fmax`, at least 4.6 GHz) | 6.0 GHz (sweep end) | 4.76 GHz | 6.0 GHz (sweep end) | extracted layout, `prescaler` bench in 20 MHz steps, same run |
 
 That run ended in `SIGNOFF PASS`. Before the masters were sped up, the bench timed a free-running divide by 3 (5.8, 5.0 and 6.6 GHz), which the modulus loop through the MMD does not reach. The extraction is capacitance only (`parasitics = "c"`), so wire resistance is not in these figures.
 
@@ -242,7 +242,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit e947431 with an empty HOME, 2026-12-25, from 11:52 UTC) took 60.6 minutes (3636 s for the whole `.ci/run`) and 396.2 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 497 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3187 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 418 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 33.9, 46.5 and 52.5 CPU-minutes at slow, typical and fast, and the one at fast set the end. Two runs before it, on clean clones of 079e558 (from 05:39 UTC) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC), both without the buffer on UP and DN, took 3699 s and 404.5 CPU-minutes and 3279 s and 356.6 CPU-minutes with the same verdicts (30 of 31 rows, 3 of 3 faults). The run before those (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit eb1c560 with an empty HOME, 2026-12-25, from 14:10 UTC) took 57.4 minutes (3441 s for the whole `.ci/run`) and 362.9 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. `make chain-margin` ran beside it on one core for its first 37 minutes. pytest passed 497 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3007 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 408 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 30.0, 42.6 and 48.7 CPU-minutes at slow, typical and fast, and the one at fast set the end. A run on e947431, before the prescaler's cuts were doubled (from 11:52 UTC), took 3636 s and 396.2 CPU-minutes, and two runs before the buffer on UP and DN, on clean clones of 079e558 (from 05:39 UTC) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC), took 3699 s and 404.5 CPU-minutes and 3279 s and 356.6 CPU-minutes, all with the same verdicts (30 of 31 rows, 3 of 3 faults). The run before those (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
 
 ### Phase-domain model
 
@@ -252,7 +252,7 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 
 ### Crossings
 
-`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, the tap buffer, prescaler, MMD, QVCO and pump rows from 2026-12-24 06:32 to 07:39 UTC, and the PFD row from 2026-12-25 10:01 to 10:45 UTC, with the blocks and decks as they are now.
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, the tap buffer, prescaler, MMD, QVCO and pump rows from 2026-12-24 06:32 to 07:39 UTC, and the PFD row from 2026-12-25 10:01 to 10:45 UTC, with the blocks and decks as they are now except the prescaler's doubled cuts and gate contacts (Design failures, note 93), which came after them and were not run at the crossings.
 
 | Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
