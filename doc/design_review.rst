@@ -190,7 +190,7 @@ The plan of ostiq was reviewed before design work by readers who had only the re
    * - R5-4
      - The 4.0 % margin of the divider chain above the railed oscillator at ss, 1.14 V, 125 °C with bcs passives came from a capacitance-only extraction, ideal supplies, a fixed 0.5 V drive and 100 MHz steps.
      - serious
-     - The run was made with those conditions removed, and the margin is 0.4 % (4.44 GHz counted right against 4.422 GHz, first miss 4.46 GHz). Wire resistance takes the chain to 4.50 GHz with ideal supplies, and the prescaler's rail drop takes the rest (Design failures, note 81). A second via stack under each load head of the prescaler left the chain at 4.44 GHz (Design failures, note 92). Doubled cuts and gate contacts with stacked straps cut the clock's wire resistance from 46 to 59 Ω to 30 to 43 Ω and brought the chain to 4.54 GHz, 2.7 % above the railed oscillator, and were taken (note 93). Faster masters and converter miscounted (note 94). The margin is still short of R3-6's 25 %, and a stiffer rail, wider tracks or a lower top band is not built yet.
+     - The run was made with those conditions removed, and on the first layout the margin was 0.4 % (4.44 GHz counted right against 4.422 GHz, first miss 4.46 GHz). Wire resistance takes the chain to 4.50 GHz with ideal supplies, and the prescaler's rail drop takes the rest (Design failures, note 81). A second via stack under each load head of the prescaler left the chain at 4.44 GHz (Design failures, note 92). Doubled cuts and gate contacts with stacked straps cut the clock's wire resistance from 46 to 59 Ω to 30 to 43 Ω and brought the chain to 4.54 GHz, 2.7 % above the railed oscillator, and were taken (note 93). Faster masters and converter miscounted (note 94). The margin is still short of R3-6's 25 %, and a stiffer rail, wider tracks or a lower top band is not built yet.
      - ``make chain-margin`` (2026-12-25, before and after the cuts were doubled): the prescaler extracted with wire resistance, a rail model on the prescaler and MMD supplies, the tap buffer driven at the swing that ``vco_railed`` measures at that crossing, and 20 MHz steps from 4.4 GHz to the first miss. It stands in ``signoff/pending`` (``prescaler-speed-margin``).
    * - R5-5
      - The late sampler draws about 1.3 mA at fvco/2 and fvco/4 on the PFD's supply, and with a fractional word the reference edge walks across the prescaler clock's phase, so a supply-borne change in the reference-to-UP delay becomes a timing error at the fractional offset. Every bench has ideal supplies.
