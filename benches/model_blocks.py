@@ -706,12 +706,12 @@ def divider_delays(vco_edges, div_edges, period):
     return {word: float(np.mean(delays)) for word, delays in sorted(found.items())}
 
 
-def measure_divider(env):
-    """Divider delay at each word P = 7..15 with a 4 GHz tank-like drive.
+def measure_divider(env, words=DIVIDER_WORDS):
+    """Divider delay at each word (P = 7..15 unless given) with a 4 GHz tank-like drive.
 
     The words run downwards, so the last and longest wait is for the shortest cycle."""
-    spice.say("model: divider delays for P = 7..15")
-    words = list(DIVIDER_WORDS)
+    words = sorted(words, reverse=True)
+    spice.say(f"model: divider delays for P = {words[-1]}..{words[0]}")
     bits, stop = word_sources(words, env["vdd"])
     simulate(env, "divider", {"freq": f"{DIVIDER_FREQ:g}", "stop": f"{stop:.6g}",
                               "tmax": f"{1 / (30 * DIVIDER_FREQ):.4g}",

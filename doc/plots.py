@@ -77,6 +77,41 @@ def lock_transient(corner, run, label):
     print(f"plots: wrote {output}")
 
 
+KEPT_BAND_RUNS = (("typical", "typical"), ("slow", "slow"), ("fast", "fast"),
+                  ("fast_temp_125.0_vdd_1.14", "ff, 1.14 V, 125 C"),
+                  ("fast_temp_125.0_vdd_1.26", "ff, 1.26 V, 125 C"),
+                  ("slow_temp_-40.0", "ss, 1.14 V, -40 C"))
+
+
+def kept_band_curves(run, label):
+    figure, panels = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=100, sharey=True)
+    for axes, (folder, title) in zip(panels.flat, KEPT_BAND_RUNS):
+        rows = read_csv(bench_folder(run, "band_margin", folder) / "curves.csv")
+        for band in sorted({int(row["band"]) for row in rows}):
+            points = sorted((float(row["vctrl_v"]), float(row["freq_mhz"]) / 1e3)
+                            for row in rows if int(row["band"]) == band)
+            if len(points) > 1:
+                axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=2.5,
+                          linewidth=1)
+                axes.annotate(str(band), points[-1], xytext=(3, -3), textcoords="offset points", fontsize=7)
+        axes.axhspan(3.92, 4.08, color="0.9", zorder=0)
+        for edge in (0.30, 0.80):
+            axes.axvline(edge, color="0.5", linewidth=0.8, linestyle=":")
+        axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=8)
+    for axes in panels[1]:
+        axes.set_xlabel("vctrl (V)", fontsize=9)
+    for axes in panels[:, 0]:
+        axes.set_ylabel("frequency (GHz)", fontsize=9)
+    figure.suptitle(f"Bands the search can keep, read at fixed vctrl, schematic ({label})\n"
+                    "shaded: 3.92 to 4.08 GHz, dotted: the pump's window", fontsize=10)
+    figure.tight_layout()
+    output = ROOT / "doc" / "kept_band_curves.png"
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def phase_noise(corner, run, label):
     import json
     sys.path.insert(0, str(ROOT))
@@ -93,6 +128,10 @@ def phase_noise(corner, run, label):
 
 # Plot from `signoff sim` folders by default, or from a `signoff run` folder given with its label
 if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "kept-bands":
+        run = sys.argv[2] if len(sys.argv) > 2 else "sim"
+        kept_band_curves(run, sys.argv[3] if len(sys.argv) > 3 else "signoff sim")
+        sys.exit(0)
     if len(sys.argv) > 1 and sys.argv[1] == "phase-noise":
         corner = sys.argv[2] if len(sys.argv) > 2 else "slow"
         run = sys.argv[3] if len(sys.argv) > 3 else "sim"

@@ -182,9 +182,18 @@ def check(params, keys=None):
 
 
 def check_loop(params, point):
-    """Check the figures that the loop gain of one point needs."""
-    check(params, LOOP_KEYS)
-    _check_point(_Checker(params), point, "point")
+    """Check the figures that the loop gain of one point needs.
+
+    The loop takes the divider delay at the point's mean word alone, so the table need only hold
+    the words either side of it.
+    """
+    check(params, [key for key in LOOP_KEYS if key != "div_delay_s"])
+    checker = _Checker(params)
+    _check_point(checker, point, "point")
+    words, _ = checker.curve("div_delay_s", "p", "delay_s", y_positive=True)
+    word = divide_ratio(params, point) - 16
+    if not words[0] <= word <= words[-1]:
+        checker.fail("params['div_delay_s']['p']", f"does not reach the point's mean word {word:.3f}")
     return params
 
 

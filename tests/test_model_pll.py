@@ -177,3 +177,25 @@ def test_sampled_loop_agrees_with_step_response():
     error = np.max(np.abs(sampled - continuous))
     print(f"sampled against continuous loop: {error * 1e12:.2f} ps worst on a 100 ps step")
     assert error < 10e-12
+
+
+def test_margin_needs_only_the_words_about_the_point():
+    params = synthetic()
+    point = params["operating_points"][1]
+    word = point["f_hz"] / params["f_ref_hz"] - 16
+    low = int(math.floor(word))
+    full, _ = pll.point_margin(params, point)
+
+    # the two words either side of the mean word give the same margin
+    table = params["div_delay_s"]
+    pair = [table["p"].index(low), table["p"].index(low + 1)]
+    params["div_delay_s"] = {"p": [table["p"][k] for k in pair], "delay_s": [table["delay_s"][k] for k in pair]}
+    assert pll.point_margin(params, point)[0] == pytest.approx(full, abs=1e-9)
+
+    # words that miss the point's mean word are refused
+    params["div_delay_s"] = {"p": [low - 3, low - 2], "delay_s": table["delay_s"][:2]}
+    with pytest.raises(ValueError, match="mean word"):
+        pll.point_margin(params, point)
+    del params["div_delay_s"]
+    with pytest.raises(ValueError, match="div_delay_s"):
+        pll.point_margin(params, point)
