@@ -40,10 +40,20 @@ xnn tp gnl cap_cmim w=6u l=6u
 xrcp gpl vn vss rppd w=0.5u l=3.6u                              ; 2k, settles in 9 ns, 3 % of the tank loss
 xrcn gnl vn vss rppd w=0.5u l=3.6u
 
-* divide vdd for the gate biases, 0.77 vdd and 0.7 vdd
-xrba vdd vbr vss rppd w=0.5u l=44u
-xrbb vbr vnr vss rppd w=0.5u l=13.5u
-xrbc vnr vss vss rppd w=0.5u l=135u                             ; about 12 uA in the string
+* bias the varactor gates one replica Vgs above the middle of the control window
+* The replica has the varactor's fingers and length and its source near vmid, so vb follows the
+* varactor's threshold and the steep part of every band stays near vmid over process and
+* temperature. A fixed share of vdd does not.
+xmrs rsink ibias vss vss sg13_lv_nmos w=2u l=1u                 ; about 16 uA from ibias
+xmrp rsink rsink vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
+xmrq vbr rsink vdd vdd sg13_lv_pmos w=2u l=0.5u                 ; a third, 5.7 uA, 5.3 uA with 0.14 V left at 1.14 V
+xmrv vbr vbr vrep vss sg13_lv_nmos w=4u l=0.5u ng=2             ; 2 um fingers, L of the varactor
+
+* divide vdd for the NMOS gate bias and the replica's source, 0.7 vdd and 0.47 vdd
+* The replica current is k vdd / R like the divider's, so vrep stays a share of vdd.
+xrba vdd vnr vss rppd w=0.5u l=58u
+xrbb vnr vrep vss rppd w=0.5u l=45u
+xrbc vrep vss vss rppd w=0.5u l=62u                             ; about 20k seen at vrep, 14 uA in the string
 
 * filter the biases well below the loop bandwidth
 * Unfiltered, supply ripple on these biases pushed the frequency by about 200 MHz/V. The filters
@@ -54,7 +64,6 @@ xcfb vb vss cap_cmim w=60u l=60u                                ; 5.4 pF, no gat
 xcfn vn vss cap_cmim w=60u l=60u
 
 * hang the varactors on the tank through coupling caps
-* vb puts the steepest part of the C-V curve near vtune = 0.55 V with the tank swing on the gate.
 * The gate bias resistor is kept at 1.5k so that the gates settle within 3 ns of a vtune step.
 xccp tp vgp cap_cmim w=12u l=12u                                ; Kvco with the 2.4 nH coil
 xccn tn vgn cap_cmim w=12u l=12u
@@ -79,6 +88,8 @@ xwvb vb vss cparasitic c=2f
 xwvn vn vss cparasitic c=2f
 xwvbr vbr vss cparasitic c=2f
 xwvnr vnr vss cparasitic c=2f
+xwrs rsink vss cparasitic c=2f
+xwrep vrep vss cparasitic c=2f
 xwib ibias vss cparasitic c=2f
 xwvt vtune vss cparasitic c=2f
 .ends vco_core

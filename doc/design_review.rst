@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, a reading of the first closed loop added R3-1 to R3-10, a reading of the finished loop added R4-1 to R4-9, and a reading of the crossings repair added R5-1 to R5-5. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan of ostiq was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added the cases R2-1 and R2-2, a reading of the first closed loop added R3-1 to R3-10, a reading of the finished loop added R4-1 to R4-9, a reading of the crossings repair added R5-1 to R5-5, and runs of the tuning curves at the crossings added R6-1. The table keeps each finding with the case that fails, its severity, the fix that is now in the design or the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The plan of ostiq was reviewed before design work by readers who had only the re
      - serious until measured
      - Put the sampler on its own decoupled rail, or measure the reference-to-UP delay over eight prescaler phases with a rail model and carry it into the fractional spur. Not done yet.
      - That measurement at slow and fast. It stands in ``signoff/pending`` (``review-R5-5``).
+   * - R6-1
+     - At ff, 125 °C and ss, 1.14 V, −40 °C the kept band locked on a flat end of its tuning curve (35 to 45°).
+     - serious
+     - Varactor gates biased from a replica.
+     - Rows ``kept_band_margin`` and ``kept_band_reach`` with their crossings.
 
 Register staging
 ----------------

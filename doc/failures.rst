@@ -821,3 +821,10 @@ These came up while each bench was brought towards its CPU budget (Architecture,
 93. **Doubled cuts and gate contacts (R5-4).** Magic's extraction puts 9 Ω on each cut from Via1 to Via4 and 15 Ω on each poly contact, and from the clock amplifier's drains to the latch gates ``ckp`` read 46 to 58 Ω and ``ckn`` 48 to 59 Ω (a solve of the extracted resistor network), about 28 Ω of it in each latch's gate drop, 12 Ω in the amplifier's drain drops and 15 Ω along the Metal3 track. Every drop from a strip at least 1 µm tall now takes a second cut at each level, 0.41 µm along the drop, every landing on a Metal2 or Metal4 stub takes a second Via2 or Via3 along its track where no other wire is near, the gates of row N1 take a second row of poly contacts and a second cut to Metal2, and the straps are stacked to Metal4 (vdd) and Metal5 (vss). The clock then reads 30 to 42 Ω and 32 to 43 Ω. The area stays 4145.1 µm², and DRC and LVS pass. At ss, 1.14 V, 125 °C with bcs passives, on the same rail model and drive, the chain counts right to 4.54 GHz and misses at 4.56 GHz, where word 14 counts 32 for 30 and word 15 33 for 31: 2.7 % above the railed oscillator's 4.422 GHz, against 0.4 % before. Taken. With capacitance only, the ``prescaler`` bench at slow counts right to 4.76 GHz, against 4.78 GHz before, because the doubled cuts add capacitance. On this layout the chain margin deck's drive calibration, and in the CI run on 60d2c81 the ``prescaler`` bench's preset at fast, met a singular matrix in dynamic and in true gmin stepping, which voids the run, and source stepping then solved it. Both decks now go from a failed direct solve straight to source stepping (``gminsteps=0``), as the loop's fit deck already does, and the ``prescaler`` bench at fast then counted right to 6.0 GHz, the sweep's end. Runs: ``signoff run signoff/prescaler.toml --only drc,lvs``, the step deck by hand at 4.46 to 4.60 GHz with gmin stepping off (2.8 to 3.0 CPU-minutes a step), ``make chain-margin`` (2026-12-25, 13:18 to 14:47 UTC beside a CI run, 50.9 CPU-minutes: ``margin_pct`` 2.66, the prescaler's rail at 1.1338 V on average and 1.1212 V at its lowest, the divider at 4.46 mA), and ``signoff sim signoff/prescaler.toml prescaler`` at slow and, after the change of solver path, at fast (2026-12-25).
 
 94. **Faster masters and converter miscount (R5-4).** On the layout of note 93, both masters were given 20 units (0.75 mA) into loads shortened to 1.47 µm to keep the swing, and the converter 24 units, so that master 2 flips sooner in the phase that takes ``en`` and the converter slews into the ``sg13g2_inv_8`` faster. The chain then miscounted at every step run, 4.40, 4.48, 4.56, 4.60, 4.64 and 4.68 GHz, with 31 to 72 input periods for division cycles of 23 to 31, and the area grew to 4421.7 µm². The cause was not analysed, and it was not taken. Runs: DRC and LVS as in note 93, and the step deck by hand with gmin stepping off (2026-12-25).
+
+Phase margin with the kept band
+-------------------------------
+
+95. **Kept band locks on a flat end of its tuning curve (R6-1).** The ``model`` bench judges the phase margin at 3.92, 4.00 and 4.08 GHz in the band nearest each by exact frequency, at the three corners only. The ``band_margin`` bench takes every band that the search can keep for each target from 3.92 to 4.08 GHz in 1 MHz steps (each count its floor or one more, the logic's own tie rule) and reads those bands at fixed vctrl in 50 mV steps. With the varactor gates at 0.77·vdd it gave 45.2° at ff, 1.14 V, 125 °C (3930 MHz in band 8 at 0.311 V, 47 MHz/V), 41.5° at ff, 1.26 V, 125 °C (4022 MHz in band 12 at 0.309 V, 33 MHz/V) and 35.1° at ss, 1.14 V, −40 °C (3959 MHz in band 7 at 0.766 V, 17 MHz/V), with 8, 4 and 1 targets reached only outside 0.30 to 0.80 V or not at all. Cause: the varactor's C-V step sits where its Vgs reaches about its threshold, 0.347 V at typical, 0.238 V at ff and 125 °C and 0.428 V at ss and −40 °C (a single varactor at 4 GHz, small signal, vtune swept), so a gate bias of a fixed share of vdd moved the steep region 0.13 V above vmid and 0.1 V below it. One count of the search is 15.4 MHz and reads one high or low with the window's phase, so near the midpoint between two bands the search keeps, in a share of starts, the band that must reach across its flat side. Fix: vb is one Vgs of a replica above a tap near vmid (``circuits/vco_core.spice``). The replica is a diode-connected sg13_lv_nmos with the varactor's 2 µm fingers and 0.5 µm length at about 5.7 µA, a third of a 2/1 µm mirror of ``ivco``, and its source sits on the divider that also gives vn, at 0.47·vdd. Over the three corners and the three crossings its gate follows, to within 20 mV, the bias that keeps the small-signal C-V step where it sits at typical, from which the fixed share of vdd was up to 0.13 V off, and the bench then gave 57.9° at ff, 1.14 V, 125 °C and 53.6° at ss, 1.14 V, −40 °C with no miss. The worst targets now lie at the top of the Kvco curve (279 and 309 MHz/V), where the crossover nears 2.3 MHz. Runs: ``band_margin`` before and after at those crossings, the C-V deck and the bias string by operating point at the corners and crossings (``signoff sim``, schematic, 2026-12-26).
+96. **First replica drew 45 µA more a core.** The first replica took a quarter of ``ivco`` (25 µA) through a PMOS mirror to give it 6.25 µA, beside its own divider and the old vn divider. The ``vco`` bench at fast then read a core current of 3.943 mA against 3.89 mA before and the 4 mA of ``vco_core_current``, because the core current is read from the QVCO's supply. A 1/4 NMOS mirror at 0.5 µm width tracked worse, since its narrow-width threshold moved the replica current by −27 % at ss, −40 °C and +28 % at ff, 1.26 V, 125 °C. The mirror now takes 2/1 µm (about 16 µA, within −15 and +18 % over the six points), the PMOS mirror gives a third of it, and one string serves both vn and the replica's source, so a core draws about 24 µA more than with the old divider. Runs: ``vco`` at fast, and the bias string by operating point at the six points (``signoff sim``, schematic, 2026-12-26).
+97. **Reads of the kept bands.** Started from bias presets that a 2.9 ns probe gives, as in ``vco_quick``, the reads at ss, 1.14 V, −40 °C had vn 22 to 33 mV below its tap and the frequency rose 10 MHz over the read, because vn shares the start-up charge with the coupling and NMOS gates over several nanoseconds, which the probe does not see. Presetting only the gate nodes and leaving vn and vb at their taps was worse (vb −8 mV, vn +13 mV, 24 MHz of drift). The bench now takes the steps from the average over 5.5 to 7 ns of a 7 ns probe of band 8, reads from 5 to 6 ns with vn and vb within 3.5 mV of their taps and under 0.3 MHz of drift from the nanosecond before, and fails a read beyond 5 mV or 1 MHz. The local slope from the 20 mV capacitance step read −29 to −68 MHz/V at the flat end, because the frequency still falls by about 0.3 MHz a nanosecond, so Kvco comes from a monotone cubic through the 50 mV levels. Read on 0.1 V levels alone, that curve's slope at the lock points moved by 8 % rms and up to 30 % at ff, 1.14 V, 125 °C. A read takes about 0.35 CPU-minutes, and a run 11 to 20 CPU-minutes with 30 to 39 reads. Runs: the probe and read decks by hand at ss, 1.14 V, −40 °C, and ``band_margin`` at the six points (``signoff sim``, schematic, 2026-12-26).

@@ -130,9 +130,9 @@ make loop-full
 
 Each core of the QVCO is a PMOS cross-coupled pair (256/0.13 µm) stacked on two NMOS pairs that share one tail, so one current serves both the PMOS and the NMOS negative resistance. The main NMOS pair (10 µm) is cross-coupled within the core. The extra NMOS pair (96 µm) is the coupling pair, and its gates take the other core: core I takes Q straight and core Q takes I crossed. An rppd in series with each coupling gate works against the pair's gate capacitance for a lag of about 40°, so the +90° rotation (qp lags ip) wins from either start. Small cap_cmim neutralise the coupling pair's Cgd, so the coupling gate sees about 0.7 of the other tank's swing. Both NMOS pairs are AC-coupled with their gates at 0.7·vdd, which leaves the tail about 0.25 V of headroom at 1.14 V. The lag resistors are 2 × 1.47 µm (225 Ω), because their mismatch dominates the quadrature error and the first 1 × 0.6 µm resistor had about 2.8 % of sigma against 1.2 % now.
 
-The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank and biased at 0.77·vdd, so their steepest region sits near the middle of the 0.30 to 0.80 V window and the settled Kvco near 4 GHz is 181 to 187 MHz/V. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code. The sides of an open switch are held at 0.75·vdd rather than vdd, because at vdd the tank swing put up to 1.62 V between side and gate at fast, above the kit's 1.5 V for sg13_lv devices. No device on the tanks now sees more than 1.28 V (`tank_voltages`, fast).
+The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank. Their gates sit one replica Vgs above a tap near vmid: a diode-connected sg13_lv_nmos with the varactor's 2 µm fingers and 0.5 µm length carries about 5.7 µA mirrored from `ivco`, with its source on a divider at 0.47·vdd. vb therefore follows the varactor's threshold, and the steep region of every band stays near vmid at the corners and at the crossings of process, supply and temperature. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code. The sides of an open switch are held at 0.75·vdd rather than vdd, because at vdd the tank swing put up to 1.62 V between side and gate at fast, above the kit's 1.5 V for sg13_lv devices. No device on the tanks now sees more than 1.28 V (`tank_voltages`, fast).
 
-Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varactors, the bank switches and the input pairs of the tap and output buffers) is simulated with the kit's RF model (`rfmode=1`), which adds the channel's non-quasi-static loss and the gate and junction resistances. At the slow corner it raises the tank loss of band 0 from 3.21 to 4.32 mS, most of it in the PMOS pair. The gate biases of the AC-coupled nodes settle within a few nanoseconds (1.5 kΩ on the varactor gates, 2 kΩ on the coupling gates and 5 kΩ on the NMOS pair), so the benches can read settled figures. The bias voltages themselves (0.77·vdd and 0.7·vdd) pass through 100 kΩ and 60 × 60 µm cap_cmim filters with a corner near 250 kHz, which take the varactor bias out of the supply pushing above the loop bandwidth. Note that these filters need about 3 µs to charge after vdd rises.
+Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varactors, the bank switches and the input pairs of the tap and output buffers) is simulated with the kit's RF model (`rfmode=1`), which adds the channel's non-quasi-static loss and the gate and junction resistances. At the slow corner it raises the tank loss of band 0 from 3.21 to 4.32 mS, most of it in the PMOS pair. The gate biases of the AC-coupled nodes settle within a few nanoseconds (1.5 kΩ on the varactor gates, 2 kΩ on the coupling gates and 5 kΩ on the NMOS pair), so the benches can read settled figures. The bias voltages themselves (vb from the replica and vn at 0.7·vdd) pass through 100 kΩ and 60 × 60 µm cap_cmim filters with a corner near 250 kHz, which take the varactor bias out of the supply pushing above the loop bandwidth. Note that these filters need about 3 µs to charge after vdd rises.
 
 ### Divider
 
@@ -217,6 +217,7 @@ CI runs `signoff run signoff/prescaler.toml` and `signoff run signoff/ostiq.toml
 | `vco_quick` | deck | band 8 at 0.55 V from one kick with both prescalers behind the tap buffers and the bias nodes preset, tank loss, loop gain, and quadrature as the worse of the reads from 5 and 7 ns | quadrature_error_deg (own row `quadrature_quick`) and loop_gain |
 | `loop` | command (`benches/loop.py`) | level runs of bands 7 to 10 at 0.55 V side by side, then of the band nearest 4.000 GHz at 0.30 and 0.80 V, a load run at the fitted vctrl (vtune load by a 50 MHz sine over 20 ns, settled frequency) beside the ten-cycle run (every analog block as transistors, started in lock, 50 steps a VCO cycle, a forced P step from 15 to 7, `late` read after every cycle, the output clocks read at clock pins loaded by a two-gate stand-in for a kit flip-flop's clock pin), then the settling run (behavioural oscillator with the fitted f(vtune) and vtune load, behavioural divider, transistor PFD, pump, filter and bias with the late sampler's input loads, MASH through `d_cosim`, from a preset vctrl and a phase error to 2.25 µs, which must hold the settling time and its 1 µs window). The model is then run with the figures the bench fitted itself | lock_faults, power_mw, step_agreement_pct, settle_us, vctrl_lock_v, static_offset_ps, kvco_mhz_per_v, vtune_load_pf, pump_slope_ua, icp_ua, band, and the duty cycle, skew and 20 to 80 % edges of each output clock |
 | `model` | command (`benches/model.py`) | block decks at the corner (bias start-up, band scale and bank steps, operating points at 3.92, 4.00 and 4.08 GHz, impulse sensitivity and device noise of the QVCO, pump states, lag sweep and lock cycle, pump noise by device, edge jitter, divider delay against P, filter fit), then the model and the cold start of `pll_ctrl` around the plant | jitter_ps, ref_spur_dbc, phase_margin_deg, lock_time_us, frac_spur_dbc and their parts |
+| `band_margin` | command (`benches/band_margin.py`), at the three corners and at ff, 125 °C, 1.14 and 1.26 V and ss, 1.14 V, −40 °C | for each target from 3.92 to 4.08 GHz in 1 MHz steps, every band that the band search can keep (`model/band_search.py` follows `rtl/band_search.sv` with each count its floor or one more), read on the `model` bench's QVCO deck at fixed vctrl in 50 mV steps from vmid (each read its own transient from bias presets, frequency from 5 to 6 ns, vtune load from a 20 mV step) until the band passes the targets it may be kept for or leaves the pump's window; then the model's phase margin at the band's local Kvco (monotone cubic through the levels), with the pump current at the lock voltage, the filter fit and the PFD and divider delays measured at the same point | phase_margin_deg (rows `kept_band_margin`, `kept_band_margin_fast_hot`, `kept_band_margin_slow_cold`), kept_band_misses (rows `kept_band_reach` and its two crossings), the worst target, band, vctrl and Kvco |
 | `logic` | command (`benches/logic.py`), no corners | `pll_ctrl` in Icarus with cocotb around the plant of `model/plant.py`, 15 cases, every output checked for X and Z on every edge of both clocks | failures, cases, unknown_outputs |
 | `tank_voltages` | deck | the `vco` bench's harness in band 0 (every switch closed) and band 15 (every switch open) at vtune 0.55 V, the largest |Vgs|, |Vgd| and |Vds| of the 38 devices on the tanks over eight settled cycles | device_voltage_v (own row `tank_device_voltage`) and each device's figures |
 | `flow` | command (`flow/run.py`), no corners | `pll_ctrl` through the stock OpenROAD flow scripts for ihp-sg13g2 (`flow/pll_ctrl.sdc`: `clk_ref` at 6.667 ns, `clk_div` at 5.0 ns, asynchronous to each other), then OpenSTA on the routed netlist and its SPEF with the slow and then the fast library, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, derate_pct, area_um2, cell_count, power_mw |
