@@ -48,7 +48,7 @@ FIRST_GUESS_STEP_HZ = 43e6
 
 # decks
 
-def band_lines(band, level, vdd, kicked=True, step=False):
+def band_lines(band, level, vdd, step=False):
     """Band bits, a held vtune with the capacitance step, and the kicks that start Q lagging I."""
     lines = [f"alter vnb{bit} dc = {0.0 if value else vdd:g}" for bit, value in enumerate(blocks.band_bits(band))]
     vtune = [0.0, level]
@@ -57,7 +57,7 @@ def band_lines(band, level, vdd, kicked=True, step=False):
     lines.append(f"alter @vtune[pwl] = {blocks.vector(vtune)}")
     quarter = 0.25 / (3.70e9 + band * FIRST_GUESS_STEP_HZ)
     for tank, at in (("i", blocks.KICK_AT), ("q", blocks.KICK_AT + quarter)):
-        kick = [0, blocks.LARGE_KICK if kicked else 0, at, blocks.KICK_EDGE, blocks.KICK_EDGE, blocks.KICK_WIDTH, 1]
+        kick = [0, blocks.LARGE_KICK, at, blocks.KICK_EDGE, blocks.KICK_EDGE, blocks.KICK_WIDTH, 1]
         lines.append(f"alter @ik{tank}[pulse] = {blocks.vector(kick)}")
     return lines
 
@@ -213,10 +213,9 @@ def divider_words(targets=TARGETS_HZ):
     return list(range(int(np.floor(ratios.min())), int(np.ceil(ratios.max())) + 1))
 
 
-def loop_delay(env, vmid):
-    """PFD delay from the pump deck at vmid and the divider delay at every word."""
-    pump = blocks.measure_pump(env, vmid)
-    return pump["pfd_delay_s"]
+def pfd_delay(env, vmid):
+    """Width of DN in the lock cycle of the model's pump deck, with the pump output near vmid."""
+    return blocks.measure_pump(env, vmid)["pfd_delay_s"]
 
 
 # margins
@@ -382,7 +381,7 @@ def main():
             icp = pump_job.result()
             vmid = round(icp[0]["vmid_v"], 4)
             spice.say(f"vmid {vmid:.4f} V")
-            pfd_job = pool.submit(loop_delay, env, vmid)
+            pfd_job = pool.submit(pfd_delay, env, vmid)
 
             bench = Bench(env, pool)
             vmid_hz = bench.bracket_bands(vmid)

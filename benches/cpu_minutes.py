@@ -16,7 +16,9 @@ WRITE_EVERY = 60
 REPORT_EVERY = 600
 
 # CPU-minutes a run (architecture document, Verification); the quadrature figure is a sample
-BUDGETS = {"loop": 30, "vco": 8, "model": 6, "quadrature": 1.5, "prescaler": 8, "logic": 1, "flow": 10}
+# The plan has no budget for band_margin. Its figure is what a run took on a quiet machine.
+BUDGETS = {"loop": 30, "vco": 8, "model": 6, "quadrature": 1.5, "prescaler": 8, "logic": 1, "flow": 10,
+           "band_margin": 15}
 BLOCK_DECK_BUDGET = 2
 FAULT_BUDGET = 15
 

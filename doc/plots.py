@@ -77,16 +77,18 @@ def lock_transient(corner, run, label):
     print(f"plots: wrote {output}")
 
 
-KEPT_BAND_RUNS = (("typical", "typical"), ("slow", "slow"), ("fast", "fast"),
-                  ("fast_temp_125.0_vdd_1.14", "ff, 1.14 V, 125 C"),
-                  ("fast_temp_125.0_vdd_1.26", "ff, 1.26 V, 125 C"),
-                  ("slow_temp_-40.0", "ss, 1.14 V, -40 C"))
+# signoff run names the crossings' folders fast_temp_125_vdd_1.14, signoff sim fast_temp_125.0_vdd_1.14
+KEPT_BAND_RUNS = ((("typical",), "typical"), (("slow",), "slow"), (("fast",), "fast"),
+                  (("fast_temp_125_vdd_1.14", "fast_temp_125.0_vdd_1.14"), "ff, 1.14 V, 125 C"),
+                  (("fast_temp_125_vdd_1.26", "fast_temp_125.0_vdd_1.26"), "ff, 1.26 V, 125 C"),
+                  (("slow_temp_-40", "slow_temp_-40.0"), "ss, 1.14 V, -40 C"))
 
 
 def kept_band_curves(run, label):
     figure, panels = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=100, sharey=True)
-    for axes, (folder, title) in zip(panels.flat, KEPT_BAND_RUNS):
-        rows = read_csv(bench_folder(run, "band_margin", folder) / "curves.csv")
+    for axes, (folders, title) in zip(panels.flat, KEPT_BAND_RUNS):
+        found = [bench_folder(run, "band_margin", folder) for folder in folders]
+        rows = read_csv(next((path for path in found if path.is_dir()), found[0]) / "curves.csv")
         for band in sorted({int(row["band"]) for row in rows}):
             points = sorted((float(row["vctrl_v"]), float(row["freq_mhz"]) / 1e3)
                             for row in rows if int(row["band"]) == band)
