@@ -53,7 +53,7 @@ xmrv vbr vbr vrep vss sg13_lv_nmos w=4u l=0.5u ng=2             ; 2 um fingers, 
 * The replica current is k vdd / R like the divider's, so vrep stays a share of vdd.
 xrba vdd vnr vss rppd w=0.5u l=58u
 xrbb vnr vrep vss rppd w=0.5u l=45u
-xrbc vrep vss vss rppd w=0.5u l=62u                             ; about 20k seen at vrep, 14 uA in the string
+xrbc vrep vss vss rppd w=0.5u l=62u                             ; about 20k seen at vrep, 12 uA into the string
 
 * filter the biases well below the loop bandwidth
 * Unfiltered, supply ripple on these biases pushed the frequency by about 200 MHz/V. The filters

@@ -107,7 +107,7 @@ Operating modes
 
 **Band search.** With ``hold`` asserted the pump is off and vctrl is tied to vmid (0.552 V at typical), within 10 mV after 128 reference cycles from either end of the window. The search then counts ``div`` over 256 reference cycles for each step of a binary search over the 16 bands, with 16 cycles of settling between steps, and keeps the nearer of the two bands on either side of the target (state 2). A band whose count is more than 3 from the target raises STATUS.cal_fail, as does a divider that gives no count within 64 cycles.
 
-**Locked.** The loop is closed (state 3, then 4). Lock is declared after 512 reference cycles with ``late`` low and the running ``div`` minus ``ref`` count within ±1, and STATUS.lock is set (state 5). Cold start to lock takes 12.3 µs at every corner in the model, band search included.
+**Locked.** The loop is closed (state 3, then 4). Lock is declared after 512 reference cycles with ``late`` low and the running ``div`` minus ``ref`` count within ±1, and STATUS.lock is set (state 5). Cold start to lock takes 12.3 to 13.0 µs over the corners in the model, band search included (CI run of 2026-12-26).
 
 **Loss of lock.** Four late cycles in 64, or a running count beyond ±2, clear STATUS.lock and start a new search. With no lock in 1024 cycles the sequencer steps one band towards the sign of the running count and tries twice before it sets cal_fail (state 6).
 
@@ -138,103 +138,109 @@ Each row of the specification is given with its limit, its worst figure over the
      - 3.682 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``vco``
    * - Highest band at 0.80 V (band_high)
      - ≥ 4.08 GHz
-     - 4.221 GHz
+     - 4.218 GHz
      - fast
      - schematic
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``vco``
    * - Smallest overlap of adjacent bands (band_overlap)
      - ≥ 0 MHz
-     - 33.1 MHz
+     - 33.2 MHz
      - slow
      - schematic
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``vco``
    * - Quadrature error, bands 0 and 15, both starts (quadrature_corners)
      - ≤ 3°
-     - 0.006°
-     - typical
+     - 0.003°
+     - every corner
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``vco``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``vco``
    * - Quadrature error, worst of 12 mismatch samples (quadrature_error)
      - ≤ 3°
-     - 1.94°, worse half of each read
+     - 1.07°, worse half of each read
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``quadrature``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``quadrature``
    * - Integrated jitter, 10 kHz to 100 MHz (jitter)
      - ≤ 1.5 ps at slow
      - 1.05 ps
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``model``
    * - Reference spur (reference_spur)
      - ≤ −40 dBc at slow
      - −58.0 dBc
      - slow
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
-   * - Phase margin, 3.92, 4.00 and 4.08 GHz (phase_margin)
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``model``
+   * - Phase margin over 3.92 to 4.08 GHz with every band that the search can keep, at the corners and at ff, 125 °C, 1.14 and 1.26 V and ss, 1.14 V, −40 °C (phase_margin, and the own rows kept_band_margin, kept_band_margin_fast_hot and kept_band_margin_slow_cold)
      - ≥ 50°
-     - 55.1°
-     - slow
-     - model
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
+     - 53.6°, at 4.049 GHz in band 11 (309 MHz/V)
+     - ss, 1.14 V, −40 °C
+     - model on schematic tuning curves
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``band_margin``; the three targets of ``phase_margin`` in the nearest band give 55.1° at slow (``model``)
+   * - Targets that a band the search can keep reaches only outside 0.30 to 0.80 V (own rows kept_band_reach, kept_band_reach_fast_hot, kept_band_reach_slow_cold)
+     - 0
+     - 0
+     - every corner and crossing run
+     - model on schematic tuning curves
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``band_margin``
    * - Lock from cold start, band search included (lock_time)
      - ≤ 20 µs
-     - 13.4 µs
+     - 13.0 µs
      - slow
      - model and RTL
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``model``
    * - Fractional spur, word near an integer (fractional_spur, stretch)
      - ≤ −50 dBc
-     - −63.5 dBc
+     - −63.6 dBc
      - fast
      - model, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``model``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``model``
    * - Power in lock, buffers included (power)
      - ≤ 90 mW at typical
-     - 35.6 mW
+     - 35.7 mW
      - typical
      - schematic, extracted prescalers
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``, with the late sampler in a cell of its own
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
    * - Model against transistors, phase step (step_agreement)
      - ≤ 20 %
-     - 4.99 %
+     - 5.17 %
      - fast
      - schematic and model
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
    * - Failed lock criteria (lock_typical, lock_corners)
      - 0
      - 0
      - every corner
      - schematic, extracted prescaler
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``loop``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
    * - Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset)
      - 0, ≥ 8, 0
      - 0, 16, 0
      - no corner
      - RTL around the model's plant
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``logic``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``logic``
    * - Worst setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack)
      - ≥ 0 ns
      - 0.432 ns setup, 0.077 ns hold
      - slow library
      - routed logic
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``flow``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``flow``
    * - Violations after detailed routing, derate (flow_violations, flow_derate)
      - 0, ≥ 5 %
      - 0, 5 %
      - no corner
      - routed logic
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``flow``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``flow``
    * - Divider chain range, modulus loop closed (prescaler_fmax)
      - ≥ 4.6 GHz
      - 4.76 GHz
      - slow
      - extracted
-     - CI run of 2026-12-25 (clean clone of eb1c560), ``prescaler`` in 20 MHz steps
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``prescaler`` in 20 MHz steps
 
 In the CI run of 2026-12-23 two bench runs were voided by a singular-matrix warning in an operating point that ngspice had solved by gmin stepping, the ``vco`` bench at slow and the ``loop`` bench at typical. The check was mended, and those figures come from ``signoff sim`` runs of the same benches on the mended commit. The fractional spur is a stretch row and gates nothing.
 
@@ -250,24 +256,79 @@ Band coverage
      - Smallest overlap
      - Band holding 4.000 GHz, Kvco
    * - typical
-     - 3.676 GHz
-     - 4.285 GHz
-     - 39.7 MHz
-     - 9, 189 MHz/V
+     - 3.674 GHz
+     - 4.283 GHz
+     - 38.9 MHz
+     - 9, 187 MHz/V
    * - slow
-     - 3.651 GHz
+     - 3.650 GHz
      - 4.319 GHz
-     - 33.1 MHz
-     - 9, 196 MHz/V
+     - 33.2 MHz
+     - 9, 194 MHz/V
    * - fast
      - 3.682 GHz
-     - 4.221 GHz
-     - 42.0 MHz
-     - 10, 187 MHz/V
+     - 4.218 GHz
+     - 40.3 MHz
+     - 10, 194 MHz/V
 
-The band figures are from the ``vco`` bench (schematic) and the Kvco at 4.000 GHz from the ``loop`` bench's level and load runs, from the CI run of 2026-12-23 and the reruns named above. The tuning curves were drawn from the same CI run. The tuning curves at typical are below (``doc/tuning_curves.png``, drawn by ``doc/plots.py``).
+The band figures are from the ``vco`` bench (schematic) and the Kvco at 4.000 GHz from the ``loop`` bench's level and load runs, both from the CI run of 2026-12-26 (clean clone of 2e6cd0b). The tuning curves at typical are below (``doc/tuning_curves.png``, drawn by ``doc/plots.py`` from the same run).
 
 .. image:: tuning_curves.png
+
+Phase margin with the kept band
+-------------------------------
+
+The band search keeps the nearer of the two bands either side of the target by their counts of 256 reference cycles, and a count reads one high or low with the window's phase, so near the midpoint between two bands either can be kept. The ``band_margin`` bench finds every band that the search can keep for each target from 3.92 to 4.08 GHz in 1 MHz steps, reads those bands at fixed vctrl in 50 mV steps from settled bias, and gives the model's phase margin at each band's local Kvco, with the pump current at the lock voltage, the vtune load, the filter and the delays measured at the same point. A target that its kept band reaches only outside the pump's 0.30 to 0.80 V window counts as a miss. The varactor gates are biased one replica Vgs above vmid, so the steep part of each band stays about vmid over process, supply and temperature, and every kept band reaches its targets inside the window at all six points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least margin
+     - Target, band, vctrl
+     - Kvco there
+     - Kvco over the kept bands
+     - Bands kept
+   * - typical
+     - 55.8°
+     - 4.051 GHz, 11, 0.485 V
+     - 285 MHz/V
+     - 168 to 287 MHz/V
+     - 7 to 11
+   * - slow
+     - 54.6°
+     - 4.073 GHz, 11, 0.489 V
+     - 289 MHz/V
+     - 112 to 289 MHz/V
+     - 7 to 11
+   * - fast
+     - 56.5°
+     - 4.052 GHz, 12, 0.519 V
+     - 294 MHz/V
+     - 185 to 300 MHz/V
+     - 7 to 13
+   * - ff, 1.14 V, 125 °C, bcs passives
+     - 57.9°
+     - 4.053 GHz, 11, 0.498 V
+     - 278 MHz/V
+     - 163 to 279 MHz/V
+     - 7 to 12
+   * - ff, 1.26 V, 125 °C, bcs passives
+     - 56.8°
+     - 4.064 GHz, 12, 0.557 V
+     - 267 MHz/V
+     - 159 to 267 MHz/V
+     - 7 to 13
+   * - ss, 1.14 V, −40 °C, wcs passives
+     - 53.6°
+     - 4.049 GHz, 11, 0.451 V
+     - 309 MHz/V
+     - 134 to 314 MHz/V
+     - 7 to 11
+
+The figures come from the model on schematic tuning curves, ``band_margin`` in the CI run of 2026-12-26 (clean clone of 2e6cd0b), with no miss at any point. The least margin lies at the top of a band's Kvco curve, where the crossover rises to 2.15 to 2.56 MHz. The curves that the bench read are below (``doc/kept_band_curves.png``, drawn by ``doc/plots.py kept-bands`` from the same run).
+
+.. image:: kept_band_curves.png
 
 Output clocks
 -------------
@@ -288,21 +349,21 @@ The clocks are read at the flip-flop clock pins of the ten-cycle transistor run 
      - 0.01, 0.01, 0.00 ps
      - 23.1 ps
      - 18.7 ps
-     - ``signoff sim`` of the ``loop`` bench at typical, 2026-12-23
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
    * - slow
-     - 49.97 to 50.00 %
+     - 50.02 to 50.05 %
      - 0.02, 0.04, 0.02 ps
-     - 33.8 ps
-     - 28.5 ps
-     - CI run of 2026-12-23, ``loop``
+     - 34.1 ps
+     - 28.6 ps
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
    * - fast
      - 50.16 %
-     - 0.00 ps
+     - 0.00, 0.01, 0.00 ps
      - 17.0 ps
      - 13.4 ps
-     - CI run of 2026-12-23, ``loop``
+     - CI run of 2026-12-26 (clean clone of 2e6cd0b), ``loop``
 
-The four outputs agree to 0.01 ps in their edges, because the schematic has no mismatch, so the skew shows only what the symmetric design leaves. With mismatch the tanks alone give up to 1.90° of quadrature error (1.3 ps at 4 GHz) over 12 samples at typical, and the output buffers' own mismatch is not simulated.
+The four outputs agree to 0.01 ps in their edges, because the schematic has no mismatch, so the skew shows only what the symmetric design leaves. With mismatch the tanks alone give up to 1.07° of quadrature error (0.74 ps at 4 GHz) over 12 samples at typical, and the output buffers' own mismatch is not simulated.
 
 Area
 ----
@@ -341,11 +402,11 @@ The analog total is measured in lock. The split by block is an estimate from eac
      - Power at typical
      - Source
    * - Whole analog top in lock, buffers included
-     - 35.5 mW
-     - schematic, extracted prescalers, ``loop`` ten-cycle run, CI run of 2026-12-24
+     - 35.7 mW
+     - schematic, extracted prescalers, ``loop`` ten-cycle run, CI run of 2026-12-26
    * - QVCO, two cores
-     - 7.6 mW
-     - 3.17 mA a core from the ``vco`` bench, estimate
+     - 7.7 mW
+     - 3.19 mA a core from the ``vco`` bench, the varactor bias included, estimate
    * - Prescaler and its twin
      - about 10 mW
      - tail currents (1.6 mA clock amplifier, 4 × 0.45 mA latches, 0.7 mA converter), estimate
@@ -368,26 +429,26 @@ The analog total is measured in lock. The split by block is an estimate from eac
 Lock transient
 --------------
 
-The settling run of the ``loop`` bench at typical starts 40 mV below lock with 1 ns of phase error. Its oscillator and divider are behavioural, fitted to the transistor runs at the same corner, and its PFD, pump, filter and bias are transistors. The model started from the same state is drawn beside it (``doc/lock_transient.png``, ``doc/plots.py``). The plot was drawn from the ``signoff sim`` run of the ``loop`` bench at typical of 2026-12-23.
+The settling run of the ``loop`` bench at typical starts 40 mV below lock with 1 ns of phase error. Its oscillator and divider are behavioural, fitted to the transistor runs at the same corner, and its PFD, pump, filter and bias are transistors. The model started from the same state is drawn beside it (``doc/lock_transient.png``, ``doc/plots.py``). The plot was drawn from the ``loop`` bench at typical in the CI run of 2026-12-26 (clean clone of 2e6cd0b).
 
 .. image:: lock_transient.png
 
 Phase noise
 -----------
 
-The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from the model fed by the block decks of the ``model`` bench (``doc/phase_noise.png``, ``doc/plots.py phase-noise``). It is an estimate from simulated device noise and sensitivities. The plot was drawn from the CI run of 2026-12-23 (1.03 ps at slow). In band the pump's noise sets the level, and the MASH's own noise takes over near the loop bandwidth.
+The phase noise by source at the slow corner, from 1 kHz to 1 GHz, comes from the model fed by the block decks of the ``model`` bench (``doc/phase_noise.png``, ``doc/plots.py phase-noise``). It is an estimate from simulated device noise and sensitivities. The plot was drawn from the CI run of 2026-12-26 (clean clone of 2e6cd0b, 1.05 ps at slow). In band the pump's noise sets the level, and the MASH's own noise takes over near the loop bandwidth.
 
 .. image:: phase_noise.png
 
 Crossings
 ---------
 
-The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC the tap buffer, prescaler, MMD, QVCO and pump from 06:32 to 07:39 UTC, and the PFD on 2026-12-25 from 10:01 to 10:45 UTC), with every block and deck as it is now except the prescaler's doubled cuts and gate contacts (Design failures, note 93), which came after them and were not run at the crossings. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window, with the sampler clocked by the dummy prescaler and the buffer on UP and DN, lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (``pfd_quick``, 2026-12-25, Design failures, note 91). The slow and cold crossing, where it came nearest 2.2 ns before that buffer, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
+The blocks' shortest decks were run again at the four crossings of the specification's ranges (``make crossings``, schematic blocks with the extracted prescaler, the bias, filter, hold and output buffer on 2026-12-24 at 02:26 UTC the tap buffer, prescaler, MMD, QVCO and pump from 06:32 to 07:39 UTC, and the PFD on 2026-12-25 from 10:01 to 10:45 UTC), with every block and deck as it is now except the prescaler's doubled cuts and gate contacts (Design failures, note 93) and the varactors' replica bias (note 95), which came after them and were not run at the crossings. Every deck passes at all four, except the QVCO's loop gain, which stays below 3 at three crossings (``signoff/pending``). The PFD's late window, with the sampler clocked by the dummy prescaler and the buffer on UP and DN, lies within 1.65 to 2.12 ns with no late error at the three corners and the four crossings (``pfd_quick``, 2026-12-25, Design failures, note 91). The slow and cold crossing, where it came nearest 2.2 ns before that buffer, is judged in CI as the row ``pfd_late_slow_cold``. The divider chain counts right above the railed oscillator at every crossing, by 4.0 % at the least (ss, 1.14 V, 125 °C with bcs passives). The README gives the table.
 
 Sign-off
 --------
 
-The CI run of 2026-12-25 (``.ci/run`` on a clean clone of commit eb1c560 with an empty HOME, 8 cores, from 14:10 UTC, 3441 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 30 of its 31 rows passed in 3007 s, the three faults were caught in 408 s, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. That commit holds the buffer on UP and DN before the late sampler (Design failures, note 91) and the prescaler drawn with doubled cuts and gate contacts (note 93). The ten-cycle run read ``late`` low in every judged cycle at the three corners, with ``lock_faults`` 0, and the cycle after the division by 31, not judged, lagged 1811, 1606 and 1576 ps at typical, slow and fast with ``late`` low. A run on e947431, before the cuts were doubled (from 11:52 UTC, 3636 s, 396.2 CPU-minutes), gave the same verdicts, and so did the runs on clean clones of 079e558 (from 05:39 UTC, 3699 s, 404.5 CPU-minutes) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC, 3279 s, 356.6 CPU-minutes), both before the buffer. A run on 60d2c81, with the doubled cuts but before the prescaler bench's solver path was changed, ended in ``SIGNOFF FAIL`` for the prescaler, whose preset at fast was voided by a singular matrix in gmin stepping, and was stopped (note 93). The runs before them are described below.
+The CI run of 2026-12-26 (``.ci/run`` on a clean clone of commit 2e6cd0b with an empty HOME, 8 cores, from 04:35 UTC, 5282 s for ``make test``) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 36 of its 37 rows passed in 4555 s, the three faults were caught in 686 s, and the only missed row is the own row ``vco_pushing`` (136.07 MHz/V at fast against 20), which stands in ``signoff/pending``. That commit holds the varactor gates biased from a replica (Design failures, note 95) and the ``band_margin`` bench with its six rows. The run before it, on b178a25, with the same circuits and benches but the ``vco`` bench's default time-out, met every other row and caught the three faults, but ended in ``SIGNOFF FAIL`` because the ``vco`` bench at fast passed 30 minutes (note 98). The run on eb1c560 (2026-12-25, from 14:10 UTC, 3441 s), before the replica bias, gave ``SIGNOFF PASS`` for the prescaler and ``SIGNOFF OPEN`` for the PLL with 30 of its 31 rows met and ``vco_pushing`` the one missed. The runs before them are described below.
 
 The CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 7825d72, 5745 s) gave ``SIGNOFF PASS`` for the drawn prescaler and ``SIGNOFF OPEN`` for the PLL: 28 of its 29 rows passed, the three faults were caught, and the only missed row is the own row ``vco_pushing`` (134.67 MHz/V at fast against 20), which stands in ``signoff/pending``. The release run of the PLL's configuration (``signoff run --release -j 8 signoff/ostiq.toml`` on a clean clone of commit 00caa75, which holds the circuits, benches and logic of 7825d72, alone on the 8 cores, 2026-12-24, from 14:34 to 16:03 UTC) printed ``SIGNOFF FAIL ostiq (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. Its spec check met 28 of 29 rows in 4315 s, the one missed being ``vco_pushing`` (134.67 MHz/V at fast against 20), and its faults check caught 3 of 3 in 1010 s. Every row's figure repeats the CI run's to the last digit printed. ``vco_pushing`` has three recorded attempts (Design failures, QVCO note 6 and notes 55 to 57) and stands in ``signoff/pending`` with its best figure; a release fails on it until it is met. The parts and review findings that are not built yet are listed in ``signoff/pending``, and the README gives the run's times. The CI run of commit 8178ab2, which holds the same circuits, benches and logic (2026-12-24, from 18:03 UTC, 5487 s), gave the same verdicts: ``SIGNOFF PASS`` for the prescaler, and ``SIGNOFF OPEN`` for the PLL with 28 of 29 rows met, ``vco_pushing`` at 134.67 MHz/V at fast the one missed, and 3 of 3 faults caught.
 
@@ -396,7 +457,7 @@ After the late flag was counted in prescaler periods and the masters were sped u
 Verification cost
 -----------------
 
-The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-25 (clean clone of eb1c560, from 14:10 UTC, with ``make chain-margin`` on one core beside it for its first 37 minutes) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical.
+The CI log gives the CPU minutes of each bench run, counted from the processes of its run folder. The table gives the CI run of 2026-12-26 (clean clone of 2e6cd0b, from 04:35 UTC, with nothing else running) against the budget of each run (Architecture, Verification). The runs of one bench are listed at typical, slow and fast, and the quadrature runs are its 12 mismatch samples at typical. The plan gives ``band_margin`` no budget, and the CI log holds it to 15 CPU-minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -406,34 +467,37 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - Measured (CPU-min)
    * - ``loop``
      - 30
-     - 42.6, 30.0, 48.7
+     - 63.1, 45.1, 72.9
+   * - ``band_margin`` (with ff, 125 °C, 1.14 and 1.26 V, and ss, 1.14 V, −40 °C)
+     - 15
+     - 14.8, 12.1, 22.7, and 13.7, 18.3, 18.8
    * - ``vco``
      - 8
-     - 19.5, 12.7, 22.4
+     - 28.7, 18.9, 33.4
    * - ``model``
      - 6
-     - 13.5, 11.1, 13.4
+     - 19.1, 15.7, 20.4
    * - ``quadrature``
      - 1.5 a sample
-     - 1.2 to 1.4
+     - 1.7 to 2.3
    * - ``prescaler``
      - 8
-     - 5.8, 2.8, 6.1
+     - 8.3, 3.9, 8.5
    * - ``pfd_quick`` (with ss, 1.14 V, −40 °C)
      - 2
-     - 13.9, 13.1, 14.4, and 13.6
+     - 21.2, 19.8, 20.9, and 20.0
    * - ``mmd_quick``
      - 2
-     - 3.5, 3.3, 3.5
+     - 6.3, 5.0, 5.8
    * - ``vco_quick``
      - 2
-     - 1.9, 1.3, 2.0
+     - 2.9, 2.1, 3.2
    * - ``sampler_stopped``
      - 2
-     - 1.7, 1.5, 2.0
+     - 2.6, 2.6, 3.3
    * - ``tank_voltages``
      - 2
-     - 0.7, 0.4, 0.7
+     - 1.4, 0.9, 1.5
    * - ``hold_quick`` (−40 and 125 °C)
      - 2
      - 0.1 each
@@ -442,20 +506,20 @@ The CI log gives the CPU minutes of each bench run, counted from the processes o
      - under 0.1
    * - ``logic``
      - 1
-     - 0.7
+     - 1.3
    * - ``flow``
      - 10
-     - 6.3
+     - 8.8
    * - faults (``r1_short``, ``coupling_polarity``, ``band_neighbour``)
      - 15 in all
-     - 34.4 (29.2, 4.3, 0.8)
+     - 54.8 (46.7, 6.5, 1.6)
 
-The run took 362.9 CPU-minutes against about 220 for the budgets, and 57.4 minutes against the 30 that the specification aims at. The loop bench's ten-cycle run alone took 30.6 CPU-minutes at fast at 50 steps a VCO cycle, and the loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
+The run took 648.6 CPU-minutes against about 340 for the budgets of its runs (90 of them the six ``band_margin`` runs), and 88 minutes against the 30 that the specification aims at. Every bench that the change did not touch took 40 to 50 % more CPU time than in the run on eb1c560 a day before (the ``prescaler`` bench 8.5 against 6.1 CPU-minutes at fast), and the six ``band_margin`` runs took 100.4. The loop bench at fast set the end of the run. ``signoff/pending`` (``ci-time``) gives the benches over budget and what was tried.
 
 Limitations
 -----------
 
-- The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast, so supply ripple near the loop bandwidth must be kept low.
+- The supply pushing at 10 MHz is 51.0 MHz/V at typical and 136.1 MHz/V at fast (CI run of 2026-12-26), so supply ripple near the loop bandwidth must be kept low.
 - A loop railed less than about 2.3 MHz short can be declared locked. The running count then loses lock after two cycle slips.
 - With wire resistance extracted, the prescaler and MMD on a modelled supply rail and the tap buffer driven at the railed tank's swing, the divider chain counts right only 2.7 % above the highest oscillator frequency (band 15, vctrl at vdd) at ss, 1.14 V, 125 °C with bcs passives (4.54 GHz against 4.422 GHz, ``make chain-margin``, 2026-12-25), against the schematic margin of about 25 % that finding R3-6 asks for. With capacitance only the chain counts right to 4.76 GHz at slow, 10.1 % above the railed oscillator there (``prescaler`` bench in 20 MHz steps, ``signoff sim``, 2026-12-25). Doubled cuts and gate contacts in the prescaler brought the first figure up from 0.4 %, and the rest of the repair is not built yet (Design failures, notes 81 and 92 to 94).
 - ``CTRL.dither`` resets to 0, while the jitter and fractional spur figures above are taken with dither on. Set it with the first commit. With dither off the model gives about −54 to −56 dBc of fractional spur near an integer, against −62 to −67 dBc with it (figures of the design review of the finished loop, not rerun here).

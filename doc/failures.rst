@@ -826,6 +826,6 @@ Phase margin with the kept band
 -------------------------------
 
 95. **Kept band locks on a flat end of its tuning curve (R6-1).** The ``model`` bench judges the phase margin at 3.92, 4.00 and 4.08 GHz in the band nearest each by exact frequency, at the three corners only. The ``band_margin`` bench takes every band that the search can keep for each target from 3.92 to 4.08 GHz in 1 MHz steps (each count its floor or one more, the logic's own tie rule) and reads those bands at fixed vctrl in 50 mV steps. With the varactor gates at 0.77·vdd it gave 45.2° at ff, 1.14 V, 125 °C (3930 MHz in band 8 at 0.311 V, 47 MHz/V), 41.5° at ff, 1.26 V, 125 °C (4022 MHz in band 12 at 0.309 V, 33 MHz/V) and 35.1° at ss, 1.14 V, −40 °C (3959 MHz in band 7 at 0.766 V, 17 MHz/V), with 8, 4 and 1 targets reached only outside 0.30 to 0.80 V or not at all. Cause: the varactor's C-V step sits where its Vgs reaches about its threshold, 0.347 V at typical, 0.238 V at ff and 125 °C and 0.428 V at ss and −40 °C (a single varactor at 4 GHz, small signal, vtune swept), so a gate bias of a fixed share of vdd moved the steep region 0.13 V above vmid and 0.1 V below it. One count of the search is 15.4 MHz and reads one high or low with the window's phase, so near the midpoint between two bands the search keeps, in a share of starts, the band that must reach across its flat side. Fix: vb is one Vgs of a replica above a tap near vmid (``circuits/vco_core.spice``). The replica is a diode-connected sg13_lv_nmos with the varactor's 2 µm fingers and 0.5 µm length at about 5.7 µA, a third of a 2/1 µm mirror of ``ivco``, and its source sits on the divider that also gives vn, at 0.47·vdd. Over the three corners and the three crossings its gate follows, to within 20 mV, the bias that keeps the small-signal C-V step where it sits at typical, from which the fixed share of vdd was up to 0.13 V off, and the bench then gave 57.9° at ff, 1.14 V, 125 °C and 53.6° at ss, 1.14 V, −40 °C with no miss. The worst targets now lie at the top of the Kvco curve (279 and 309 MHz/V), where the crossover nears 2.3 MHz. Runs: ``band_margin`` before and after at those crossings, the C-V deck and the bias string by operating point at the corners and crossings (``signoff sim``, schematic, 2026-12-26).
-96. **First replica drew 45 µA more a core.** The first replica took a quarter of ``ivco`` (25 µA) through a PMOS mirror to give it 6.25 µA, beside its own divider and the old vn divider. The ``vco`` bench at fast then read a core current of 3.943 mA against 3.89 mA before and the 4 mA of ``vco_core_current``, because the core current is read from the QVCO's supply. A 1/4 NMOS mirror at 0.5 µm width tracked worse, since its narrow-width threshold moved the replica current by −27 % at ss, −40 °C and +28 % at ff, 1.26 V, 125 °C. The mirror now takes 2/1 µm (about 16 µA, within −15 and +18 % over the six points), the PMOS mirror gives a third of it, and one string serves both vn and the replica's source, so a core draws about 24 µA more than with the old divider. Runs: ``vco`` at fast, and the bias string by operating point at the six points (``signoff sim``, schematic, 2026-12-26).
-97. **Reads of the kept bands.** Started from bias presets that a 2.9 ns probe gives, as in ``vco_quick``, the reads at ss, 1.14 V, −40 °C had vn 22 to 33 mV below its tap and the frequency rose 10 MHz over the read, because vn shares the start-up charge with the coupling and NMOS gates over several nanoseconds, which the probe does not see. Presetting only the gate nodes and leaving vn and vb at their taps was worse (vb −8 mV, vn +13 mV, 24 MHz of drift). The bench now takes the steps from the average over 5.5 to 7 ns of a 7 ns probe of band 8, reads from 5 to 6 ns with vn and vb within 3.5 mV of their taps and under 0.3 MHz of drift from the nanosecond before, and fails a read beyond 5 mV or 1 MHz. The local slope from the 20 mV capacitance step read −29 to −68 MHz/V at the flat end, because the frequency still falls by about 0.3 MHz a nanosecond, so Kvco comes from a monotone cubic through the 50 mV levels. Read on 0.1 V levels alone, that curve's slope at the lock points moved by 8 % rms and up to 30 % at ff, 1.14 V, 125 °C. A read takes about 0.35 CPU-minutes, and a run 11 to 20 CPU-minutes with 30 to 39 reads. Runs: the probe and read decks by hand at ss, 1.14 V, −40 °C, and ``band_margin`` at the six points (``signoff sim``, schematic, 2026-12-26).
+96. **First replica drew 45 µA more a core.** The first replica took a quarter of ``ivco`` (25 µA) through a PMOS mirror to give it 6.25 µA, beside its own divider and the old vn divider. The ``vco`` bench at fast then read a core current of 3.943 mA against 3.89 mA before and the 4 mA of ``vco_core_current``, because the core current is read from the QVCO's supply. A 1/16 NMOS mirror of 0.5 µm width into a 1:1 PMOS mirror tracked worse, since its narrow-width threshold moved the replica current by −27 % at ss, −40 °C and +28 % at ff, 1.26 V, 125 °C. The mirror now takes 2/1 µm (about 16 µA, within −15 and +18 % over the six points), the PMOS mirror gives a third of it, and one string serves both vn and the replica's source, so a core draws about 24 µA more than with the old divider. Runs: ``vco`` at fast, and the bias string by operating point at the six points (``signoff sim``, schematic, 2026-12-26).
+97. **Reads of the kept bands.** The reads start from bias presets, as in ``vco_quick``, but vn shares the start-up charge with the coupling and NMOS gates over several nanoseconds. With the steps from a 2.9 ns probe, vn at ss, 1.14 V, −40 °C was still 5 to 13 mV below its tap from 2 to 3.3 ns, and the frequency rose 10 MHz between a read at 2 to 3 ns and one at 3 to 5 ns. Presetting only the gate nodes and leaving vn and vb at their taps was worse (vb −8 mV, vn +13 mV, 24 MHz of drift). The bench now takes the steps from 5.5 to 7 ns of a 7 ns probe of band 8 and reads from 5 to 6 ns, where vn and vb were within 3.5 mV of their taps and the frequency moved under 0.3 MHz from the nanosecond before, and it fails a read beyond 5 mV or 1 MHz. The local slope from the 20 mV capacitance step read −29 to −68 MHz/V at the flat end, because the frequency still falls by about 0.3 MHz a nanosecond, so Kvco comes from a monotone cubic through the 50 mV levels. Read on 0.1 V levels alone, that curve's slope at the lock points moved by 8 % rms and up to 30 % at ff, 1.14 V, 125 °C. A read takes about 0.35 CPU-minutes, and a run 11 to 20 CPU-minutes with 30 to 39 reads. Runs: the probe and read decks by hand at ss, 1.14 V, −40 °C, and ``band_margin`` at the six points (``signoff sim``, schematic, 2026-12-26).
 98. **vco bench past its time-out at fast.** In the CI run on b178a25 (2026-12-26, from 03:07 UTC) the ``vco`` bench at fast had not finished after signoff's default 30 minutes, with one of its four ngspice runs two bands from its end, and its seven rows gave no value, so the PLL's configuration ended in ``SIGNOFF FAIL``. Every bench run of that CI took about 40 % more CPU time than in the run on eb1c560 (``vco`` 31.5, 27.7 and 17.6 CPU-minutes at fast, typical and slow against 22.4, 19.5 and 12.7, ``loop`` at fast 66.3 against 48.7), and the six ``band_margin`` runs added 90.8 CPU-minutes, 605 in all. Fix: the ``vco`` bench gets ``minutes = 60``, as ``loop``, ``model`` and ``pfd_quick`` have. Every other row of that run was met, and the three faults were caught.

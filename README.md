@@ -19,30 +19,32 @@ Every analog block is a hand-written SPICE subcircuit on kit devices in `circuit
 
 The datasheet (`doc/datasheet.rst`) is the user guide for integrating ostiq: pins, registers, operating modes, every row with its worst corner and source, band coverage, output clocks, area, power by block, and the plots. The table below is the short form.
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit eb1c560 with an empty HOME, 8 cores, from 14:10 UTC, 3441 s; `signoff run` on both configurations), with the late sampler in a cell of its own, a buffer on UP and DN before it, `late` read in the ten-cycle run and the prescaler drawn with doubled cuts, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 2e6cd0b with an empty HOME, 8 cores, from 04:35 UTC, 5282 s for `make test`; `signoff run` on both configurations), with the varactor gates biased from a replica, at the specification's corners: typical (tt, 1.2 V, 27 °C, coil Q 11), slow (ss, 1.14 V, 125 °C, wcs passives, coil Q 10) and fast (ff, 1.26 V, −40 °C, bcs passives, coil Q 12). Every bench ran in that run. Rows marked schematic come from kit devices with estimated wire loads. Rows marked model come from the phase-domain model fed by schematic block decks at the same corner, so the jitter is an estimate from simulated device noise and sensitivities. Wherever a bench holds the prescaler, it and its twin on core Q are the netlist extracted from the drawn layout (capacitance only); this is marked "extracted prescaler". Rows in bold are not met and stand in `signoff/pending`. The logic bench figures come from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.675 | 3.650 | 3.682 | schematic, `vco` |
-| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.285 | 4.319 | 4.221 | schematic, `vco` |
-| Smallest band overlap (band_overlap) | ≥ 0 MHz | 39.7 | 33.1 | 42.0 | schematic, `vco` |
-| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.006 | 0.004 | 0.002 | schematic, extracted prescalers, `vco` |
-| Quadrature error, worst of 12 mismatch samples, worse half of each read (quadrature_error) | ≤ 3° | 1.94 | | | schematic, extracted prescalers, `quadrature` |
-| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.10 | 1.05 | 1.36 | model, extracted prescaler, `model` |
-| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.6 | −58.0 | −52.1 | model, `model` |
-| Phase margin, worst of 3.92, 4.00 and 4.08 GHz (phase_margin) | ≥ 50° | 57.7 | 55.1 | 58.2 | model, `model` |
-| Lock time from cold start (lock_time) | ≤ 20 µs | 12.2 | 13.4 | 12.3 | model and RTL, `model` |
-| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.5 | −64.2 | −63.5 | model, extracted prescaler, `model` |
+| Lowest band at 0.30 V (band_low) | ≤ 3.92 GHz | 3.674 | 3.650 | 3.682 | schematic, `vco` |
+| Highest band at 0.80 V (band_high) | ≥ 4.08 GHz | 4.283 | 4.319 | 4.218 | schematic, `vco` |
+| Smallest band overlap (band_overlap) | ≥ 0 MHz | 38.9 | 33.2 | 40.3 | schematic, `vco` |
+| Quadrature error, bands 0 and 15, both starts (quadrature_corners) | ≤ 3° | 0.003 | 0.003 | 0.003 | schematic, extracted prescalers, `vco` |
+| Quadrature error, worst of 12 mismatch samples, worse half of each read (quadrature_error) | ≤ 3° | 1.07 | | | schematic, extracted prescalers, `quadrature` |
+| Integrated jitter, 10 kHz to 100 MHz (jitter) | ≤ 1.5 ps at slow | 1.09 | 1.05 | 1.36 | model, extracted prescaler, `model` |
+| Reference spur (reference_spur) | ≤ −40 dBc at slow | −55.7 | −58.0 | −52.1 | model, `model` |
+| Phase margin, worst of 3.92, 4.00 and 4.08 GHz in the nearest band (phase_margin) | ≥ 50° | 57.9 | 55.1 | 58.3 | model, `model` |
+| Phase margin over 3.92 to 4.08 GHz with every band the search can keep (own row kept_band_margin) | ≥ 50° | 55.8 | 54.6 | 56.5 | model on schematic tuning curves, `band_margin` |
+| Targets that a kept band reaches only outside 0.30 to 0.80 V (own row kept_band_reach) | 0 | 0 | 0 | 0 | model on schematic tuning curves, `band_margin` |
+| Lock time from cold start (lock_time) | ≤ 20 µs | 12.3 | 13.0 | 12.5 | model and RTL, `model` |
+| Fractional spur, stretch (fractional_spur) | ≤ −50 dBc | −65.7 | −64.2 | −63.6 | model, extracted prescaler, `model` |
 | Failed lock criteria (lock_typical, lock_corners) | 0 | 0 | 0 | 0 | schematic, extracted prescaler, `loop` |
-| Power in lock, buffers included (power) | ≤ 90 mW | 35.6 | | | schematic, extracted prescalers, `loop` ten-cycle run |
-| Model against transistors, phase step (step_agreement) | ≤ 20 % | 4.05 | 3.47 | 4.99 | schematic and model, `loop` |
+| Power in lock, buffers included (power) | ≤ 90 mW | 35.7 | | | schematic, extracted prescalers, `loop` ten-cycle run |
+| Model against transistors, phase step (step_agreement) | ≤ 20 % | 3.50 | 3.51 | 5.17 | schematic and model, `loop` |
 | Logic bench failures, cases, unknown outputs (logic_failures, logic_cases, logic_reset) | 0, ≥ 8, 0 | 0, 16, 0 | | | RTL and plant, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5 % derate (flow_setup_slack, flow_hold_slack) | ≥ 0 ns | 0.432, 0.077 | | | routed logic, `flow` |
 | Routed logic: violations after detailed routing, derate (flow_violations, flow_derate) | 0, ≥ 5 % | 0, 5 | | | routed logic, `flow` |
 | Largest device voltage on the tanks (own row tank_device_voltage) | ≤ 1.5 V | 1.22 | 1.16 | 1.28 | schematic, `tank_voltages` |
-| Quadrature error of band 8 after one kick, worse of the reads from 5 and 7 ns (own row quadrature_quick) | ≤ 3° | 0.0023 | 0.0039 | 0.0022 | schematic, extracted prescalers, `vco_quick` |
-| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **52.9** | 5.9 | **134.7** | schematic, `vco` |
-| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.17 | 2.60 | 3.89 | schematic, `vco` |
+| Quadrature error of band 8 after one kick, worse of the reads from 5 and 7 ns (own row quadrature_quick) | ≤ 3° | 0.0011 | 0.0024 | 0.0023 | schematic, extracted prescalers, `vco_quick` |
+| **Supply pushing at 10 MHz (own row vco_pushing)** | ≤ 20 MHz/V | **51.0** | 4.7 | **136.1** | schematic, `vco` |
+| Core current, worst band (own row vco_core_current) | ≤ 4 mA | 3.19 | 2.62 | 3.93 | schematic, `vco` |
 | Start-up from a 20 µA kick (own row vco_startup) | ≤ 1000 ns | 1.80 | 2.77 | 1.38 | schematic, `vco` |
 | vctrl against vmid at each count window, −40 and 125 °C (own row hold_vmid_settle) | ≤ 10 mV | 4.5 | 8.8 | 3.3 | schematic, `hold_quick` |
 | `late` errors, divider leading and lagging (own row pfd_late_both_ways) | 0 | 0 | 0 | 0 | schematic, `pfd_quick` |
@@ -52,20 +54,22 @@ The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone
 | `late` sampler defined with its clock stopped (own row sampler_stopped_defined) | 0 | 0 | 0 | 0 | schematic, `sampler_stopped` |
 | Flip-flop clock pin stand-in against the kit flip-flop (own row clock_load_match) | 0.95 to 1.05 | 1.004 | 0.984 | 1.001 | schematic, `clock_load` |
 
+The kept-band rows also run at the crossings where the varactors' threshold moves furthest. The same run gave 57.9° at ff, 1.14 V, 125 °C, 56.8° at ff, 1.26 V, 125 °C and 53.6° at ss, 1.14 V, −40 °C (own rows kept_band_margin_fast_hot and kept_band_margin_slow_cold, at least 50°), with no target reached outside the window there (kept_band_reach_fast_hot and kept_band_reach_slow_cold). The least margin at every point lies where a band's Kvco peaks (267 to 309 MHz/V), which lifts the crossover to 2.15 to 2.56 MHz.
+
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|
-| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 185.3 (band 9) | 184.7 (band 9) | 181.4 (band 10) | schematic, `vco` |
-| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.83, 0.49, 0.28 | 0.79, 0.44, 0.24 | 0.88, 0.56, 0.31 | schematic, `vco` |
+| Kvco near 4.0 GHz, chord over 0.30 to 0.80 V (MHz/V) | 183.6 (band 9) | 185.0 (band 9) | 177.7 (band 10) | schematic, `vco` |
+| vtune load at 0.30, 0.55, 0.80 V, settled steps (pF) | 0.84, 0.51, 0.29 | 0.79, 0.44, 0.24 | 0.89, 0.58, 0.32 | schematic, `vco` |
 | Spread of the divider delay over P = 7 to 15 (ps) | 0.52 | 0.91 | 0.29 | extracted prescaler, `model` divider deck |
-| Operating band, fitted Kvco (MHz/V), vtune load at 50 MHz (pF) | 9, 188.7, 0.55 | 9, 195.9, 0.54 | 10, 187.6, 0.59 | schematic, `loop` level and load runs |
-| Settling time (µs) and static divider lag (ps) | 0.50, 701 | 0.70, 700 | 0.38, 676 | schematic, extracted prescaler, `loop` settling run |
-| Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 233 | 364 / 324 | schematic, `loop` ten-cycle run |
-| Power in lock (mW) | 35.6 | 27.5 | 45.3 | schematic, extracted prescalers, `loop` ten-cycle run |
-| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 50.05 %, 0.02 to 0.04 ps, 34.1 and 28.7 ps | 50.16 %, 0.00 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
+| Operating band, fitted Kvco (MHz/V), vtune load at 50 MHz (pF) | 9, 186.8, 0.54 | 9, 194.0, 0.54 | 10, 194.3, 0.59 | schematic, `loop` level and load runs |
+| Settling time (µs) and static divider lag (ps) | 0.54, 722 | 0.70, 705 | 0.44, 691 | schematic, extracted prescaler, `loop` settling run |
+| Icp in the ten-cycle run and its pump slope (µA) | 304 / 272 | 255 / 226 | 364 / 322 | schematic, `loop` ten-cycle run |
+| Power in lock (mW) | 35.7 | 27.6 | 45.4 | schematic, extracted prescalers, `loop` ten-cycle run |
+| Output clocks: duty cycle, skew of clk90/180/270, rise and fall 20 to 80 % | 50.10 to 50.11 %, 0.00 to 0.01 ps, 23.1 and 18.7 ps | 50.02 to 50.05 %, 0.02 to 0.04 ps, 34.1 and 28.6 ps | 50.16 %, 0.00 to 0.01 ps, 17.0 and 13.4 ps | schematic, `loop` ten-cycle run, without mismatch |
 
-The tuning curves at typical (`doc/tuning_curves.png`) and the phase noise by source at slow (`doc/phase_noise.png`) were drawn by `doc/plots.py` from the CI run of 2026-12-23, and the lock transient of the settling run with the model's response beside it (`doc/lock_transient.png`) from the typical rerun of the `loop` bench. `make loop` draws the first and the last from its own typical runs.
+The tuning curves at typical (`doc/tuning_curves.png`), the phase noise by source at slow (`doc/phase_noise.png`), the lock transient of the settling run at typical with the model's response beside it (`doc/lock_transient.png`) and the bands that the search can keep at the six points of `band_margin` (`doc/kept_band_curves.png`) were drawn by `doc/plots.py` from that CI run. `make loop` draws the first and the third from its own typical runs, and `python3 doc/plots.py kept-bands RUN LABEL` the last from a run folder that holds the six points.
 
 ## Getting started
 
@@ -104,7 +108,7 @@ Run the whole chip on transistors from the settling run's start at the typical c
 ```
 make loop-full
 ```
- To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`. `make crossings` runs every block's shortest deck at the corner crossings, outside CI. `make chain-margin` runs the divider chain at ss, 1.14 V, 125 °C with bcs passives with the prescaler extracted with wire resistance, a supply rail model and the railed tank's swing, in 20 MHz steps to the first miss (about 27 CPU-minutes, outside CI).
+ To run one block deck at one corner, use `make quick BENCH=pfd_quick CORNER=slow`, and for the kept-band bench at a crossing `signoff sim signoff/ostiq.toml band_margin --corner slow --at temp=-40` (about 15 CPU-minutes). `make crossings` runs every block's shortest deck at the corner crossings, outside CI. `make chain-margin` runs the divider chain at ss, 1.14 V, 125 °C with bcs passives with the prescaler extracted with wire resistance, a supply rail model and the railed tank's swing, in 20 MHz steps to the first miss (about 27 CPU-minutes, outside CI).
 
 ## Blocks
 
@@ -130,7 +134,7 @@ make loop-full
 
 Each core of the QVCO is a PMOS cross-coupled pair (256/0.13 µm) stacked on two NMOS pairs that share one tail, so one current serves both the PMOS and the NMOS negative resistance. The main NMOS pair (10 µm) is cross-coupled within the core. The extra NMOS pair (96 µm) is the coupling pair, and its gates take the other core: core I takes Q straight and core Q takes I crossed. An rppd in series with each coupling gate works against the pair's gate capacitance for a lag of about 40°, so the +90° rotation (qp lags ip) wins from either start. Small cap_cmim neutralise the coupling pair's Cgd, so the coupling gate sees about 0.7 of the other tank's swing. Both NMOS pairs are AC-coupled with their gates at 0.7·vdd, which leaves the tail about 0.25 V of headroom at 1.14 V. The lag resistors are 2 × 1.47 µm (225 Ω), because their mismatch dominates the quadrature error and the first 1 × 0.6 µm resistor had about 2.8 % of sigma against 1.2 % now.
 
-The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank. Their gates sit one replica Vgs above a tap near vmid: a diode-connected sg13_lv_nmos with the varactor's 2 µm fingers and 0.5 µm length carries about 5.7 µA mirrored from `ivco`, with its source on a divider at 0.47·vdd. vb therefore follows the varactor's threshold, and the steep region of every band stays near vmid at the corners and at the crossings of process, supply and temperature. The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code. The sides of an open switch are held at 0.75·vdd rather than vdd, because at vdd the tank swing put up to 1.62 V between side and gate at fast, above the kit's 1.5 V for sg13_lv devices. No device on the tanks now sees more than 1.28 V (`tank_voltages`, fast).
+The tail mirrors the bias block's `ivco` current 33.5 times, so the core current does not follow the thresholds (about 3.2 mA a core at typical). The coil is a 2.4 nH differential pi model with Q = `{coil_q}` at 4 GHz and 35 fF to ground at each end, kept outside the drawn circuit in `circuits/coil.spice`. The four varactors are sg13_lv_nmos devices (28/0.5 µm) AC-coupled from the tank. Their gates sit one replica Vgs above a tap near vmid: a diode-connected sg13_lv_nmos with the varactor's 2 µm fingers and 0.5 µm length carries about 5.7 µA mirrored from `ivco`, with its source on a divider at 0.47·vdd. vb therefore follows the varactor's threshold, and the steepest point of every band near 4 GHz lies 13 to 31 mV below vmid at the three corners and at ff, 125 °C (1.14 and 1.26 V) and ss, 1.14 V, −40 °C, with 240 to 310 MHz/V over the 50 mV step there (`band_margin`, CI run of 2026-12-26). The 4-bit binary bank is cap_cmim with sg13_lv_nmos switches. A bit at 1 switches its capacitor out, so the frequency rises with the band code. The sides of an open switch are held at 0.75·vdd rather than vdd, because at vdd the tank swing put up to 1.62 V between side and gate at fast, above the kit's 1.5 V for sg13_lv devices. No device on the tanks now sees more than 1.28 V (`tank_voltages`, fast).
 
 Every device on the tanks (the PMOS and NMOS pairs, the coupling pair, the varactors, the bank switches and the input pairs of the tap and output buffers) is simulated with the kit's RF model (`rfmode=1`), which adds the channel's non-quasi-static loss and the gate and junction resistances. At the slow corner it raises the tank loss of band 0 from 3.21 to 4.32 mS, most of it in the PMOS pair. The gate biases of the AC-coupled nodes settle within a few nanoseconds (1.5 kΩ on the varactor gates, 2 kΩ on the coupling gates and 5 kΩ on the NMOS pair), so the benches can read settled figures. The bias voltages themselves (vb from the replica and vn at 0.7·vdd) pass through 100 kΩ and 60 × 60 µm cap_cmim filters with a corner near 250 kHz, which take the varactor bias out of the supply pushing above the loop bandwidth. Note that these filters need about 3 µs to charge after vdd rises.
 
@@ -243,7 +247,7 @@ The planted faults and the checks that catch them:
 
 The other decks (`tap_buffer_quick`, `prescaler_quick`, `charge_pump_quick`, `loop_filter_quick`, `bias_quick`, `output_buffer_quick`, `mash_cosim_quick`, and `benches/quadrature_detune.sp`) are design decks for one block. `signoff run` does not run them because no row uses them. Run them with `make quick BENCH=NAME CORNER=C`. `make logic` runs the logic bench alone and `make logic-lint` reads every `rtl/*.sv` into Yosys with `read_slang` and fails on any inferred latch.
 
-The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit eb1c560 with an empty HOME, 2026-12-25, from 14:10 UTC) took 57.4 minutes (3441 s for the whole `.ci/run`) and 362.9 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. `make chain-margin` ran beside it on one core for its first 37 minutes. pytest passed 497 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 30 of 31 rows in 3007 s with `vco_pushing` (134.67 MHz/V at fast) the one missed, and the three faults caught in 408 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The `loop` corners took 30.0, 42.6 and 48.7 CPU-minutes at slow, typical and fast, and the one at fast set the end. A run on e947431, before the prescaler's cuts were doubled (from 11:52 UTC), took 3636 s and 396.2 CPU-minutes, and two runs before the buffer on UP and DN, on clean clones of 079e558 (from 05:39 UTC) and of cc9f6de, which adds only the CI log's progress line (from 06:50 UTC), took 3699 s and 404.5 CPU-minutes and 3279 s and 356.6 CPU-minutes, all with the same verdicts (30 of 31 rows, 3 of 3 faults). The run before those (`.ci/run` on a clean clone of commit 766f535, 2026-12-25) took 121.5 minutes and 752 CPU-minutes with other simulations beside it for about half the run. What cut it: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
+The last whole CI run on this machine's 8 cores (`.ci/run` on a clean clone of commit 2e6cd0b with an empty HOME, 2026-12-26, from 04:35 UTC) took 88 minutes (5282 s for `make test`) and 648.6 CPU-minutes, over the 30 minutes that the specification aims at, so `ci-time` stands in `signoff/pending`. pytest passed 522 tests. The prescaler's configuration gave SIGNOFF PASS, and the PLL's gave SIGNOFF OPEN: 36 of 37 rows in 4555 s with `vco_pushing` (136.07 MHz/V at fast) the one missed, and the three faults caught in 686 s. The CI log prints the CPU minutes of each bench run, and the datasheet (Verification cost) gives them against each bench's budget. The six `band_margin` runs took 100.4 CPU-minutes, and every bench that the change did not touch took 40 to 50 % more CPU time than in the run on eb1c560 a day before (the `prescaler` bench 8.5 against 6.1 CPU-minutes at fast), so the machine ran slower. The `loop` corners took 45.1, 63.1 and 72.9 CPU-minutes at slow, typical and fast, and the one at fast set the end. The run before it, on b178a25, holds the same circuits and benches but for the `vco` bench's time-out. It met every other row and caught the three faults, but ended in SIGNOFF FAIL because the `vco` bench at fast passed signoff's default 30 minutes (Design failures, note 98). The run on eb1c560 (2026-12-25, from 14:10 UTC), before the kept-band bench and the replica bias, took 57.4 minutes and 362.9 CPU-minutes. What cut the earlier runs from 121.5 minutes and 752 CPU-minutes on 766f535: the settling run holds the late sampler's input loads in place of the idle sampler, the vtune load is read from one 50 MHz cycle, the loop's clocks are loaded by a two-gate stand-in, the prescaler bench starts each step from a preset and searches from the limit in 200 and then 20 MHz steps, the oscillator decks start from bias presets, the model's pump deck holds only the sampler's input loads, and the MMD and pump decks run in one transient (Design failures, notes 76 to 90).
 
 ### Phase-domain model
 
@@ -253,7 +257,7 @@ The reference spur is the 150 MHz harmonic of the in-lock pump current over one 
 
 ### Crossings
 
-`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, the tap buffer, prescaler, MMD, QVCO and pump rows from 2026-12-24 06:32 to 07:39 UTC, and the PFD row from 2026-12-25 10:01 to 10:45 UTC, with the blocks and decks as they are now except the prescaler's doubled cuts and gate contacts (Design failures, note 93), which came after them and were not run at the crossings.
+`make crossings` runs each block's shortest deck once at the crossings of the specification's ranges (`benches/crossings.toml`, outside CI): slow and cold (ss, 1.14 V, −40 °C, wcs passives, coil Q 10), fast and hot at low supply (ff, 1.14 V, 125 °C, bcs passives, coil Q 10), and passives against transistors (ss, 1.14 V, 125 °C with bcs passives and coil Q 12, and ff, 1.26 V, −40 °C with wcs passives and coil Q 10). It writes `build/crossings/table.md`. The runs below are from the schematic. The bias, filter, hold and output buffer rows are from 2026-12-24 02:26 UTC, the tap buffer, prescaler, MMD, QVCO and pump rows from 2026-12-24 06:32 to 07:39 UTC, and the PFD row from 2026-12-25 10:01 to 10:45 UTC, with the blocks and decks as they are now except the prescaler's doubled cuts and gate contacts (Design failures, note 93) and the varactors' replica bias (note 95), which came after them and were not run at the crossings. `band_margin` runs the QVCO with the replica bias at three of the crossings in CI.
 
 | Block | Slow and cold | Fast and hot, 1.14 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|
@@ -271,8 +275,8 @@ The PFD's late window came nearest 2.2 ns at the slow and cold crossing, which C
 
 ### Known limitations
 
-- The QVCO's small-signal loop gain is 2.95 at typical and 2.27 at slow (`vco_quick`), against the plan's 3, since the RF model adds tank loss and the core current cannot rise at the fast corner (3.89 mA against the 4 mA limit). It starts within 3 ns at every corner and crossing run.
-- The supply pushing at 10 MHz is 52.7 MHz/V at typical and 134.6 MHz/V at fast (CI run of 2026-12-23), against the 20 MHz/V that the own row `vco_pushing` asks for.
+- The QVCO's small-signal loop gain is 2.96 at typical and 2.29 at slow (`vco_quick`, CI run of 2026-12-26), against the plan's 3, since the RF model adds tank loss and the core current cannot rise at the fast corner (3.93 mA against the 4 mA limit). It starts within 3 ns at every corner and crossing run.
+- The supply pushing at 10 MHz is 51.0 MHz/V at typical and 136.1 MHz/V at fast (CI run of 2026-12-26), against the 20 MHz/V that the own row `vco_pushing` asks for.
 - The `vco` and `quadrature` benches leave the flip-flops on the clock outputs out of the harness. The `vco` bench holds both extracted prescalers only in its four quadrature runs. With them in all 19 runs it took 1071 s at slow with two workers in a development run, and over 50 minutes a corner at typical and fast in a CI run that was stopped for it, against 11 to 21 CPU-minutes a corner without them. Leaving them out moved band 8 by 0.65 MHz in an earlier run (typical, schematic).
 - The loop bench reads the QVCO after its gate biases have settled, but the 100 kΩ filters of vb and vn (0.55 µs) are not seen to settle after start-up.
 - The pump slope in the ten-cycle run reads 0.88 to 0.91 of the Icp measured in the same run, and the cause is not found.
