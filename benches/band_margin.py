@@ -160,16 +160,17 @@ def lock_point(levels, freqs, target, centre):
     if levels.size < 2 or levels.shape != freqs.shape or np.any(np.diff(levels) <= 0):
         raise ValueError("a tuning curve needs two or more levels in rising order")
     curve = interpolate.PchipInterpolator(levels, freqs)
+    slope = curve.derivative()
     fine = np.linspace(levels[0], levels[-1], 20 * (levels.size - 1) + 1)
     above = curve(fine) - target
     roots = []
     for index in np.nonzero(np.sign(above[:-1]) != np.sign(above[1:]))[0]:
         roots.append(optimize.brentq(lambda v: curve(v) - target, fine[index], fine[index + 1], xtol=1e-7))
-    roots = [root for root in roots if curve.derivative()(root) > 0]
+    roots = [root for root in roots if slope(root) > 0]
     if not roots:
         return None
     vctrl = min(roots, key=lambda root: abs(root - centre))
-    return float(vctrl), float(curve.derivative()(vctrl))
+    return float(vctrl), float(slope(vctrl))
 
 
 class Band:
