@@ -16,7 +16,8 @@ WRITE_EVERY = 60
 REPORT_EVERY = 600
 
 # CPU-minutes a run (architecture document, Verification); the quadrature figure is a sample
-# The plan has no budget for band_margin. Its figure is what a run took on a quiet machine.
+# The architecture document gives no budget for band_margin; 15 is set in the project, and its
+# runs took 10.0 to 22.7 CPU-minutes a point in the two CI runs of 2026-12-26.
 BUDGETS = {"loop": 30, "vco": 8, "model": 6, "quadrature": 1.5, "prescaler": 8, "logic": 1, "flow": 10,
            "band_margin": 15}
 BLOCK_DECK_BUDGET = 2
